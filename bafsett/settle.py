@@ -1,0 +1,96 @@
+import math
+import sys
+
+import numpy as np
+
+from bafsett import waveform
+from bafsett.waveform import MeasurementError
+
+BAND = 0.010
+FOLLOW_LIMIT = 0.050
+SETTLED_MARGIN = 1e-6
+MIN_STEP = 0.1
+EDGE_GUARD = 50e-9
+
+
+def edges(time, vin):
+    low, high = vin.min(), vin.max()
+    if high - low < MIN_STEP:
+        raise MeasurementError(f"v(in) spans only {(high - low) * 1e3:.1f} mV, no edge to measure")
+    middle = (low + high) / 2
+
+    above = vin >= middle
+    found = {"rising": [], "falling": []}
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        fraction = (middle - vin[index]) / (vin[index + 1] - vin[index])
+        crossing = time[index] + fraction * (time[index + 1] - time[index])
+        found["rising" if above[index + 1] else "falling"].append(crossing)
+
+    for kind, crossings in found.items():
+        if not crossings:
+            raise MeasurementError(f"no {kind} edge in v(in)")
+        if len(crossings) > 1:
+            raise MeasurementError(f"{len(crossings)} {kind} edges in v(in), expected one")
+    return found["rising"][0], found["falling"][0]
+
+
+def segment(time, start, end):
+    # stop short of the next edge, whose first nanoseconds already move the pin
+    first = np.searchsorted(time, start, side="left")
+    last = len(time) if end is None else np.searchsorted(time, end - EDGE_GUARD, side="left")
+    return slice(first, last)
+
+
+def settling(kind, time, vin, vout, start):
+    if len(time) < waveform.MIN_SAMPLES:
+        raise MeasurementError(f"{kind} edge: only {len(time)} samples after the edge")
+
+    final, level = vout[-1], vin[-1]
+    if abs(final - level) > FOLLOW_LIMIT:
+        raise MeasurementError(
+            f"{kind} edge: pin ends at {final:.4f} V, input at {level:.4f} V; "
+            f"the pin does not follow")
+
+    deviation = vout - final
+    outside = np.flatnonzero(np.abs(deviation) > BAND)
+    if outside.size == 0:
+        raise MeasurementError(f"{kind} edge: pin is inside the band before it moves")
+
+    # the last sample sits on the final value, so a sample after the last exit always exists
+    index = outside[-1]
+    target = math.copysign(BAND, deviation[index])
+    fraction = (target - deviation[index]) / (deviation[index + 1] - deviation[index])
+    leaves = time[index] + fraction * (time[index + 1] - time[index])
+
+    if leaves > time[-1] - SETTLED_MARGIN:
+        raise MeasurementError(
+            f"{kind} edge: pin still leaves the band at {leaves * 1e6:.3f} us, "
+            f"within 1 us of the segment end at {time[-1] * 1e6:.3f} us")
+    return leaves - start
+
+
+def measure(path):
+    time, vin, vout = waveform.load(path, "time", "v(in)", "v(out)")
+    rise, fall = edges(time, vin)
+
+    rising = segment(time, rise, fall if fall > rise else None)
+    falling = segment(time, fall, rise if rise > fall else None)
+    rise_time = settling("rising", time[rising], vin[rising], vout[rising], rise)
+    fall_time = settling("falling", time[falling], vin[falling], vout[falling], fall)
+
+    pin = vout[rising]
+    overshoot = max(0.0, float(np.max(pin - pin[-1])))
+
+    return {
+        "rise_us": rise_time * 1e6,
+        "fall_us": fall_time * 1e6,
+        "overshoot_mv": overshoot * 1e3,
+    }
+
+
+def main(argv=None):
+    return waveform.main("settle", "settle.txt", lambda path, arguments: measure(path), argv=argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,94 @@
+import math
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from bafsett import settle
+from bafsett.waveform import ExtractionError
+from conftest import figure_names, figures
+
+LOW, HIGH, BAND = 0.5, 2.8, 0.010
+RISE_AT, FALL_AT = 2.005e-6, 17.005e-6
+RISE_TAU, FALL_TAU = 1.2e-6, 0.6e-6
+
+# the final value is the last sample before the guard ahead of the next edge
+RISE_SPAN = FALL_AT - settle.EDGE_GUARD - RISE_AT
+FALL_SPAN = 32e-6 - FALL_AT
+
+
+def settled_exponential(step, tau, span):
+    return tau * math.log(step / (BAND + step * math.exp(-span / tau)))
+
+
+def test_exponential_settling(cases):
+    result = settle.measure(cases / "settle_exponential.txt")
+    held = HIGH - (HIGH - LOW) * math.exp(-(FALL_AT - RISE_AT) / RISE_TAU)
+
+    rise = settled_exponential(HIGH - LOW, RISE_TAU, RISE_SPAN)
+    fall = settled_exponential(held - LOW, FALL_TAU, FALL_SPAN)
+    assert result["rise_us"] == pytest.approx(rise * 1e6, rel=1e-3)
+    assert result["fall_us"] == pytest.approx(fall * 1e6, rel=1e-3)
+    assert result["overshoot_mv"] == 0.0
+
+
+def test_ringing_last_exit_and_overshoot(cases):
+    tau, omega = 0.5e-6, 2e6
+
+    def deviation(elapsed):
+        return -(HIGH - LOW) * np.exp(-elapsed / tau) * np.cos(omega * elapsed)
+
+    # the last exit follows the overshoot peak, as every later lobe stays inside the band
+    final = deviation(RISE_SPAN)
+    later = np.linspace(1.5 * math.pi / omega, RISE_SPAN, 20001)
+    assert np.max(np.abs(deviation(later) - final)) < BAND
+    leaves = brentq(lambda u: abs(deviation(u) - final) - BAND,
+                    math.pi / omega, 1.5 * math.pi / omega)
+
+    peak_at = (math.pi - math.atan(1 / (omega * tau))) / omega
+    overshoot = deviation(peak_at) - final
+
+    result = settle.measure(cases / "settle_ringing.txt")
+    assert result["rise_us"] == pytest.approx(leaves * 1e6, rel=1e-3)
+    assert result["overshoot_mv"] == pytest.approx(overshoot * 1e3, rel=1e-3)
+    assert result["fall_us"] == pytest.approx(
+        settle.measure(cases / "settle_exponential.txt")["fall_us"], rel=1e-3)
+
+
+def test_pin_moving_ahead_of_the_next_crossing(cases):
+    # the boost moves the pin within the next edge's first nanoseconds
+    result = settle.measure(cases / "settle_early_pin.txt")
+    reference = settle.measure(cases / "settle_exponential.txt")
+    assert result["rise_us"] == pytest.approx(reference["rise_us"], rel=1e-3)
+
+
+FAILING = [
+    ("settle_ramping.txt", "still leaves the band"),
+    ("settle_not_following.txt", "does not follow"),
+    ("settle_one_edge.txt", "no falling edge"),
+    ("settle_empty.txt", "empty"),
+    ("settle_garbled_text.txt", "not a number"),
+    ("settle_garbled_ragged.txt", "2 values for 3 columns"),
+]
+
+
+@pytest.mark.parametrize("name, message", FAILING)
+def test_bad_waveform_raises(cases, name, message):
+    with pytest.raises(ExtractionError, match=message):
+        settle.measure(cases / name)
+
+
+@pytest.mark.parametrize("name", [name for name, _ in FAILING] + ["missing.txt"])
+def test_bad_waveform_fails_cli(cases, run_module, name):
+    result = run_module("settle", cases / name)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert "error" in result.stderr
+
+
+def test_cli_prints_figures(cases, run_module):
+    result = run_module("settle", cases / "settle_exponential.txt")
+    assert result.returncode == 0, result.stderr
+    assert figure_names(result.stdout) == ["rise_us", "fall_us", "overshoot_mv"]
+    assert figures(result.stdout)["rise_us"] == pytest.approx(
+        settled_exponential(HIGH - LOW, RISE_TAU, RISE_SPAN) * 1e6, rel=1e-3)

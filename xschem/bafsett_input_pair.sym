@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -80 100 -80 {}
+L 4 -100 80 100 80 {}
+L 4 -100 -80 -100 80 {}
+L 4 100 -80 100 80 {}
+L 4 0 -100 0 -80 {}
+L 4 0 80 0 100 {}
+L 4 -120 -40 -100 -40 {}
+L 4 -120 0 -100 0 {}
+L 4 -120 40 -100 40 {}
+L 4 100 -40 120 -40 {}
+B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout sim_pinnumber=1}
+B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout sim_pinnumber=2}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=tail dir=in sim_pinnumber=3}
+B 5 -122.5 -2.5 -117.5 2.5 {name=inp dir=in sim_pinnumber=4}
+B 5 -122.5 37.5 -117.5 42.5 {name=inn dir=in sim_pinnumber=5}
+B 5 117.5 -42.5 122.5 -37.5 {name=o1 dir=out sim_pinnumber=6}
+T {@symname} -100 -105 0 0 0.25 0.25 {}
+T {@name} 95 -105 0 1 0.2 0.2 {}
+T {vdd} 5 -75 0 0 0.2 0.2 {}
+T {vss} 5 55 0 0 0.2 0.2 {}
+T {tail} -95 -46 0 0 0.2 0.2 {}
+T {inp} -95 -6 0 0 0.2 0.2 {}
+T {inn} -95 34 0 0 0.2 0.2 {}
+T {o1} 95 -46 0 1 0.2 0.2 {}
