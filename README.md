@@ -15,20 +15,24 @@ settled buffer is a quiet class-A amplifier whose offset the main loop alone
 sets.
 
 ```
-                ibias (10 uA sunk by the bench)
-                  |
-            +-----------+  vbp, vbn, tail
-            |   bias    |--------------------------------+
-            +-----------+                                |
- in --+-----> inp                                        v
-      |    +------------+  o1  +----------------+   out (pin) --2k--+-- ... five sections
-      |    | input_pair |----->|  output_stage  |----+              30p
-      |    +------------+      | M6, M7, Cc, Rz |    |
-      |       inn ^            | o1 clamps      |    |
-      |           +------------+----------------+----+ (inn = out)
-      +-----> in  +-------------+ up_n  +-----------+  |
-    sense ------> | comparators |------>| auxiliary |--+
-    (= out)       +-------------+  dn   +-----------+
+               ibias (10 uA sunk by the bench)
+                 |
+           +-----------+   vbp, vbn, tail to the other blocks
+           |   bias    |
+           +-----------+
+                                o1
+ in --+--> inp +------------+ -----> +----------------+   out (pin)
+      |        | input_pair |        |  output_stage  |---+---2k---+--- ... five sections
+      |   +--> inn          |        | M6, M7, Cc, Rz |   |       30p
+      |   |    +------------+        | o1 clamps      |   |
+      |   |                          +----------------+   |
+      |   +------------------ inn = out ------------------+
+      |                                                   |
+      +--> in  +-------------+  up_n, dn  +-----------+   |
+               | comparators | ---------> | auxiliary |---+
+      +--> sense             |            +-----------+   |
+      |        +-------------+                            |
+      +-------------------- sense = out ------------------+
 ```
 
 | Cell | Kind | Ports |
