@@ -20,82 +20,52 @@ ipin out 0 dc 0
 
 .control
 set num_threads=1
-
-* main loop, settled levels
 op
 let vtop = v(vdd) - 1.6
-foreach level 0.2 0.5 1.5 2.8 $&vtop
-  alter vin dc=$level
-  alter vi acmag=1
-  alter ii acmag=0
+set top = $&vtop
+
+* five settled levels, the handover with M6 near a fifth of its current,
+* then the boost loop with 0.5 mA drawn at the pin
+set levels = ( 0.2 0.5 1.5 2.8 $top 2.0 2.0 )
+set far_draw = ( 0 0 0 0 0 128u 0 )
+set pin_draw = ( 0 0 0 0 0 0 0.5m )
+set voltage = ( vi vi vi vi vi vi vs )
+set current = ( ii ii ii ii ii ii is )
+set node = ( inn inn inn inn inn inn sense )
+set margin = ( pm_deg pm_deg pm_deg pm_deg pm_deg pm_handover_deg boost_pm_deg )
+set crossing = ( ugf_mhz ugf_mhz ugf_mhz ugf_mhz ugf_mhz handover_ugf_mhz boost_ugf_mhz )
+
+foreach case 1 2 3 4 5 6 7
+  alter vin dc=$levels[$case]
+  alter idraw dc=$far_draw[$case]
+  alter ipin dc=$pin_draw[$case]
+  set v = $voltage[$case]
+  set i = $current[$case]
+  set n = $node[$case]
+
+  alter $v acmag=1
+  alter $i acmag=0
   ac dec 40 1k 1g
-  set p1 = $curplot
-  alter vi acmag=0
-  alter ii acmag=1
+  set voltage_run = $curplot
+  alter $v acmag=0
+  alter $i acmag=1
   ac dec 40 1k 1g
-  set p2 = $curplot
-  let ta = {$p1}.vi#branch
-  let va = {$p1}.v(inn)
-  let tb = {$p2}.vi#branch
-  let vb = {$p2}.v(inn)
+  set current_run = $curplot
+  alter $i acmag=0
+
+  let ta = {$voltage_run}.{$v}#branch
+  let va = {$voltage_run}.v({$n})
+  let tb = {$current_run}.{$v}#branch
+  let vb = {$current_run}.v({$n})
   let loopgain = -1/(1-1/(2*(ta*vb - va*tb) + va + tb))
   let mag = db(loopgain)
   let phase = 180*cph(loopgain)/pi
   meas ac fu when mag=0 fall=1
   meas ac phu find phase when mag=0 fall=1
-  let pm_deg = 180 + phu
-  let ugf_mhz = fu/1e6
-  print pm_deg ugf_mhz
-  destroy $p1 $p2
+  let {$margin[$case]} = 180 + phu
+  let {$crossing[$case]} = fu/1e6
+  print {$margin[$case]} {$crossing[$case]}
+  destroy $voltage_run $current_run
 end
-alter vi acmag=0
-alter ii acmag=0
-
-* handover: M6 near a fifth of its current
-alter vin dc=2.0
-alter idraw dc=128u
-alter vi acmag=1
-ac dec 40 1k 1g
-set p1 = $curplot
-alter vi acmag=0
-alter ii acmag=1
-ac dec 40 1k 1g
-set p2 = $curplot
-let ta = {$p1}.vi#branch
-let va = {$p1}.v(inn)
-let tb = {$p2}.vi#branch
-let vb = {$p2}.v(inn)
-let loopgain = -1/(1-1/(2*(ta*vb - va*tb) + va + tb))
-let mag = db(loopgain)
-let phase = 180*cph(loopgain)/pi
-meas ac fu when mag=0 fall=1
-meas ac phu find phase when mag=0 fall=1
-let pm_handover_deg = 180 + phu
-print pm_handover_deg
-destroy $p1 $p2
-alter ii acmag=0
-alter idraw dc=0
-
-* boost loop: probe in the sense wire, 0.5 mA drawn at the pin
-alter ipin dc=0.5m
-alter vs acmag=1
-ac dec 40 1k 1g
-set p1 = $curplot
-alter vs acmag=0
-alter is acmag=1
-ac dec 40 1k 1g
-set p2 = $curplot
-let ta = {$p1}.vs#branch
-let va = {$p1}.v(sense)
-let tb = {$p2}.vs#branch
-let vb = {$p2}.v(sense)
-let loopgain = -1/(1-1/(2*(ta*vb - va*tb) + va + tb))
-let mag = db(loopgain)
-let phase = 180*cph(loopgain)/pi
-meas ac fu when mag=0 fall=1
-meas ac phu find phase when mag=0 fall=1
-let boost_pm_deg = 180 + phu
-let boost_ugf_mhz = fu/1e6
-print boost_pm_deg boost_ugf_mhz
 .endc
 .end
