@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {128 um2 for about 1.15 mV offset sigma;
+T {128 um2 each against random offset;
 W/L=32 keeps moderate inversion for
 headroom at 2.9 V input (slow, cold);
 n-well tied to the tail} -60 -515 0 0 0.2 0.2 {}
