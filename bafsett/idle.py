@@ -8,24 +8,24 @@ from bafsett.waveform import ArgumentError, MeasurementError
 COLUMNS = ("time", "v(in)", "v(out)", "i(vdd)", "i_up", "i_dn")
 
 
-def measure(path, startup, settled, ramp_end):
+def measure(path, startup, settled, powerup_end):
     time, vin, vout, supply, up, down = waveform.load(path, *COLUMNS)
     if not settled:
         raise ArgumentError("no settled instants given")
     waveform.check_inside(time, [startup], "startup instant")
     waveform.check_inside(time, settled, "settled instant")
-    waveform.check_inside(time, [ramp_end], "ramp end")
+    waveform.check_inside(time, [powerup_end], "power-up window end")
 
     startup_error = np.interp(startup, time, vout) - np.interp(startup, time, vin)
     quiescent = np.abs(np.interp(settled, time, supply))
     auxiliary = np.abs(np.concatenate([np.interp(settled, time, up),
                                        np.interp(settled, time, down)]))
 
-    # both devices conducting at once is a shoot-through path during the supply ramp
-    ramp = (time >= 0) & (time <= ramp_end)
-    if not ramp.any():
-        raise MeasurementError(f"no sample between 0 s and the ramp end {ramp_end:g} s")
-    overlap = np.minimum(np.abs(up[ramp]), np.abs(down[ramp]))
+    # both devices conducting at once is a shoot-through path while the supply and the pairs come up
+    window = (time >= 0) & (time <= powerup_end)
+    if not window.any():
+        raise MeasurementError(f"no sample between 0 s and the power-up window end {powerup_end:g} s")
+    overlap = np.minimum(np.abs(up[window]), np.abs(down[window]))
 
     return {
         "startup_mv": abs(float(startup_error)) * 1e3,
@@ -40,7 +40,7 @@ def run(path, arguments):
         path,
         waveform.number(arguments.startup, "--startup"),
         waveform.numbers(arguments.settled, "--settled"),
-        waveform.number(arguments.ramp_end, "--ramp-end"),
+        waveform.number(arguments.powerup_end, "--powerup-end"),
     )
 
 
@@ -48,7 +48,7 @@ def main(argv=None):
     options = [
         ("--startup", "instant of the start-up pin check, seconds"),
         ("--settled", "comma-separated settled instants, seconds"),
-        ("--ramp-end", "end of the supply ramp, seconds"),
+        ("--powerup-end", "end of the power-up window, seconds"),
     ]
     return waveform.main("idle", "idle.txt", run, options, argv)
 

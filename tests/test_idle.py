@@ -18,21 +18,21 @@ def test_figures_are_magnitudes(cases, name, expected):
     assert result == pytest.approx(expected, abs=1e-6)
 
 
-def test_overlap_after_the_ramp_is_ignored(cases):
-    # both devices conduct 50 uA together at 25 us, after the ramp
+def test_overlap_after_the_window_is_ignored(cases):
+    # both devices conduct 50 uA together at 25 us, outside a 20 us window
     longer = idle.measure(cases / "idle_low.txt", 40e-6, SETTLED, 30e-6)
     assert longer["powerup_overlap_ua"] == pytest.approx(50.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("startup, settled, ramp_end", [
+@pytest.mark.parametrize("startup, settled, powerup_end", [
     (40e-6, [60e-6, 150e-6], 20e-6),
     (140e-6, SETTLED, 20e-6),
     (40e-6, SETTLED, 120e-6),
     (40e-6, [], 20e-6),
 ])
-def test_instants_outside_data_raise(cases, startup, settled, ramp_end):
+def test_instants_outside_data_raise(cases, startup, settled, powerup_end):
     with pytest.raises(ExtractionError):
-        idle.measure(cases / "idle_low.txt", startup, settled, ramp_end)
+        idle.measure(cases / "idle_low.txt", startup, settled, powerup_end)
 
 
 def test_missing_current_column_raises(cases):
@@ -42,7 +42,7 @@ def test_missing_current_column_raises(cases):
 
 def test_cli_prints_figures(cases, run_module):
     result = run_module("idle", "--startup", "40e-6", "--settled", "60e-6,80e-6",
-                        "--ramp-end", "20e-6", cases / "idle_high.txt")
+                        "--powerup-end", "20e-6", cases / "idle_high.txt")
     assert result.returncode == 0, result.stderr
     assert figure_names(result.stdout) == ["startup_mv", "iq_ua", "aux_ua", "powerup_overlap_ua"]
     assert figures(result.stdout)["startup_mv"] == pytest.approx(6.0, abs=1e-6)
@@ -53,4 +53,4 @@ def test_cli_missing_option_fails(cases, run_module):
                         cases / "idle_high.txt")
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "--ramp-end" in result.stderr
+    assert "--powerup-end" in result.stderr
