@@ -49,8 +49,10 @@ sets.
 
 The table is build/signoff/bafsett/spec/table.md from `make test` (that is
 `signoff run signoff/bafsett.toml`, signoff 1.6c) at commit 191066c on
-2026-12-20. A run of `.ci/run` in a clean clone at commit 0312f8a, after the
-loop bench was restructured, gave the same table. Every figure comes from the schematic netlists of all five leaves
+2026-12-20. A run of `.ci/run` in a clean clone at commit aa533bb, after the
+loop bench was restructured and the power-up overlap window was widened from
+the 20 us supply ramp to the 40 us start-up check, gave the same table and
+the same design figures. Every figure comes from the schematic netlists of all five leaves
 at the five locked corners (tt; ss at 4.5 V, 105 C and -40 C; ff at 5.5 V,
 -40 C and 105 C). No layout is drawn yet. The run ended SIGNOFF OPEN, with the
 model row and the unbuilt parts on signoff/pending.
