@@ -4,13 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {128 um2 each against random offset;
+T {512 um2 each against random offset;
 W/L=32 keeps moderate inversion for
 headroom at 2.9 V input (slow, cold);
 n-well tied to the tail} -60 -515 0 0 0.2 0.2 {}
 T {matches M1} 280 -515 0 0 0.2 0.2 {}
-T {64 um2, W/L=4 puts the
-mirror pole above 40 MHz} -60 -255 0 0 0.2 0.2 {}
+T {256 um2 against random offset;
+W/L=16 holds vgs near 0.9 V (fs, 105 C)
+for the pair's drain margin at 0.2 V} -60 -255 0 0 0.2 0.2 {}
 T {matches M3} 280 -255 0 0 0.2 0.2 {}
 T {estimated
 wire load} -40 5 0 0 0.2 0.2 {}
@@ -43,9 +44,9 @@ C {devices/lab_pin.sym} -50 -600 0 0 {name=p2 lab=inn}
 C {devices/lab_pin.sym} 20 -660 0 1 {name=p3 lab=tail}
 C {devices/lab_pin.sym} 130 -600 0 1 {name=p4 lab=tail}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -600 0 0 {name=M1
-L=2
-W=64
-nf=4
+L=4
+W=128
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -61,9 +62,9 @@ C {devices/lab_pin.sym} 290 -600 0 0 {name=p6 lab=inp}
 C {devices/lab_pin.sym} 360 -660 0 1 {name=p7 lab=tail}
 C {devices/lab_pin.sym} 470 -600 0 1 {name=p8 lab=tail}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 340 -600 0 0 {name=M2
-L=2
-W=64
-nf=4
+L=4
+W=128
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -80,8 +81,8 @@ C {devices/lab_pin.sym} 20 -280 0 1 {name=p11 lab=vss}
 C {devices/lab_pin.sym} 130 -340 0 1 {name=p12 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -340 0 0 {name=M3
 L=4
-W=16
-nf=2
+W=64
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -98,8 +99,8 @@ C {devices/lab_pin.sym} 360 -280 0 1 {name=p15 lab=vss}
 C {devices/lab_pin.sym} 470 -340 0 1 {name=p16 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 340 -340 0 0 {name=M4
 L=4
-W=16
-nf=2
+W=64
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {sixteen copies of M4, so
-(W/L)4/(W/L)6 = I_tail/(2 I7)
-and the systematic offset cancels} 1900 -655 0 0 0.2 0.2 {}
+T {W/L sixteen times M4, so
+(W/L)4/(W/L)6 = I_tail/(2 I7);
+L=2 keeps the gate load on o1 small} 1900 -655 0 0 0.2 0.2 {}
 T {class-A source,
 160 fingers = 160 uA} 1900 -915 0 0 0.2 0.2 {}
 T {2.9 pF MIM Miller capacitor,
@@ -15,8 +15,8 @@ T {about 3 kohm nulling resistor,
 above 1/gm6 at a fifth of its current} 1600 -365 0 0 0.2 0.2 {}
 T {low-clamp replica source} -60 -915 0 0 0.2 0.2 {}
 T {low-clamp replica} -60 -655 0 0 0.2 0.2 {}
-T {low-clamp replica: one M6 finger
-pair at 2 uA, the density of M6
+T {low-clamp replica: M4's size
+at 2 uA, the density of M6
 at a fifth of I7} -60 -395 0 0 0.2 0.2 {}
 T {low clamp on o1,
 a copy of MLR} 240 -655 0 0 0.2 0.2 {}
@@ -97,8 +97,8 @@ C {devices/lab_pin.sym} 1910 -740 0 0 {name=p2 lab=o1}
 C {devices/lab_pin.sym} 1980 -680 0 1 {name=p3 lab=vss}
 C {devices/lab_pin.sym} 2090 -740 0 1 {name=p4 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1960 -740 0 0 {name=M6
-L=4
-W=256
+L=2
+W=512
 nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -182,8 +182,8 @@ C {devices/lab_pin.sym} 20 -420 0 1 {name=p24 lab=vss}
 C {devices/lab_pin.sym} 130 -480 0 1 {name=p25 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -480 0 0 {name=MR6
 L=4
-W=16
-nf=2
+W=64
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} 1000 -680 0 1 {name=p36 lab=vss}
 C {devices/lab_pin.sym} 1110 -740 0 1 {name=p37 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 980 -740 0 0 {name=MHR
 L=4
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
