@@ -3,30 +3,31 @@ import math
 import pytest
 
 from bafsett import sensitivity
-from bafsett.sensitivity import SensitivityError
+from bafsett.netlist import NetlistError, transistors
 
 
 @pytest.fixture
 def found(cases):
-    return sensitivity.devices((cases / "sensitivity_cells.spice").read_text(),
+    return transistors((cases / "sensitivity_cells.spice").read_text(),
                                (cases / "sensitivity_top.spice").read_text())
 
 
 def test_devices_sizes_and_paths(found):
-    by_name = {device.name: device for device in found}
+    by_name = {sensitivity.name(device): device for device in found}
     assert sorted(by_name) == ["s_bias_xmpd", "s_pair_xm1", "s_pair_xm3"]
 
     pair = by_name["s_pair_xm1"]
     assert (pair.width, pair.length, pair.multiplier) == (36, 4, 1)
     assert pair.path == "m.xdut.xcore.xpair.xm1.msky130_fd_pr__pfet_g5v0d10v5"
-    assert pair.sigma_vt == pytest.approx(1e-3)
+    assert (pair.gate, pair.source, pair.body) == ("inn", "tail", "tail")
+    assert sensitivity.sigma_vt(pair) == pytest.approx(1e-3)
 
     mirror = by_name["s_pair_xm3"]
-    assert mirror.sigma_vt == pytest.approx(2e-3)
+    assert sensitivity.sigma_vt(mirror) == pytest.approx(2e-3)
 
     diode = by_name["s_bias_xmpd"]
     assert diode.multiplier == 2
-    assert diode.sigma_vt == pytest.approx(12e-3 / math.sqrt(32))
+    assert sensitivity.sigma_vt(diode) == pytest.approx(12e-3 / math.sqrt(32))
 
 
 def test_known_sigma_and_shares(found):
@@ -55,30 +56,30 @@ def test_gains_from_ngspice_print(found):
 
 
 def test_missing_result_fails(found):
-    with pytest.raises(SensitivityError, match="no result"):
+    with pytest.raises(NetlistError, match="no result"):
         sensitivity.gains_from("s_pair_xm1 = 1.0\n", found)
 
 
 def test_garbled_result_fails(found):
-    with pytest.raises(SensitivityError, match="not a number"):
+    with pytest.raises(NetlistError, match="not a number"):
         sensitivity.gains_from("s_pair_xm1 = nonsense\ns_pair_xm3 = 1\ns_bias_xmpd = 1\n", found)
 
 
 def test_no_core_fails(cases):
-    with pytest.raises(SensitivityError, match="bafsett_core"):
-        sensitivity.devices((cases / "sensitivity_cells.spice").read_text(), "* empty\n")
+    with pytest.raises(NetlistError, match="bafsett_core"):
+        transistors((cases / "sensitivity_cells.spice").read_text(), "* empty\n")
 
 
 def test_missing_cell_fails(cases):
     top = (cases / "sensitivity_top.spice").read_text().replace("bafsett_bias\n", "bafsett_other\n")
-    with pytest.raises(SensitivityError, match="bafsett_other"):
-        sensitivity.devices((cases / "sensitivity_cells.spice").read_text(), top)
+    with pytest.raises(NetlistError, match="bafsett_other"):
+        transistors((cases / "sensitivity_cells.spice").read_text(), top)
 
 
 def test_missing_length_fails(cases):
     cells = (cases / "sensitivity_cells.spice").read_text().replace("l=4.1 ", "")
-    with pytest.raises(SensitivityError, match="no w or l"):
-        sensitivity.devices(cells, (cases / "sensitivity_top.spice").read_text())
+    with pytest.raises(NetlistError, match="no w or l"):
+        transistors(cells, (cases / "sensitivity_top.spice").read_text())
 
 
 def test_without_run_folder_fails(run_module):
