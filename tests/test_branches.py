@@ -18,7 +18,8 @@ def test_only_pmos_sources_on_vdd(supplied):
 def test_leaf_sums_and_order(cases):
     found = transistors((cases / "sensitivity_cells.spice").read_text(),
                         (cases / "sensitivity_top.spice").read_text())
-    by_device = {device: value for device, value in zip(found, (10.0, 3.0, 20.0))}
+    values = {"xm1": 10.0, "xm3": 3.0, "xmpd": 20.0}
+    by_device = {device: values[device.instance] for device in found}
     for ordered in (by_device, dict(reversed(list(by_device.items())))):
         figures, table = branches.summary(ordered, 33.5)
         assert figures["input_pair_ua"] == pytest.approx(13.0)
