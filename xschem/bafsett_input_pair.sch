@@ -13,12 +13,6 @@ T {256 um2 against random offset;
 W/L=16 holds vgs near 0.9 V (fs, 105 C)
 for the pair's drain margin at 0.2 V} -60 -255 0 0 0.2 0.2 {}
 T {matches M3} 280 -255 0 0 0.2 0.2 {}
-T {estimated
-wire load} -40 5 0 0 0.2 0.2 {}
-T {estimated
-wire load} 160 5 0 0 0.2 0.2 {}
-T {the kit has no metal wire capacitance model,
-so wire loads are plain capacitors to vss} 0 70 0 0 0.3 0.3 {}
 N 20 -570 20 -540 {lab=d1}
 N -50 -600 -20 -600 {lab=inn}
 N 20 -660 20 -630 {lab=tail}
@@ -35,10 +29,6 @@ N 360 -400 360 -370 {lab=o1}
 N 290 -340 320 -340 {lab=d1}
 N 360 -310 360 -280 {lab=vss}
 N 360 -340 470 -340 {lab=vss}
-N 0 -140 0 -110 {lab=o1}
-N 0 -50 0 -20 {lab=vss}
-N 200 -140 200 -110 {lab=d1}
-N 200 -50 200 -20 {lab=vss}
 C {devices/lab_pin.sym} 20 -540 0 1 {name=p1 lab=d1}
 C {devices/lab_pin.sym} -50 -600 0 0 {name=p2 lab=inn}
 C {devices/lab_pin.sym} 20 -660 0 1 {name=p3 lab=tail}
@@ -110,18 +100,6 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
-}
-C {devices/lab_pin.sym} 0 -140 0 1 {name=p17 lab=o1}
-C {devices/lab_pin.sym} 0 -20 0 1 {name=p18 lab=vss}
-C {devices/capa.sym} 0 -80 0 0 {name=CWo1
-m=1
-value=20f
-}
-C {devices/lab_pin.sym} 200 -140 0 1 {name=p19 lab=d1}
-C {devices/lab_pin.sym} 200 -20 0 1 {name=p20 lab=vss}
-C {devices/capa.sym} 200 -80 0 0 {name=CWd1
-m=1
-value=10f
 }
 C {devices/iopin.sym} -320 -640 0 0 {name=p21 lab=vdd sim_pinnumber=1}
 C {devices/iopin.sym} -320 -600 0 0 {name=p22 lab=vss sim_pinnumber=2}
