@@ -2,8 +2,10 @@ LEAVES := bafsett_bias bafsett_input_pair bafsett_output_stage bafsett_comparato
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc --tcl 'set undo_type memory'
 CONFIG := signoff/bafsett.toml
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/bafsett_input_pair.gds
 
-.PHONY: all netlists drive test unit signoff pending clean
+.PHONY: all netlists layout picture drive test unit signoff pair pending clean
 
 all: drive
 
@@ -15,20 +17,34 @@ build/netlist/%.spice: xschem/%.sch
 	$(XSCHEM) -o build/netlist $<
 	@test -s $@ || { echo "no netlist written for $<"; exit 1; }
 
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	$(MAGIC) $< </dev/null
+	@test -s $@ || { echo "no layout written by $<"; exit 1; }
+
+picture: doc/layout_input_pair.png
+
+doc/layout_input_pair.png: build/layout/bafsett_input_pair.gds layout/snapshot.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd width=300 -r layout/snapshot.py
+
 drive: netlists
 	signoff sim $(CONFIG) drive --corner tt
 
 unit:
 	python3 -m pytest -q -p no:cacheprovider tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
+
+pair: netlists layout
+	signoff run signoff/bafsett_input_pair.toml
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: netlists unit signoff pending
+test: netlists layout unit signoff pending
 
 clean:
 	rm -rf build
