@@ -48,8 +48,8 @@ proc middle_tap {x1 x2 y contact diffusion} {
     tap_metal $x1 $y $x2 $y $diffusion
 }
 
-# one unit: dir 1 has its gate up, dir -1 is flipped with its gate down
-# near: drain, source and gate pad edges of the generated cell
+# one unit, gate up (dir 1) or flipped with its gate down (dir -1)
+# near, pad and halfpad are read off the generated cell
 proc unit {cell name x y dir near pad halfpad} {
     box ${x}um ${y}um ${x}um ${y}um
     if {$dir > 0} {getcell $cell child 0 0} else {getcell $cell v child 0 0}
@@ -80,9 +80,13 @@ load bafsett_input_pair
 
 # pair: ABBA over BAAB, A = M1 (inn, d1), B = M2 (inp, o1)
 # each unit is two fingers, source outside, so four units make nf = 8
+# rows 23 um apart leave room for the five middle tracks and the tap
+# a 10 um pitch leaves 1.13 um between diffusions
 set row_offset 11.5
 set columns {-15 -5 5 15}
 set pattern {{A B B A} {B A A B}}
+
+# every device is nearest its track in one row and farthest in the other
 set gate_track {A {21 -22} B {22 -21}}
 set drain_track {A {2 -1} B {1 -2}}
 set count {A 0 B 0}
@@ -125,6 +129,8 @@ ring -26.5 -23.5 26.5 23.5 mvnsd
 middle_tap -26.5 26.5 0 mvnsc mvnsd
 
 # mirror: ABBA over BAAB, A = M3 (diode), B = M4, source left, drain right
+# every unit faces the same way, so the current flows alike in all of them
+# its ring sits about 3 um below the pair's n-well
 set mirror_y -50
 set columns {-8.7 -2.9 2.9 8.7}
 set drain_track {A {2 -1} B {1 -2}}
