@@ -5,11 +5,11 @@ import numpy as np
 from bafsett import waveform
 from bafsett.waveform import ArgumentError, MeasurementError
 
-COLUMNS = ("time", "v(in)", "v(out)", "i(vdd)", "i_up", "i_dn")
+COLUMNS = ("time", "v(in)", "v(out)", "i(vdd)", "i_up", "i_dn", "i_low", "i_high", "i_rate")
 
 
 def measure(path, startup, settled, powerup_end):
-    time, vin, vout, supply, up, down = waveform.load(path, *COLUMNS)
+    time, vin, vout, supply, up, down, *clamps = waveform.load(path, *COLUMNS)
     if not settled:
         raise ArgumentError("no settled instants given")
     waveform.check_inside(time, [startup], "startup instant")
@@ -20,6 +20,7 @@ def measure(path, startup, settled, powerup_end):
     quiescent = np.abs(np.interp(settled, time, supply))
     auxiliary = np.abs(np.concatenate([np.interp(settled, time, up),
                                        np.interp(settled, time, down)]))
+    clamp = np.abs(np.concatenate([np.interp(settled, time, current) for current in clamps]))
 
     # both devices conducting at once is a shoot-through path while the supply and the pairs come up
     window = (time >= 0) & (time <= powerup_end)
@@ -32,6 +33,7 @@ def measure(path, startup, settled, powerup_end):
         "iq_ua": float(np.max(quiescent)) * 1e6,
         "aux_ua": float(np.max(auxiliary)) * 1e6,
         "powerup_overlap_ua": float(np.max(overlap)) * 1e6,
+        "clamp_na": float(np.max(clamp)) * 1e9,
     }
 
 

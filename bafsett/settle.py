@@ -11,6 +11,8 @@ FOLLOW_LIMIT = 0.050
 SETTLED_MARGIN = 1e-6
 MIN_STEP = 0.1
 EDGE_GUARD = 50e-9
+BOOST_ON = 1e-6
+COLUMNS = ("time", "v(in)", "v(out)", "o1", "i_up", "i_m6")
 
 
 def edges(time, vin):
@@ -69,8 +71,16 @@ def settling(kind, time, vin, vout, start):
     return leaves - start
 
 
+def rising_boost(pull_up):
+    # the boost acts from the first to the last sample with the pull-up above 1 uA
+    on = np.flatnonzero(pull_up > BOOST_ON)
+    if on.size == 0:
+        raise MeasurementError("rising edge: the pull-up never reaches 1 uA, no boost to measure")
+    return slice(on[0], on[-1] + 1)
+
+
 def measure(path):
-    time, vin, vout = waveform.load(path, "time", "v(in)", "v(out)")
+    time, vin, vout, o1, pull_up, m6 = waveform.load(path, *COLUMNS)
     rise, fall = edges(time, vin)
 
     rising = segment(time, rise, fall if fall > rise else None)
@@ -80,11 +90,26 @@ def measure(path):
 
     pin = vout[rising]
     overshoot = max(0.0, float(np.max(pin - pin[-1])))
+    pin = vout[falling]
+    undershoot = max(0.0, float(np.max(pin[-1] - pin)))
+
+    # M6 and o1 settled just ahead of the rising edge, then while the rising boost acts
+    before = rise - EDGE_GUARD
+    waveform.check_inside(time, [before], "instant ahead of the rising edge")
+    m6_settled = float(np.interp(before, time, m6))
+    o1_settled = float(np.interp(before, time, o1))
+    boost = rising_boost(pull_up[rising])
+    m6_boost = m6[rising][boost]
 
     return {
         "rise_us": rise_time * 1e6,
         "fall_us": fall_time * 1e6,
         "overshoot_mv": overshoot * 1e3,
+        "fall_overshoot_mv": undershoot * 1e3,
+        "m6_settled_ua": m6_settled * 1e6,
+        "m6_peak_ua": float(np.max(m6_boost)) * 1e6,
+        "m6_least_ua": float(np.min(m6_boost)) * 1e6,
+        "o1_rise_mv": (float(np.max(o1[rising][boost])) - o1_settled) * 1e3,
     }
 
 

@@ -10,7 +10,7 @@ rin src in 1k
 xdut vdd 0 ibias in out bafsett
 xline out far dataline
 
-.save v(in) v(out) @m.xdut.xcore.xaux.xmap.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xcore.xaux.xman.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xout.xm6.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save v(in) v(out) v(xdut.xcore.o1) @m.xdut.xcore.xaux.xmap.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xcore.xaux.xman.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xout.xm6.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 .control
 set wr_singlescale
@@ -19,14 +19,13 @@ tran 2n 50u
 let i_up = abs(@m.xdut.xcore.xaux.xmap.msky130_fd_pr__pfet_g5v0d10v5[id])
 let i_dn = abs(@m.xdut.xcore.xaux.xman.msky130_fd_pr__nfet_g5v0d10v5[id])
 let i_m6 = abs(@m.xdut.xcore.xout.xm6.msky130_fd_pr__nfet_g5v0d10v5[id])
-wrdata settle.txt v(in) v(out) i_up i_dn i_m6
+let o1 = v(xdut.xcore.o1)
+wrdata settle.txt v(in) v(out) o1 i_up i_dn i_m6
 
 * opposite device during each edge
 meas tran dn_on_rise max i_dn from=20u to=35u
 meas tran up_on_fall max i_up from=35u to=50u
-meas tran m6_rise max i_m6 from=20u to=22u
 let overlap_ua = 1e6*max(dn_on_rise, up_on_fall)
-let m6_peak_ua = 1e6*m6_rise
-print overlap_ua m6_peak_ua
+print overlap_ua
 .endc
 .end

@@ -9,9 +9,9 @@ SETTLED = [60e-6, 80e-6]
 
 @pytest.mark.parametrize("name, expected", [
     ("idle_low.txt", {"startup_mv": 4.0, "iq_ua": 350.0, "aux_ua": 0.6,
-                      "powerup_overlap_ua": 12.0}),
+                      "powerup_overlap_ua": 12.0, "clamp_na": 4.5}),
     ("idle_high.txt", {"startup_mv": 6.0, "iq_ua": 360.0, "aux_ua": 0.9,
-                       "powerup_overlap_ua": 20.0}),
+                       "powerup_overlap_ua": 20.0, "clamp_na": 3.5}),
 ])
 def test_figures_are_magnitudes(cases, name, expected):
     result = idle.measure(cases / name, 40e-6, SETTLED, 20e-6)
@@ -35,6 +35,11 @@ def test_instants_outside_data_raise(cases, startup, settled, powerup_end):
         idle.measure(cases / "idle_low.txt", startup, settled, powerup_end)
 
 
+def test_missing_clamp_column_raises(cases):
+    with pytest.raises(ExtractionError, match="i_low"):
+        idle.measure(cases / "settle_exponential.txt", 10e-6, [20e-6], 5e-6)
+
+
 def test_missing_current_column_raises(cases):
     with pytest.raises(ExtractionError, match="i_up"):
         idle.measure(cases / "drive_low.txt", 10e-6, [20e-6], 5e-6)
@@ -44,7 +49,8 @@ def test_cli_prints_figures(cases, run_module):
     result = run_module("idle", "--startup", "40e-6", "--settled", "60e-6,80e-6",
                         "--powerup-end", "20e-6", cases / "idle_high.txt")
     assert result.returncode == 0, result.stderr
-    assert figure_names(result.stdout) == ["startup_mv", "iq_ua", "aux_ua", "powerup_overlap_ua"]
+    assert figure_names(result.stdout) == ["startup_mv", "iq_ua", "aux_ua", "powerup_overlap_ua",
+                                          "clamp_na"]
     assert figures(result.stdout)["startup_mv"] == pytest.approx(6.0, abs=1e-6)
 
 

@@ -62,13 +62,46 @@ def test_pin_moving_ahead_of_the_next_crossing(cases):
     assert result["rise_us"] == pytest.approx(reference["rise_us"], rel=1e-3)
 
 
+def test_falling_undershoot_is_a_positive_magnitude(cases):
+    tau, omega = 0.5e-6, 2e6
+    held = HIGH - (HIGH - LOW) * math.exp(-(FALL_AT - RISE_AT) / RISE_TAU)
+
+    def pin(elapsed):
+        return LOW + (held - LOW) * np.exp(-elapsed / tau) * np.cos(omega * elapsed)
+
+    lowest_at = (math.pi - math.atan(1 / (omega * tau))) / omega
+    undershoot = pin(FALL_SPAN) - pin(lowest_at)
+
+    result = settle.measure(cases / "settle_fall_ringing.txt")
+    assert result["fall_overshoot_mv"] == pytest.approx(undershoot * 1e3, rel=1e-3)
+    assert result["overshoot_mv"] == 0.0
+
+    # the rising ring must not show up as a falling undershoot
+    assert settle.measure(cases / "settle_ringing.txt")["fall_overshoot_mv"] == 0.0
+
+
+@pytest.mark.parametrize("name, peak, least", [
+    ("settle_exponential.txt", 250.0, 30.0),
+    ("settle_m6_late_peak.txt", 260.0, 25.0),
+])
+def test_m6_extremes_inside_the_rising_boost(cases, name, peak, least):
+    # M6 dips to 5 uA before the boost and peaks at 400 uA after it, both outside the window
+    result = settle.measure(cases / name)
+    assert result["m6_settled_ua"] == pytest.approx(170.0, rel=1e-6)
+    assert result["m6_peak_ua"] == pytest.approx(peak, rel=1e-6)
+    assert result["m6_least_ua"] == pytest.approx(least, rel=1e-6)
+    assert result["o1_rise_mv"] == pytest.approx(40.0, rel=1e-6)
+
+
 FAILING = [
     ("settle_ramping.txt", "still leaves the band"),
     ("settle_not_following.txt", "does not follow"),
     ("settle_one_edge.txt", "no falling edge"),
     ("settle_empty.txt", "empty"),
     ("settle_garbled_text.txt", "not a number"),
-    ("settle_garbled_ragged.txt", "2 values for 3 columns"),
+    ("settle_garbled_ragged.txt", "5 values for 6 columns"),
+    ("settle_no_boost.txt", "never reaches 1 uA"),
+    ("settle_no_m6.txt", "no column i_m6"),
 ]
 
 
@@ -89,6 +122,8 @@ def test_bad_waveform_fails_cli(cases, run_module, name):
 def test_cli_prints_figures(cases, run_module):
     result = run_module("settle", cases / "settle_exponential.txt")
     assert result.returncode == 0, result.stderr
-    assert figure_names(result.stdout) == ["rise_us", "fall_us", "overshoot_mv"]
+    assert figure_names(result.stdout) == [
+        "rise_us", "fall_us", "overshoot_mv", "fall_overshoot_mv",
+        "m6_settled_ua", "m6_peak_ua", "m6_least_ua", "o1_rise_mv"]
     assert figures(result.stdout)["rise_us"] == pytest.approx(
         settled_exponential(HIGH - LOW, RISE_TAU, RISE_SPAN) * 1e6, rel=1e-3)

@@ -5,7 +5,10 @@ V {}
 S {}
 E {}
 T {reference diode, ten 1 uA fingers
-of W=4 L=2} -60 -515 0 0 0.2 0.2 {}
+of W=11 L=4: L=4 halves the
+channel-length error of M7 and
+the tail, W=11 keeps vbp where
+the L=8 comparator sources expect it} -60 -515 0 0 0.2 0.2 {}
 T {5 kohm poly, with the mirror
 gates it filters the vbp line} 240 -485 0 0 0.2 0.2 {}
 T {input tail,
@@ -52,8 +55,8 @@ C {devices/lab_pin.sym} -50 -600 0 0 {name=p2 lab=ibias}
 C {devices/lab_pin.sym} 20 -660 0 1 {name=p3 lab=vdd}
 C {devices/lab_pin.sym} 130 -600 0 1 {name=p4 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -600 0 0 {name=MPD
-L=2
-W=40
+L=4
+W=110
 nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -79,8 +82,8 @@ C {devices/lab_pin.sym} 550 -600 0 0 {name=p9 lab=vbp}
 C {devices/lab_pin.sym} 620 -660 0 1 {name=p10 lab=vdd}
 C {devices/lab_pin.sym} 730 -600 0 1 {name=p11 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -600 0 0 {name=MPT
-L=2
-W=80
+L=4
+W=220
 nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 

@@ -61,16 +61,34 @@ def settle_pin(time, rise, fall):
     return pin
 
 
-def settle_columns(rise, fall, step=10e-9, falls=True):
+# M6 settles at 170 uA, and its extremes inside the boost sit on flat steps so
+# that sampling cannot miss them; the values outside the boost must be ignored
+BOOST = [(0, 0), (20, 0), (40, 300), (600, 300), (800, 0)]
+M6_EARLY_PEAK = [(0, 170), (10, 5), (18, 100), (90, 250), (120, 250), (390, 30), (420, 30),
+                 (700, 60), (800, 100), (900, 400), (1500, 160)]
+M6_LATE_PEAK = [(0, 170), (10, 5), (18, 100), (90, 25), (120, 25), (390, 260), (420, 260),
+                (700, 60), (800, 100), (900, 400), (1500, 160)]
+O1 = [(0, 0.88), (10, 0.60), (18, 0.85), (90, 0.92), (120, 0.92), (400, 0.75), (800, 0.85),
+      (900, 1.0), (1500, 0.88)]
+
+
+def after_rise(time, points, scale):
+    shifted = [(RISE_AT + offset * 1e-9, value * scale) for offset, value in points]
+    return pwl(time, [(0, points[0][1] * scale)] + shifted + [(END, points[-1][1] * scale)])
+
+
+def settle_columns(rise, fall, step=10e-9, falls=True, m6=M6_EARLY_PEAK):
     time = np.arange(round(END / step) + 1) * step
     return {"time": time, "v(in)": settle_input(time, falls),
-            "v(out)": settle_pin(time, rise, fall)}
+            "v(out)": settle_pin(time, rise, fall), "o1": after_rise(time, O1, 1),
+            "i_up": after_rise(time, BOOST, 1e-6), "i_m6": after_rise(time, m6, 1e-6)}
 
 
 def settle_cases():
     rise = lambda time: exponential(time, RISE_AT, LOW, HIGH, 1.2e-6)
     fall = lambda time, held: exponential(time, FALL_AT, held, LOW, 0.6e-6)
     ring = lambda time: ringing(time, RISE_AT, LOW, HIGH, 0.5e-6, 2e6)
+    fall_ring = lambda time, held: ringing(time, FALL_AT, held, LOW, 0.5e-6, 2e6)
     short = lambda time: exponential(time, RISE_AT, LOW, HIGH - 0.1, 1.2e-6)
     ramp = lambda time, held: held + (LOW - held) * (time - FALL_AT) / (END - FALL_AT)
     stay = lambda time, held: rise(time)
@@ -82,6 +100,14 @@ def settle_cases():
                                           early["v(out)"][moving][0], LOW, 20e-9)
     write("settle_early_pin.txt", early)
     write("settle_ringing.txt", settle_columns(ring, fall))
+    write("settle_fall_ringing.txt", settle_columns(rise, fall_ring))
+    write("settle_m6_late_peak.txt", settle_columns(rise, fall, m6=M6_LATE_PEAK))
+    quiet = settle_columns(rise, fall)
+    quiet["i_up"] = np.minimum(quiet["i_up"], 0.5e-6)
+    write("settle_no_boost.txt", quiet)
+    blind = settle_columns(rise, fall)
+    del blind["i_m6"]
+    write("settle_no_m6.txt", blind)
     write("settle_ramping.txt", settle_columns(rise, ramp, step=50e-9))
     write("settle_not_following.txt", settle_columns(short, fall, step=50e-9))
     write("settle_one_edge.txt", settle_columns(rise, stay, step=50e-9, falls=False))
@@ -162,7 +188,7 @@ def drive_cases():
 
 # idle: supply ramps over 0 to 20 us, checked at 40 us, settled at 60 and 80 us
 
-def idle_case(name, error, supply, up, down):
+def idle_case(name, error, supply, up, down, low, high, rate):
     time = np.arange(1001) * 100e-9
     scale = lambda points: [(t * 1e-6, value) for t, value in points]
     vout = pwl(time, scale([(0, 0), (5, 0), (25, 2.6), (35, 2.5 + error * 1e-3), (100, 2.5 + error * 1e-3)]))
@@ -173,6 +199,9 @@ def idle_case(name, error, supply, up, down):
         "i(vdd)": pwl(time, scale(supply)) * 1e-6,
         "i_up": pwl(time, scale(up)) * 1e-6,
         "i_dn": pwl(time, scale(down)) * 1e-6,
+        "i_low": pwl(time, scale(low)) * 1e-9,
+        "i_high": pwl(time, scale(high)) * 1e-9,
+        "i_rate": pwl(time, scale(rate)) * 1e-9,
     })
 
 
@@ -186,6 +215,9 @@ def idle_cases():
             (30, 0.2), (100, 0.2)],
         down=[(0, 0), (8, 0), (9, -12), (14, -12), (15, 0), (24, 0), (25, -50), (27, -50),
               (28, 0), (30, -0.6), (60, -0.6), (80, -0.5), (100, -0.5)],
+        low=[(0, 0), (24, 0), (25, 2000), (28, 0), (60, -3), (80, 1), (100, 1)],
+        high=[(0, 0), (24, 0), (25, -900), (28, 0), (60, 2), (80, -4.5), (100, -4.5)],
+        rate=[(0, 0), (24, 0), (25, 50000), (28, 0), (60, 1), (100, 1)],
     )
     idle_case(
         "idle_high.txt", 6.0,
@@ -194,6 +226,9 @@ def idle_cases():
             (27, 0), (30, -0.3), (60, -0.3), (80, -0.9), (100, -0.9)],
         down=[(0, 0), (2, 0), (3, 25), (14, 25), (15, 0), (23, 0), (24, 40), (26, 40), (27, 0),
               (30, 0.4), (100, 0.4)],
+        low=[(0, 0), (24, 0), (25, -2000), (28, 0), (60, 3.5), (80, 0.5), (100, 0.5)],
+        high=[(0, 0), (24, 0), (25, 900), (28, 0), (60, -1), (80, 2.5), (100, 2.5)],
+        rate=[(0, 0), (24, 0), (25, 50000), (28, 0), (60, -1), (100, -1)],
     )
 
 
