@@ -7,6 +7,9 @@ E {}
 T {pull-up, 40 times MRD, sized for the
 line current plus M6's clamped current} -60 -515 0 0 0.2 0.2 {}
 T {pull-down, 20 times MFD} -60 -255 0 0 0.2 0.2 {}
+T {2.9 pF on each gate: the boost
+ramps over about 0.1 us, so the pin's
+lift couples little into o1 through CC} 160 -515 0 0 0.2 0.2 {}
 T {estimated
 wire load} 300 -255 0 0 0.2 0.2 {}
 T {the kit has no metal wire capacitance model,
@@ -20,6 +23,10 @@ N -50 -340 -20 -340 {lab=dn}
 N 20 -310 20 -280 {lab=vss}
 N 20 -340 130 -340 {lab=vss}
 N 340 -400 340 -370 {lab=out}
+N 200 -660 200 -630 {lab=vdd}
+N 200 -570 200 -540 {lab=up_n}
+N 200 -400 200 -370 {lab=dn}
+N 200 -310 200 -280 {lab=vss}
 N 340 -310 340 -280 {lab=vss}
 C {devices/lab_pin.sym} 20 -540 0 1 {name=p1 lab=out}
 C {devices/lab_pin.sym} -50 -600 0 0 {name=p2 lab=up_n}
@@ -63,6 +70,12 @@ C {devices/capa.sym} 340 -340 0 0 {name=CWout
 m=1
 value=30f
 }
+C {devices/lab_pin.sym} 200 -660 0 1 {name=p16 lab=vdd}
+C {devices/lab_pin.sym} 200 -540 0 1 {name=p17 lab=up_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -600 0 0 {name=CU model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 -400 0 1 {name=p18 lab=dn}
+C {devices/lab_pin.sym} 200 -280 0 1 {name=p19 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -340 0 0 {name=CD model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {devices/iopin.sym} -320 -640 0 0 {name=p11 lab=vdd sim_pinnumber=1}
 C {devices/iopin.sym} -320 -600 0 0 {name=p12 lab=vss sim_pinnumber=2}
 C {devices/ipin.sym} -320 -560 0 0 {name=p13 lab=up_n sim_pinnumber=3}

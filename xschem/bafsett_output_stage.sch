@@ -32,7 +32,7 @@ T {x20, up to 40 uA from o1} 2440 -655 0 0 0.2 0.2 {}
 T {rising-pin clamp: the pin's rise through CK
 turns MKC on, which takes most of
 the Miller current off o1 while the boost lifts the pin} 2760 -1250 0 0 0.2 0.2 {}
-T {0.29 pF, a tenth of CC} 2840 -915 0 0 0.2 0.2 {}
+T {0.29 pF, a fifth of CC} 2840 -915 0 0 0.2 0.2 {}
 T {x10} 3140 -655 0 0 0.2 0.2 {}
 T {0.25 uA holds hk at vss and
 restores it after a falling edge} 2840 -395 0 0 0.2 0.2 {}
@@ -42,8 +42,8 @@ L=4 bias diode: 160 uA mid-range,
 T {W/L sixteen times M4, so
 (W/L)4/(W/L)6 = I_tail/(2 I7);
 L=2 keeps the gate load on o1 small} 3640 -655 0 0 0.2 0.2 {}
-T {2.9 pF MIM Miller capacitor;
-half of it doubles the falling undershoot} 3340 -625 0 0 0.2 0.2 {}
+T {1.5 pF MIM Miller capacitor, small so that
+the boosted pin lifts o1 little; unity gain 5 to 9 MHz} 3340 -625 0 0 0.2 0.2 {}
 T {about 3 kohm nulling resistor,
 above 1/gm6 at a fifth of its current} 3340 -365 0 0 0.2 0.2 {}
 T {estimated
@@ -622,7 +622,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 3400 -770 0 1 {name=p103 lab=o1}
 C {devices/lab_pin.sym} 3400 -650 0 1 {name=p104 lab=cz}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 -710 0 0 {name=CC model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 -710 0 0 {name=CC model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3400 -510 0 1 {name=p105 lab=out}
 C {devices/lab_pin.sym} 3400 -390 0 1 {name=p106 lab=cz}
 C {devices/lab_pin.sym} 3350 -450 0 0 {name=p107 lab=vss}
