@@ -79,6 +79,17 @@ def rising_boost(pull_up):
     return slice(on[0], on[-1] + 1)
 
 
+def handover(pull_up, boost, settled):
+    # from the boost's peak on, once the pull-up carries less than M6's settled current
+    window = np.arange(boost.start, boost.stop)
+    peak = window[np.argmax(pull_up[window])]
+    late = window[(window > peak) & (pull_up[window] <= settled)]
+    if late.size == 0:
+        raise MeasurementError(
+            "rising edge: the pull-up never falls below M6's settled current inside the boost")
+    return late
+
+
 def measure(path):
     time, vin, vout, o1, pull_up, m6 = waveform.load(path, *COLUMNS)
     rise, fall = edges(time, vin)
@@ -100,6 +111,7 @@ def measure(path):
     o1_settled = float(np.interp(before, time, o1))
     boost = rising_boost(pull_up[rising])
     m6_boost = m6[rising][boost]
+    m6_handover = m6[rising][handover(pull_up[rising], boost, m6_settled)]
 
     return {
         "rise_us": rise_time * 1e6,
@@ -108,7 +120,7 @@ def measure(path):
         "fall_overshoot_mv": undershoot * 1e3,
         "m6_settled_ua": m6_settled * 1e6,
         "m6_peak_ua": float(np.max(m6_boost)) * 1e6,
-        "m6_least_ua": float(np.min(m6_boost)) * 1e6,
+        "m6_least_ua": float(np.min(m6_handover)) * 1e6,
         "o1_rise_mv": (float(np.max(o1[rising][boost])) - o1_settled) * 1e3,
     }
 

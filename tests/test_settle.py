@@ -81,11 +81,12 @@ def test_falling_undershoot_is_a_positive_magnitude(cases):
 
 
 @pytest.mark.parametrize("name, peak, least", [
-    ("settle_exponential.txt", 250.0, 30.0),
-    ("settle_m6_late_peak.txt", 260.0, 25.0),
+    ("settle_exponential.txt", 250.0, 40.0),
+    ("settle_m6_late_peak.txt", 260.0, 35.0),
 ])
 def test_m6_extremes_inside_the_rising_boost(cases, name, peak, least):
-    # M6 dips to 5 uA before the boost and peaks at 400 uA after it, both outside the window
+    # M6 dips to 5 uA before the boost and peaks at 400 uA after it, both outside the window;
+    # the mid-boost dip (30 or 25 uA) lies before the handover
     result = settle.measure(cases / name)
     assert result["m6_settled_ua"] == pytest.approx(170.0, rel=1e-6)
     assert result["m6_peak_ua"] == pytest.approx(peak, rel=1e-6)
@@ -101,6 +102,7 @@ FAILING = [
     ("settle_garbled_text.txt", "not a number"),
     ("settle_garbled_ragged.txt", "5 values for 6 columns"),
     ("settle_no_boost.txt", "never reaches 1 uA"),
+    ("settle_abrupt_release.txt", "never falls below"),
     ("settle_no_m6.txt", "no column i_m6"),
 ]
 

@@ -62,12 +62,14 @@ def settle_pin(time, rise, fall):
 
 
 # M6 settles at 170 uA, and its extremes inside the boost sit on flat steps so
-# that sampling cannot miss them; the values outside the boost must be ignored
+# that sampling cannot miss them; the values outside the boost must be ignored,
+# and so must the mid-boost dip for the least current, which is read only once
+# the pull-up has fallen below 170 uA (after 687 ns)
 BOOST = [(0, 0), (20, 0), (40, 300), (600, 300), (800, 0)]
 M6_EARLY_PEAK = [(0, 170), (10, 5), (18, 100), (90, 250), (120, 250), (390, 30), (420, 30),
-                 (700, 60), (800, 100), (900, 400), (1500, 160)]
+                 (680, 45), (700, 40), (790, 40), (800, 100), (900, 400), (1500, 160)]
 M6_LATE_PEAK = [(0, 170), (10, 5), (18, 100), (90, 25), (120, 25), (390, 260), (420, 260),
-                (700, 60), (800, 100), (900, 400), (1500, 160)]
+                (680, 45), (700, 35), (790, 35), (800, 100), (900, 400), (1500, 160)]
 O1 = [(0, 0.88), (10, 0.60), (18, 0.85), (90, 0.92), (120, 0.92), (400, 0.75), (800, 0.85),
       (900, 1.0), (1500, 0.88)]
 
@@ -102,6 +104,9 @@ def settle_cases():
     write("settle_ringing.txt", settle_columns(ring, fall))
     write("settle_fall_ringing.txt", settle_columns(rise, fall_ring))
     write("settle_m6_late_peak.txt", settle_columns(rise, fall, m6=M6_LATE_PEAK))
+    abrupt = settle_columns(rise, fall)
+    abrupt["i_up"] = after_rise(abrupt["time"], [(0, 0), (20, 0), (40, 300), (600, 300), (601, 0)], 1e-6)
+    write("settle_abrupt_release.txt", abrupt)
     quiet = settle_columns(rise, fall)
     quiet["i_up"] = np.minimum(quiet["i_up"], 0.5e-6)
     write("settle_no_boost.txt", quiet)
