@@ -2,10 +2,11 @@ LEAVES := bafsett_bias bafsett_input_pair bafsett_output_stage bafsett_comparato
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc --tcl 'set undo_type memory'
 CONFIG := signoff/bafsett.toml
+CONFIGS := signoff/bafsett.toml signoff/bafsett_crossed.toml signoff/bafsett_input_pair.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/bafsett_input_pair.gds
 
-.PHONY: all netlists layout picture drive test unit signoff pair pending clean
+.PHONY: all netlists layout picture drive test unit signoff pair crossed pending clean
 
 all: drive
 
@@ -34,11 +35,17 @@ drive: netlists
 unit:
 	python3 -m pytest -q -p no:cacheprovider tests
 
+# every configuration runs; make fails after the last if any failed
 signoff: netlists layout
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 pair: netlists layout
 	signoff run signoff/bafsett_input_pair.toml
+
+crossed: netlists layout
+	signoff run signoff/bafsett_crossed.toml
 
 pending:
 	@echo "== signoff/pending"
