@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {pull-up, 40 times MRD, sized for the
+T {pull-up, 64 times MRD, sized for the
 line current plus M6's clamped current} -60 -515 0 0 0.2 0.2 {}
-T {pull-down, 20 times MFD} -60 -255 0 0 0.2 0.2 {}
+T {pull-down, 40 times MFD} -60 -255 0 0 0.2 0.2 {}
 T {estimated
 wire load} 300 -255 0 0 0.2 0.2 {}
 T {the kit has no metal wire capacitance model,

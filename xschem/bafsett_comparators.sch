@@ -8,47 +8,56 @@ T {split 10 uA tail,
 L=8 fingers} -60 -1015 0 0 0.2 0.2 {}
 T {split 10 uA tail,
 L=8 fingers} 300 -1015 0 0 0.2 0.2 {}
-T {60 kohm poly between the sources sets
-the linear range, about 0.6 V, and with
-the mirror ratio the 80 mV dead zone} 140 -755 0 0 0.2 0.2 {}
-T {comparator pair, PMOS
-for inputs down to 0.2 V} -60 -495 0 0 0.2 0.2 {}
-T {comparator pair, PMOS
-for inputs down to 0.2 V} 300 -495 0 0 0.2 0.2 {}
-T {L=8 diode, matches
-the mirror outputs} -60 -235 0 0 0.2 0.2 {}
-T {L=8 diode, matches
-the mirror outputs} 300 -235 0 0 0.2 0.2 {}
+T {24 kohm poly between the
+sources, low so that the offset
+currents stand well clear of
+fold mismatch at the edge} 140 -755 0 0 0.2 0.2 {}
+T {comparator pair, PMOS for
+inputs down to 0.2 V, area
+for the edge spread} -60 -495 0 0 0.2 0.2 {}
+T {comparator pair, PMOS for
+inputs down to 0.2 V, area
+for the edge spread} 300 -495 0 0 0.2 0.2 {}
+T {W/L=12 diode, low vgs keeps
+the pair saturated at 0.2 V} -60 -235 0 0 0.2 0.2 {}
+T {W/L=12 diode, low vgs keeps
+the pair saturated at 0.2 V} 300 -235 0 0 0.2 0.2 {}
 T {split 10 uA tail,
 L=8 fingers} 1800 -1015 0 0 0.2 0.2 {}
 T {split 10 uA tail,
 L=8 fingers} 1440 -1015 0 0 0.2 0.2 {}
-T {60 kohm poly between the sources sets
-the linear range, about 0.6 V, and with
-the mirror ratio the 80 mV dead zone} 1640 -755 0 0 0.2 0.2 {}
-T {comparator pair, PMOS
-for inputs down to 0.2 V} 1800 -495 0 0 0.2 0.2 {}
-T {comparator pair, PMOS
-for inputs down to 0.2 V} 1440 -495 0 0 0.2 0.2 {}
-T {L=8 diode, matches
-the mirror outputs} 1800 -235 0 0 0.2 0.2 {}
-T {L=8 diode, matches
-the mirror outputs} 1440 -235 0 0 0.2 0.2 {}
-T {rising pull-down,
-copy of MNrB} 660 -235 0 0 0.2 0.2 {}
-T {1 uA standing push, holds up_n
-at vdd while the pair is starved} 660 -1015 0 0 0.2 0.2 {}
-T {aux gate diode, 1/40
-of the auxiliary PMOS} 1020 -1015 0 0 0.2 0.2 {}
-T {fold: copies the falling
-side's current} 2160 -235 0 0 0.2 0.2 {}
-T {fold: diode that mirrors
-it up to dn} 2160 -1015 0 0 0.2 0.2 {}
+T {24 kohm poly between the
+sources, low so that the offset
+currents stand well clear of
+fold mismatch at the edge} 1640 -755 0 0 0.2 0.2 {}
+T {comparator pair, PMOS for
+inputs down to 0.2 V, area
+for the edge spread} 1800 -495 0 0 0.2 0.2 {}
+T {comparator pair, PMOS for
+inputs down to 0.2 V, area
+for the edge spread} 1440 -495 0 0 0.2 0.2 {}
+T {W/L=12 diode, low vgs keeps
+the pair saturated at 0.2 V} 1800 -235 0 0 0.2 0.2 {}
+T {W/L=12 diode, low vgs keeps
+the pair saturated at 0.2 V} 1440 -235 0 0 0.2 0.2 {}
+T {rising pull-down, half of MNrB
+to save supply current} 660 -235 0 0 0.2 0.2 {}
+T {1.5 uA standing push, most of
+the rising offset, holds up_n at
+vdd while the pair is starved} 660 -1015 0 0 0.2 0.2 {}
+T {aux gate diode, 1/64 of the
+auxiliary PMOS, boost near 1.4 mS} 1020 -1015 0 0 0.2 0.2 {}
+T {fold: half of the
+in-side current} 2160 -235 0 0 0.2 0.2 {}
+T {fold: diode that mirrors it
+up to dn, L=16 to match at
+half current} 2160 -1015 0 0 0.2 0.2 {}
 T {fold: drives the falling
 side's current into dn} 2520 -1015 0 0 0.2 0.2 {}
-T {1 uA standing pull, holds dn
-at vss while the pair is starved} 2520 -235 0 0 0.2 0.2 {}
-T {aux gate diode, 1/20
+T {1.5 uA standing pull, most of
+the falling offset, holds dn at
+vss while the pair is starved} 2520 -235 0 0 0.2 0.2 {}
+T {aux gate diode, 1/40
 of the auxiliary NMOS} 2880 -235 0 0 0.2 0.2 {}
 T {estimated
 wire load} -40 25 0 0 0.2 0.2 {}
@@ -223,7 +232,7 @@ C {devices/lab_pin.sym} 200 -900 0 1 {name=p10 lab=srb}
 C {devices/lab_pin.sym} 150 -840 0 0 {name=p11 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 200 -840 0 0 {name=RSr
 W=0.35
-L=60
+L=24
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -232,9 +241,9 @@ C {devices/lab_pin.sym} -50 -580 0 0 {name=p13 lab=in}
 C {devices/lab_pin.sym} 20 -640 0 1 {name=p14 lab=sra}
 C {devices/lab_pin.sym} 130 -580 0 1 {name=p15 lab=sra}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -580 0 0 {name=MrA
-L=2
-W=32
-nf=2
+L=4
+W=64
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -250,9 +259,9 @@ C {devices/lab_pin.sym} 310 -580 0 0 {name=p17 lab=sense}
 C {devices/lab_pin.sym} 380 -640 0 1 {name=p18 lab=srb}
 C {devices/lab_pin.sym} 490 -580 0 1 {name=p19 lab=srb}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 -580 0 0 {name=MrB
-L=2
-W=32
-nf=2
+L=4
+W=64
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -269,8 +278,8 @@ C {devices/lab_pin.sym} 20 -260 0 1 {name=p22 lab=vss}
 C {devices/lab_pin.sym} 130 -320 0 1 {name=p23 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -320 0 0 {name=MNrA
 L=8
-W=16
-nf=2
+W=96
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -287,8 +296,8 @@ C {devices/lab_pin.sym} 380 -260 0 1 {name=p26 lab=vss}
 C {devices/lab_pin.sym} 490 -320 0 1 {name=p27 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 -320 0 0 {name=MNrB
 L=8
-W=16
-nf=2
+W=96
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -340,7 +349,7 @@ C {devices/lab_pin.sym} 1700 -900 0 1 {name=p37 lab=sfb}
 C {devices/lab_pin.sym} 1650 -840 0 0 {name=p38 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 1700 -840 0 0 {name=RSf
 W=0.35
-L=60
+L=24
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -349,9 +358,9 @@ C {devices/lab_pin.sym} 1810 -580 0 0 {name=p40 lab=in}
 C {devices/lab_pin.sym} 1880 -640 0 1 {name=p41 lab=sfa}
 C {devices/lab_pin.sym} 1990 -580 0 1 {name=p42 lab=sfa}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1860 -580 0 0 {name=MfA
-L=2
-W=32
-nf=2
+L=4
+W=64
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -367,9 +376,9 @@ C {devices/lab_pin.sym} 1450 -580 0 0 {name=p44 lab=sense}
 C {devices/lab_pin.sym} 1520 -640 0 1 {name=p45 lab=sfb}
 C {devices/lab_pin.sym} 1630 -580 0 1 {name=p46 lab=sfb}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -580 0 0 {name=MfB
-L=2
-W=32
-nf=2
+L=4
+W=64
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -386,8 +395,8 @@ C {devices/lab_pin.sym} 1880 -260 0 1 {name=p49 lab=vss}
 C {devices/lab_pin.sym} 1990 -320 0 1 {name=p50 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1860 -320 0 0 {name=MNfA
 L=8
-W=16
-nf=2
+W=96
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -404,8 +413,8 @@ C {devices/lab_pin.sym} 1520 -260 0 1 {name=p53 lab=vss}
 C {devices/lab_pin.sym} 1630 -320 0 1 {name=p54 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -320 0 0 {name=MNfB
 L=8
-W=16
-nf=2
+W=96
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -422,7 +431,7 @@ C {devices/lab_pin.sym} 740 -260 0 1 {name=p57 lab=vss}
 C {devices/lab_pin.sym} 850 -320 0 1 {name=p58 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 -320 0 0 {name=MRO
 L=8
-W=16
+W=48
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -440,8 +449,8 @@ C {devices/lab_pin.sym} 740 -1160 0 1 {name=p61 lab=vdd}
 C {devices/lab_pin.sym} 850 -1100 0 1 {name=p62 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -1100 0 0 {name=MRS
 L=8
-W=20
-nf=1
+W=36
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -458,7 +467,7 @@ C {devices/lab_pin.sym} 1100 -1160 0 1 {name=p65 lab=vdd}
 C {devices/lab_pin.sym} 1210 -1100 0 1 {name=p66 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 -1100 0 0 {name=MRD
 L=0.5
-W=2
+W=1.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -476,7 +485,7 @@ C {devices/lab_pin.sym} 2240 -260 0 1 {name=p69 lab=vss}
 C {devices/lab_pin.sym} 2350 -320 0 1 {name=p70 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2220 -320 0 0 {name=MFM
 L=8
-W=16
+W=48
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -493,7 +502,7 @@ C {devices/lab_pin.sym} 2170 -1100 0 0 {name=p72 lab=dfm}
 C {devices/lab_pin.sym} 2240 -1160 0 1 {name=p73 lab=vdd}
 C {devices/lab_pin.sym} 2350 -1100 0 1 {name=p74 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2220 -1100 0 0 {name=MFP
-L=8
+L=16
 W=20
 nf=2
 mult=1
@@ -511,7 +520,7 @@ C {devices/lab_pin.sym} 2530 -1100 0 0 {name=p76 lab=dfm}
 C {devices/lab_pin.sym} 2600 -1160 0 1 {name=p77 lab=vdd}
 C {devices/lab_pin.sym} 2710 -1100 0 1 {name=p78 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2580 -1100 0 0 {name=MFO
-L=8
+L=16
 W=20
 nf=2
 mult=1
@@ -530,7 +539,7 @@ C {devices/lab_pin.sym} 2600 -260 0 1 {name=p81 lab=vss}
 C {devices/lab_pin.sym} 2710 -320 0 1 {name=p82 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2580 -320 0 0 {name=MFS
 L=8
-W=1.6
+W=2.6
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -548,7 +557,7 @@ C {devices/lab_pin.sym} 2960 -260 0 1 {name=p85 lab=vss}
 C {devices/lab_pin.sym} 3070 -320 0 1 {name=p86 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2940 -320 0 0 {name=MFD
 L=0.5
-W=1
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -644,7 +653,7 @@ C {devices/lab_pin.sym} 670 -700 0 0 {name=q903 lab=dra}
 C {devices/lab_pin.sym} 850 -700 0 1 {name=q904 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 -700 0 0 {name=MRM
 L=8
-W=16
+W=48
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -656,8 +665,8 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-T {fold: copies the
-in-side current} 660 -615 0 0 0 0.2 0.2 {}
+T {fold: half of the
+in-side current} 660 -615 0 0 0.2 0.2 {}
 N 1100 -730 1100 -760 {lab=vdd}
 N 1100 -670 1100 -640 {lab=drm}
 N 1030 -700 1060 -700 {lab=drm}
@@ -667,7 +676,7 @@ C {devices/lab_pin.sym} 1100 -640 0 1 {name=q906 lab=drm}
 C {devices/lab_pin.sym} 1030 -700 0 0 {name=q907 lab=drm}
 C {devices/lab_pin.sym} 1210 -700 0 1 {name=q908 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 -700 0 0 {name=MRP
-L=8
+L=16
 W=20
 nf=2
 mult=1
@@ -680,8 +689,9 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-T {fold: diode for
-the push mirror} 1020 -615 0 0 0 0.2 0.2 {}
+T {fold: diode for the push
+mirror, L=16 to match at
+half current} 1020 -615 0 0 0.2 0.2 {}
 N 1460 -730 1460 -760 {lab=vdd}
 N 1460 -670 1460 -640 {lab=up_n}
 N 1390 -700 1420 -700 {lab=drm}
@@ -691,7 +701,7 @@ C {devices/lab_pin.sym} 1460 -640 0 1 {name=q910 lab=up_n}
 C {devices/lab_pin.sym} 1390 -700 0 0 {name=q911 lab=drm}
 C {devices/lab_pin.sym} 1570 -700 0 1 {name=q912 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 -700 0 0 {name=MRQ
-L=8
+L=16
 W=24
 nf=2
 mult=1
@@ -704,9 +714,9 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-T {push 1.2 times the in-side
+T {push 1.2 times the folded
 current, so the dead zone
-scales with the tail} 1380 -615 0 0 0 0.2 0.2 {}
+scales with the tail} 1380 -615 0 0 0.2 0.2 {}
 N 2600 -730 2600 -760 {lab=dn}
 N 2600 -670 2600 -640 {lab=vss}
 N 2530 -700 2560 -700 {lab=dfb}
@@ -717,7 +727,7 @@ C {devices/lab_pin.sym} 2530 -700 0 0 {name=q915 lab=dfb}
 C {devices/lab_pin.sym} 2710 -700 0 1 {name=q916 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2580 -700 0 0 {name=MFQ
 L=8
-W=20.8
+W=62.4
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -729,9 +739,10 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-T {pull 1.3 times the sense-side
-current, the extra 0.1 offsets
-the fold channel-length modulation} 2520 -615 0 0 0 0.2 0.2 {}
+T {pull 0.65 times the sense-side
+current, 1.3 times the fold, the
+extra 0.1 offsets the fold
+channel-length modulation} 2520 -615 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2200 -120 0 1 {name=q990 lab=drm}
 C {devices/lab_pin.sym} 2200 0 0 1 {name=q991 lab=vss}
 C {devices/capa.sym} 2200 -60 0 0 {name=CWdrm
