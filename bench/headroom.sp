@@ -28,5 +28,15 @@ print m1_mv m2_mv mra_mv mrb_mv mfa_mv mfb_mv
 print @m.xdut.xcore.xpair.xm1.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xcore.xpair.xm1.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xcore.xpair.xm1.msky130_fd_pr__pfet_g5v0d10v5[vgs] @m.xdut.xcore.xpair.xm1.msky130_fd_pr__pfet_g5v0d10v5[vth]
 print @m.xdut.xcore.xpair.xm3.msky130_fd_pr__nfet_g5v0d10v5[vgs] @m.xdut.xcore.xpair.xm3.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xdut.xcore.xpair.xm3.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xdut.xcore.xpair.xm3.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xcore.xpair.xm1.msky130_fd_pr__pfet_g5v0d10v5[gm]
 print @m.xdut.xcore.xpair.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]
+
+* comparator tails at the top of the range
+let vtop = v(vdd) - 1.6
+alter vin dc=$&vtop
+op
+let tra_top_mv = 1e3*(abs(@m.xdut.xcore.xcmp.xmtra.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xcmp.xmtra.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+let trb_top_mv = 1e3*(abs(@m.xdut.xcore.xcmp.xmtrb.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xcmp.xmtrb.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+let tfa_top_mv = 1e3*(abs(@m.xdut.xcore.xcmp.xmtfa.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xcmp.xmtfa.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+let tfb_top_mv = 1e3*(abs(@m.xdut.xcore.xcmp.xmtfb.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xcore.xcmp.xmtfb.msky130_fd_pr__pfet_g5v0d10v5[vdsat]))
+print tra_top_mv trb_top_mv tfa_top_mv tfb_top_mv
 .endc
 .end
