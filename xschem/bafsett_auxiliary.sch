@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {pull-up, 40 times MRD, sized for the
+T {pull-up, 64 times MRD, sized for the
 line current plus M6's clamped current} -60 -515 0 0 0.2 0.2 {}
-T {pull-down, 20 times MFD} -60 -255 0 0 0.2 0.2 {}
+T {pull-down, 40 times MFD} -60 -255 0 0 0.2 0.2 {}
 T {2.9 pF on each gate: the boost
 ramps over about 0.1 us, so the pin's
 lift couples little into o1 through CC} 160 -515 0 0 0.2 0.2 {}
