@@ -30,10 +30,10 @@ print tail_ua rise_fold_ua rise_out_ua fall_fold_ua fall_out_ua comparators_ua
 let vtop = v(vdd) - 1.6
 set top = $&vtop
 foreach level 0.2 2.5 $top
-  let low = $level - 0.3
-  let high = $level + 0.3
+  let low = $level - 0.2
+  let high = $level + 0.2
   alter vin dc=$level
-  dc vsense $&low $&high 1m
+  dc vsense $&low $&high 2m
   let i_up = @m.xdut.xaux.xmap.msky130_fd_pr__pfet_g5v0d10v5[id]
   let i_dn = @m.xdut.xaux.xman.msky130_fd_pr__nfet_g5v0d10v5[id]
   wrdata deadzone_{$level}.txt v(in) v(sense) i_up i_dn

@@ -36,3 +36,93 @@ The settle extractor took the final value at the next input crossing, by
 which time the boost had already moved the pin, and it refused the rising
 edge as one the pin did not follow. The final value is now read 50 ns before
 the next crossing, and tests/cases/settle_early_pin.txt covers the case.
+
+Pair out of saturation at the bottom of the range
+--------------------------------------------------
+At 0.2 V input the pair drains sit one mirror gate-source voltage above
+ground, while the pair's common source sits one PMOS source-gate voltage above
+the input. The first cut's W/L = 4 mirror ran 0.27 V above threshold, so at fs
+and 105 C its gate-source voltage reached 1.02 V and M1 and M2 fell 25 to
+67 mV short of saturation. The offset then grew to 14.4 mV at 0.2 V. In strong
+inversion the pair's own overdrive cancels out of this margin, so only the
+mirror's gate-source voltage could restore it. The mirror is now W/L = 16 and
+M6 follows it at W/L = 256, which keeps the systematic condition and leaves
+more than 100 mV of margin at every corner and crossing.
+
+Comparator pairs out of saturation at the bottom of the range
+--------------------------------------------------------------
+The comparator legs had the same fault with W/L = 2 diodes. At fs and 105 C
+their pairs fell 84 mV short of saturation, and the rising comparator gave no
+edge within 300 mV of overdrive at 0.2 V. The leg diodes are now W/L = 12.
+
+Dead-zone degeneration raised the wrong way
+-------------------------------------------
+To reduce the edge spread the degeneration between the comparator sources
+was first raised to 108 kohm together with the standing currents, and both
+edges moved past the 200 mV sweep. The edge is about the offset current times
+(R + 2/gm) / 2.2, so for a fixed edge a larger offset current needs a lower
+resistor. The resistor is now 24 kohm, and the larger standing currents carry
+most of the built-in offset, so fold-mirror mismatch counts for less.
+
+Low clamp as a relaxation oscillator
+------------------------------------
+The first comparator-type low clamp had a 1 uA tail and a current gain of 40.
+It turned on about 40 ns late, and o1 swung between 0.46 V and 0.88 V with a
+0.27 us period. A 2 uA tail, L = 1 mirrors and a gain of 32 made it settle.
+
+Low clamp leaking through its output device
+-------------------------------------------
+An L = 0.5 output PMOS at 4.7 V of drain voltage leaked 13 nA into o1 at
+ff_hot through drain-induced barrier lowering. The output device is now L = 1.
+
+High clamp slowing the falling edge
+-----------------------------------
+Referenced at 1.2 times M6's settled density, the high clamp also capped M6
+on the falling edge and the fall took 1.0 to 1.9 us. Its reference is now at
+twice the settled density.
+
+Low clamp acting in the handover loop case
+------------------------------------------
+The loop bench draws 0.8 times I7 at the line's end to hold M6 at a fifth of
+its current. A low clamp referenced at a fifth acted at that point, and the
+handover reading became 120 degrees at 0.14 MHz, which is the clamp's loop
+and not the main loop. The clamp reference was lowered to about a seventh.
+
+M6 fighting the rising boost
+----------------------------
+Halving the Miller capacitor and adding the clamps left M6 at 1.7 to 3.2
+times its settled current while the rising boost acted. Probing o1 showed
+why. When the auxiliary PMOS lifts the pin by 0.4 V in 30 ns, the pair's
+common source must follow its inverting input, and charging the tail node
+takes most of the tail current. The mirror then sinks only 5 to 15 uA from
+o1, while the Miller capacitor pushes 13 to 43 uA into it, so o1 stays above
+its settled level for the whole boost. A 2.9 pF MIM capacitor on each
+auxiliary gate now ramps the boost over about 0.1 us. With the Miller
+capacitor at 1.5 pF the push falls below the pair's pull, and M6's peak stays
+under its settled current. The same capacitors removed the falling undershoot
+that the smaller Miller capacitor had caused.
+
+Sensitivity deck restoring each threshold from a stale vector
+-------------------------------------------------------------
+The first offset-sensitivity deck restored each device's threshold shift
+from a vector of the operating-point plot that the next op had replaced. The
+restore failed quietly, every shift stayed in, and M2 and M4 read near zero.
+The restore value is now kept as a string variable.
+
+Layout rule and extraction fixes
+--------------------------------
+The first drawn input pair failed four checks on the way to a clean run:
+the thick-oxide marker beside the mirror's p-tap ring was 0.54 um wide
+against 0.6 um (hvi.1), the middle units lay more than 15 um from a tap
+(latch-up rules), the n-well no longer enclosed the widened n-tap by
+0.33 um, and Magic moved the tail and vss labels from the ring onto its
+contact layer. The taps were widened to 0.5 um, a tap row was added between
+the device rows, the n-well is drawn 0.6 um beyond the ring, and the labels
+sit at the ring corners.
+
+Block row refused with undrawn neighbours
+-----------------------------------------
+The pair's own row first used the bias and output-stage leaves as its load.
+signoff fails a row of a kind-analog configuration whose bench uses a block
+with no layout, so the bench now builds its tail and second stage from kit
+transistors at the leaves' sizes, and its comment says to keep them equal.
