@@ -30,8 +30,8 @@ print tail_ua rise_fold_ua rise_out_ua fall_fold_ua fall_out_ua comparators_ua
 let vtop = v(vdd) - 1.6
 set top = $&vtop
 foreach level 0.2 2.5 $top
-  let low = $level - 0.2
-  let high = $level + 0.2
+  let low = $level - 0.15
+  let high = $level + 0.15
   alter vin dc=$level
   dc vsense $&low $&high 2m
   let i_up = @m.xdut.xaux.xmap.msky130_fd_pr__pfet_g5v0d10v5[id]

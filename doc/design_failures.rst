@@ -96,11 +96,20 @@ why. When the auxiliary PMOS lifts the pin by 0.4 V in 30 ns, the pair's
 common source must follow its inverting input, and charging the tail node
 takes most of the tail current. The mirror then sinks only 5 to 15 uA from
 o1, while the Miller capacitor pushes 13 to 43 uA into it, so o1 stays above
-its settled level for the whole boost. A 2.9 pF MIM capacitor on each
-auxiliary gate now ramps the boost over about 0.1 us. With the Miller
-capacitor at 1.5 pF the push falls below the pair's pull, and M6's peak stays
-under its settled current. The same capacitors removed the falling undershoot
-that the smaller Miller capacitor had caused.
+its settled level for the whole boost. A MIM capacitor on each auxiliary
+gate now ramps the boost over about 0.1 us. With the Miller capacitor at
+1.5 pF the push falls below the pair's pull, and M6's peak stays under its
+settled current. The same capacitors removed the falling undershoot that the
+smaller Miller capacitor had caused (up to 21 mV without them at ss_hot).
+
+Auxiliary gates too slow to release
+-----------------------------------
+The first gate capacitors were 2.9 pF. With the comparators' output
+currents of a few microamperes the pull-up then stayed on for too long after
+the pin crossed the edge, and the rising overshoot reached 34 mV at ss_hot.
+At 1.5 pF it is under 11 mV at every locked corner, and M6 stays under a
+third of its settled current during the boost. At 0.7 pF the falling
+undershoot came back (40 mV at ss_hot).
 
 Sensitivity deck restoring each threshold from a stale vector
 -------------------------------------------------------------

@@ -7,9 +7,10 @@ E {}
 T {pull-up, 64 times MRD, sized for the
 line current plus M6's clamped current} -60 -515 0 0 0.2 0.2 {}
 T {pull-down, 40 times MFD} -60 -255 0 0 0.2 0.2 {}
-T {2.9 pF on each gate: the boost
-ramps over about 0.1 us, so the pin's
-lift couples little into o1 through CC} 160 -515 0 0 0.2 0.2 {}
+T {1.5 pF on each gate: the boost ramps
+over about 0.1 us, so the pin's lift couples
+little into o1 through CC; twice this holds
+the pull-up on too long after the edge} 160 -515 0 0 0.2 0.2 {}
 T {estimated
 wire load} 300 -255 0 0 0.2 0.2 {}
 T {the kit has no metal wire capacitance model,
@@ -72,10 +73,10 @@ value=30f
 }
 C {devices/lab_pin.sym} 200 -660 0 1 {name=p16 lab=vdd}
 C {devices/lab_pin.sym} 200 -540 0 1 {name=p17 lab=up_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -600 0 0 {name=CU model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -600 0 0 {name=CU model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -400 0 1 {name=p18 lab=dn}
 C {devices/lab_pin.sym} 200 -280 0 1 {name=p19 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -340 0 0 {name=CD model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -340 0 0 {name=CD model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/iopin.sym} -320 -640 0 0 {name=p11 lab=vdd sim_pinnumber=1}
 C {devices/iopin.sym} -320 -600 0 0 {name=p12 lab=vss sim_pinnumber=2}
 C {devices/ipin.sym} -320 -560 0 0 {name=p13 lab=up_n sim_pinnumber=3}
