@@ -6,7 +6,7 @@ CONFIGS := signoff/bafsett.toml signoff/bafsett_crossed.toml signoff/bafsett_inp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/bafsett_input_pair.gds
 
-.PHONY: all netlists layout picture drive test unit signoff pair crossed pending clean
+.PHONY: all netlists layout picture drive branches test unit signoff pair crossed pending clean
 
 all: drive
 
@@ -31,6 +31,11 @@ doc/layout_input_pair.png: build/layout/bafsett_input_pair.gds layout/snapshot.p
 
 drive: netlists
 	signoff sim $(CONFIG) drive --corner tt
+
+# supply branches and offset sensitivities at tt, for doc/corners.rst
+branches: netlists layout
+	signoff sim -j 2 $(CONFIG) branches --corner tt
+	signoff sim -j 2 $(CONFIG) sensitivity --corner tt --schematic
 
 unit:
 	python3 -m pytest -q -p no:cacheprovider tests

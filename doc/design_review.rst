@@ -114,3 +114,97 @@ schematic netlists where the README's results table quotes it.
        rise_error_pct will be the magnitude of the relative difference.
      - tests/test_idle.py and tests/test_drive.py with errors of both signs;
        the model is listed in signoff/pending.
+
+Review of the first cut
+-----------------------
+
+The first cut, with every leaf a schematic, was read and simulated again
+outside CI at its operating points, in its settle waveforms, by threshold
+sensitivity and at crossings of process, supply and temperature. Cases 12 to
+18 came from that review. The figures in the last column are from
+``make signoff`` at commit dff63d3 (input pair extracted from its layout,
+other leaves schematics), unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 12
+     - Bottom of the range at fs and 105 C. With 0.2 V at the input the
+       pair left saturation and the offset reached 14.36 mV at 5.5 V and
+       12.70 mV at 4.5 V, beyond the 12 mV limit.
+     - serious
+     - The mirror is W/L = 16 (W = 64, L = 4), so its gate-source voltage
+       at fs and 105 C fell from 1.02 V to about 0.86 V. M6 follows at
+       W/L = 256 to keep the systematic condition. The least pair margin
+       at 0.2 V is 127 mV (fs_hot_high) and the wide-range offset 0.20 mV.
+     - headroom bench, rows pair_headroom (50 mV at every locked corner and
+       kept crossing); offset_wide and function in signoff/bafsett.toml and
+       signoff/bafsett_crossed.toml; doc/corners.rst.
+   * - 13
+     - Rising comparator at the bottom of the range, fs and 105 C: no edge
+       within 300 mV of overdrive at 0.2 V.
+     - serious
+     - The comparator leg diodes are W/L = 12. The least comparator pair
+       margin is 152 mV and the edges at fs_hot_high and fs_hot_low are
+       93.0 and 103.7 mV.
+     - headroom bench, row comparator_headroom; dead_zone in both
+       configurations.
+   * - 14
+     - M6 fights the rising boost. The Miller capacitor lifted o1 while the
+       boost lifted the pin, and M6 peaked at 379 to 519 uA against the
+       auxiliary PMOS.
+     - serious
+     - The cause was found in the pair's tail node (doc/design_failures.rst).
+       The Miller capacitor is 1.5 pF, each auxiliary gate carries a 1.5 pF
+       MIM capacitor, and a comparator-type high clamp sinks o1 above twice
+       M6's settled density. M6's peak during the boost is 31 to 42 uA, a
+       quarter of its settled 165 to 175 uA, and o1 stays below its settled
+       level. The phase margin is 62.8 degrees or more.
+     - settle bench: m6_peak_ua against m6_settled_ua and o1_rise_mv at
+       every corner; loop bench: pm_deg.
+   * - 15
+     - The low clamp leaked 70 to 106 nA into o1 when settled, which set the
+       whole systematic offset, and held M6 at 4 uA during the handover.
+     - moderate
+     - Both clamps compare o1 with a replica reference and act only past it.
+       Settled they carry at most 3.7 nA (ff_hot), and the systematic offset
+       is under 0.07 mV at every locked corner. During the handover M6 holds
+       12 to 18 uA. That is a seventh to a tenth of its settled current, not
+       a fifth, because a clamp referenced at a fifth acts in the loop bench's
+       handover case. The rising overshoot stays under 11 mV.
+     - idle bench: clamp_na; settle bench: m6_least_ua (least M6 current
+       once the pull-up falls below M6's settled current), overshoot_mv.
+   * - 16
+     - Random offset 2.10 mV sigma over 30 samples against the 1.5 mV
+       stretch row.
+     - moderate
+     - The pair devices are 512 um2 and the mirror devices 256 um2. The
+       sigma predicted from threshold sensitivities is 1.07 to 1.14 mV over
+       the locked corners, and the 30 samples give 1.09 mV at tt. The
+       stretch row is met.
+     - mismatch bench, rows offset_sigma and offset_sigma_stretch;
+       sensitivity bench, row offset_sigma_predicted (1.2 mV);
+       doc/corners.rst.
+   * - 17
+     - Quiescent current 318.7 uA at tt against the plan's 255 uA.
+     - moderate
+     - M7, the tail and the reference diode are L = 4, which removes most of
+       the channel-length lift at the bottom of the range, and the comparator
+       folds run at half the leg current. The supply draws 277.1 uA at tt.
+     - idle bench, row quiescent_current; branches bench (``make branches``)
+       for the table in doc/corners.rst.
+   * - 18
+     - Falling undershoot of 11.3 to 12.1 mV at the hot corners, past the
+       10 mV band.
+     - minor
+     - The high clamp and the auxiliary gate capacitors hold it at 2.3 mV or
+       less at every locked corner and kept crossing. The fall takes 0.46 to
+       0.56 us, longer than the first cut's 0.25 to 0.32 us, because the high
+       clamp also bounds M6 on the falling edge.
+     - settle bench: fall_overshoot_mv at every corner; row settle_fall.

@@ -10,9 +10,16 @@ The signal path is a two-stage Miller amplifier in unity gain: a PMOS pair
 with an NMOS mirror load, then a class-A NMOS common-source stage with a PMOS
 current-source load. Two comparators watch the input against the pin and
 drive an auxiliary pull-up and pull-down during a transition. Inside a dead
-zone of about 80 mV both comparators hold their auxiliary devices off, so a
+zone of about 90 mV both comparators hold their auxiliary devices off, so a
 settled buffer is a quiet class-A amplifier whose offset the main loop alone
 sets.
+
+A 1.5 pF capacitor on each auxiliary gate ramps the boost over about 0.1 us,
+so the pin's lift couples little charge into o1 through the 1.5 pF Miller
+capacitor. Two clamps on o1, each a small comparator against a replica of
+M6, act only while o1 is far from its settled level. The low clamp keeps M6
+conducting while the rising boost holds o1 down, and the high clamp bounds
+M6 when the pin is pulled up. Both carry a few nanoamperes when settled.
 
 ```
                ibias (10 uA sunk by the bench)
@@ -47,69 +54,111 @@ sets.
 
 ## Results
 
-The table is build/signoff/bafsett/spec/table.md from `make test` (that is
-`signoff run signoff/bafsett.toml`, signoff 1.6c) at commit 191066c on
-2026-12-20. A run of `.ci/run` in a clean clone at commit aa533bb, after the
-loop bench was restructured and the power-up overlap window was widened from
-the 20 us supply ramp to the 40 us start-up check, gave the same table and
-the same design figures. Every figure comes from the schematic netlists of all five leaves
-at the five locked corners (tt; ss at 4.5 V, 105 C and -40 C; ff at 5.5 V,
--40 C and 105 C). No layout is drawn yet. The run ended SIGNOFF OPEN, with the
-model row and the unbuilt parts on signoff/pending.
+The table is build/signoff/bafsett/spec/table.md from `make signoff`
+(`signoff run` on each configuration in signoff/, signoff 1.6c) at commit
+dff63d3 on 2026-12-20. Every row is judged at the five locked corners (tt;
+ss at 4.5 V, 105 C and -40 C; ff at 5.5 V, -40 C and 105 C) on the
+capacitance-only extraction of the drawn input pair, with the other four
+leaves as schematics. signoff's status column reads "met on the schematic"
+because those four leaves are not drawn. The run ended SIGNOFF OPEN for
+signoff/bafsett.toml, with only the model row open, and SIGNOFF PASS for
+signoff/bafsett_crossed.toml and signoff/bafsett_input_pair.toml.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Rising settling, 0.5 V to 2.8 V, to within 10 mV at the pin | at most 3.5 | 1.097 | us | ss_cold | met on the schematic |
-| Falling settling, 2.8 V to 0.5 V, to within 10 mV at the pin | at most 3.5 | 0.538 | us | ss_hot | met on the schematic |
-| Systematic offset magnitude, input 1.0 V to 2.5 V | at most 3 | 0.651 | mV | ss_hot | met on the schematic |
-| Systematic offset magnitude, input 0.2 V to VDD - 1.6 V | at most 12 | 2.101 | mV | ss_hot | met on the schematic |
-| Random offset sigma, input 2.5 V | at most 3 | 2.095 | mV | tt, 30 samples | met on the schematic |
-| Random offset sigma, input 2.5 V (stretch) | at most 1.5 | 2.095 | mV | tt, 30 samples | missed (stretch) |
-| Main-loop phase margin with the line load | at least 50 | 82.7 | deg | ff_hot | met on the schematic |
-| Pin error 40 us after the supply ramp starts | at most 12 | 0.651 | mV | ss_hot | met on the schematic |
-| Supply current, settled, 5 V and 27 C | at most 400 | 319.1 | uA | tt | met on the schematic |
-| Auxiliary-device current when settled | at most 1 | 0.046 | uA | ff_hot | met on the schematic |
-| Auxiliary-device current when settled, every mismatch sample | at most 1 | 0.0003 | uA | tt | met on the schematic |
-| Pin error at the end of each 10 us line, typical | at most 12 | 0.584 | mV | tt | met on the schematic |
-| Pin error at the end of each 10 us line | at most 12 | 2.101 | mV | ss_hot | met on the schematic |
+| Rising settling, 0.5 V to 2.8 V, to within 10 mV at the pin | at most 3.5 | 1.410 | us | ss_hot | met |
+| Falling settling, 2.8 V to 0.5 V, to within 10 mV at the pin | at most 3.5 | 0.556 | us | ss_hot | met |
+| Systematic offset magnitude, input 1.0 V to 2.5 V | at most 3 | 0.031 | mV | ff_cold | met |
+| Systematic offset magnitude, input 0.2 V to VDD - 1.6 V | at most 12 | 0.068 | mV | ss_hot | met |
+| Random offset sigma, input 2.5 V | at most 3 | 1.094 | mV | tt, 30 samples | met |
+| Random offset sigma, input 2.5 V (stretch) | at most 1.5 | 1.094 | mV | tt, 30 samples | met |
+| Main-loop phase margin with the line load | at least 50 | 62.8 | deg | ff_hot | met |
+| Pin error 40 us after the supply ramp starts | at most 12 | 0.037 | mV | ff_cold | met |
+| Supply current, settled, 5 V and 27 C | at most 400 | 277.1 | uA | tt | met |
+| Auxiliary-device current when settled | at most 1 | 0.015 | uA | ff_hot | met |
+| Auxiliary-device current when settled, every mismatch sample | at most 1 | 0.00008 | uA | tt | met |
+| Pin error at the end of each 10 us line, typical | at most 12 | 0.033 | mV | tt | met |
+| Pin error at the end of each 10 us line | at most 12 | 0.062 | mV | ss_hot | met |
 | Model rising settling time against transistors | at most 15 | | % | | not measured (pending) |
-| Smaller dead-zone edge of both comparators (project row) | at least 60 | 70.3 | mV | ff_hot | met on the schematic |
+| Smaller dead-zone edge of both comparators (project row) | at least 60 | 73.6 | mV | ff_cold | met |
+| Predicted random offset sigma (project row) | at most 1.2 | 1.140 | mV | ss_cold | met |
+| Least Vds - Vdsat of the main pair at 0.2 V (project row) | at least 50 | 249.9 | mV | ff_hot | met |
+| Least Vds - Vdsat of the comparator pairs at 0.2 V (project row) | at least 50 | 256.6 | mV | ff_hot | met |
 
 The same run printed the design figures below, which no row judges. They are
 read against the targets of the design review (doc/design_review.rst).
 
 | Figure | tt | Range over the five corners |
 | --- | --- | --- |
-| settle.overshoot_mv, rising edge | 1.6 | 0.54 to 2.6 |
-| settle.overlap_ua, opposite auxiliary device | 0.0003 | up to 0.063 |
-| settle.m6_peak_ua, during the rising boost | 437 | 379 to 519 |
-| loop.ugf_mhz, five levels | 3.1 to 4.9 | 1.9 to 6.8 |
-| loop.pm_handover_deg, 128 uA drawn at the line's end | 85.7 | 81.5 to 91.2 |
-| loop.boost_pm_deg, 0.5 mA drawn at the pin | 103.9 | 96.6 to 110.9 |
-| idle.powerup_overlap_ua | 0.0046 | up to 0.041 |
-| deadzone.rise_edge_mv / fall_edge_mv | 86.2 / 100.2 | 70.3 to 99.0 / 80.7 to 115.0 |
+| settle.overshoot_mv, rising edge | 5.3 | 1.7 to 10.7 |
+| settle.fall_overshoot_mv, falling edge | 1.5 | 0.9 to 2.3 |
+| settle.overlap_ua, opposite auxiliary device | 0.0001 | up to 0.014 |
+| settle.m6_peak_ua / m6_settled_ua, during the rising boost | 34 / 169 | 31 to 42 / 165 to 175 |
+| settle.m6_least_ua, at the rising handover | 15.0 | 12.1 to 17.9 |
+| idle.clamp_na, both o1 clamps settled | 1.3 | up to 3.7 |
+| loop.ugf_mhz, five levels | 6.7 to 8.7 | 5.0 to 11.8 |
+| loop.pm_handover_deg, 128 uA drawn at the line's end | 60.3 | 57.5 to 64.5 |
+| loop.boost_pm_deg, 0.5 mA drawn at the pin | 83.2 | 77.1 to 91.8 |
+| deadzone.rise_edge_mv / fall_edge_mv | 93.7 / 91.7 | 73.7 to 114.3 / 73.6 to 109.6 |
+
+The rising edge settles in 1.2 to 1.4 us. M6 no longer fights the boost, and
+the approach after the boost is set by M7's 169 uA into the line and by the
+dead zone. M6 holds a seventh to a tenth of its settled current at the
+handover, below the fifth that the design review aims at, because a clamp
+referenced at a fifth acts in the loop bench's handover case.
+doc/corners.rst gives the crossings, the headroom at 0.2 V, the offset
+sensitivities and the supply branches.
+
+## Configurations
+
+| Configuration | Kind | What it judges |
+| --- | --- | --- |
+| signoff/bafsett.toml | models | every locked row (signoff/bafsett.limits.toml) and the project rows at the five locked corners, with the planted dead-zone fault |
+| signoff/bafsett_crossed.toml | models | the locked rows' limits and the project rows at the crossings fs_hot_high, fs_hot_low and tt_rc_low_cold_low, and a 30-sample dead-zone row at ff_cold |
+| signoff/bafsett_input_pair.toml | analog | the drawn input pair: DRC in both decks, LVS, and the pair's own random offset over 30 samples at the five locked corners, with the planted layout fault |
+
+## Layout
+
+bafsett_input_pair is drawn by layout/bafsett_input_pair.tcl with Magic's
+sky130 device generators. Each array has two rows of six units, dummy, A, B,
+B, A, dummy over dummy, B, A, A, B, dummy, so both halves share one centroid.
+The pair (M1 and M2, 2 fingers of 16 um at L = 4 a unit) sits in one n-well
+tied to tail with an n-tap ring, and the mirror (M3 and M4, one 16 um finger
+a unit) sits in a p-tap ring on vss. Both arrays have a tap row between their
+rows. The cell is 60.0 um by 99.0 um. doc/layout_input_pair.png is made from
+the GDS by `make picture`.
+
+![input pair layout](doc/layout_input_pair.png)
 
 ## Use
 
 | Command | What it does |
 | --- | --- |
 | `make` | netlists the leaves into build/netlist and runs the drive bench at tt |
-| `make test` | netlists, unit tests, `signoff run signoff/bafsett.toml`, then prints signoff/pending |
+| `make layout` | draws build/layout/bafsett_input_pair.gds with Magic |
+| `make picture` | renders doc/layout_input_pair.png from the GDS with KLayout |
+| `make branches` | supply branches and offset sensitivities at tt, for doc/corners.rst |
+| `make pair`, `make crossed` | one configuration alone |
+| `make test` | netlists, layout, unit tests, `signoff run` on every configuration, then prints signoff/pending |
 
 `.ci/run` installs what is missing and calls `make test`. The last line of
-`signoff run` gives the verdict, and only SIGNOFF PASS is a sign-off.
-SIGNOFF OPEN means that every failing item stands on signoff/pending.
+each `signoff run` gives its verdict, and only SIGNOFF PASS is a sign-off.
+SIGNOFF OPEN means that every failing item stands on signoff/pending. The
+branches bench has no row, so `signoff run` notes it as not run; `make
+branches` runs it.
 
 ## Tools
 
 | Tool | Use |
 | --- | --- |
-| signoff | the project's sign-off command, run on signoff/bafsett.toml |
+| signoff | the project's sign-off command, run on each configuration in signoff/ |
 | xschem | netlists the leaf schematics |
 | ngspice | every bench, through signoff |
-| SKY130A under PDK_ROOT | device models and xschem symbols |
+| Magic | draws the input pair and extracts it (through signoff) |
+| Netgen and KLayout | LVS and DRC through signoff; KLayout also renders the layout picture |
+| SKY130A under PDK_ROOT | device models, xschem symbols and Magic technology |
 | Python 3 with numpy, scipy, pytest | measurement package bafsett/ and its tests (matplotlib is installed for plots) |
-| make, patch | build, and planting the fault in a copy |
+| make, patch | build, and planting the faults in a copy |
 
 ## Tree
 
@@ -117,8 +166,9 @@ SIGNOFF OPEN means that every failing item stands on signoff/pending.
 | --- | --- |
 | xschem/ | the five leaf schematics and their symbols |
 | netlist/bafsett.spice | bafsett_core and bafsett, written by hand |
+| layout/ | the input pair's Magic script and the picture script |
 | bench/ | ngspice testbenches and the data-line model |
-| bafsett/ | waveform extraction (settle, offset, idle, drive, dead zone) |
-| signoff/ | configuration, the locked limits copy, and the pending list |
-| tests/ | unit tests, their waveforms in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table and design failures |
+| bafsett/ | waveform extraction (settle, offset, idle, drive, dead zone) and the command benches (headroom, sensitivity, branches) |
+| signoff/ | configurations, the locked limits copy, and the pending list |
+| tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design review, design failures, corners and matching, the layout picture |
