@@ -20,9 +20,11 @@ build/netlist/%.spice: xschem/%.sch
 
 layout: $(LAYOUTS)
 
+# magic reports every box it draws; its log is shown only when no layout comes out
 build/layout/%.gds: layout/%.tcl
-	$(MAGIC) $< </dev/null
-	@test -s $@ || { echo "no layout written by $<"; exit 1; }
+	@mkdir -p build/layout
+	$(MAGIC) $< </dev/null > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "no layout written by $<"; exit 1; }
 
 picture: doc/layout_input_pair.png
 

@@ -25,7 +25,7 @@ xm7 out vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=1650 nf=150
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xcc o1 cz sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1 m=1
-xrz cz out 0 sky130_fd_pr__res_high_po W=0.35 L=3 mult=1 m=1
+xrz cz out 0 sky130_fd_pr__res_high_po W=0.35 L=7 mult=1 m=1
 
 xpair vdd 0 tail in out o1 bafsett_input_pair
 xline out far dataline

@@ -44,8 +44,9 @@ T {W/L sixteen times M4, so
 L=2 keeps the gate load on o1 small} 3640 -655 0 0 0.2 0.2 {}
 T {1.5 pF MIM Miller capacitor, small so that
 the boosted pin lifts o1 little; unity gain 5 to 9 MHz} 3340 -625 0 0 0.2 0.2 {}
-T {about 3 kohm nulling resistor,
-above 1/gm6 at a fifth of its current} 3340 -365 0 0 0.2 0.2 {}
+T {about 6.5 kohm nulling resistor, above 1/gm6
+at a fifth of its current; with the 1.5 pF CC
+its zero keeps 60 degrees at every corner} 3340 -365 0 0 0.2 0.2 {}
 T {estimated
 wire load} 2840 -135 0 0 0.2 0.2 {}
 T {estimated
@@ -628,7 +629,7 @@ C {devices/lab_pin.sym} 3400 -390 0 1 {name=p106 lab=cz}
 C {devices/lab_pin.sym} 3350 -450 0 0 {name=p107 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 3400 -450 0 0 {name=RZ
 W=0.35
-L=3
+L=7
 model=res_high_po
 spiceprefix=X
 mult=1}
