@@ -1,9 +1,6 @@
-import argparse
-import os
 import sys
-from pathlib import Path
 
-from bafsett.netlist import LEAVES, NetlistError, deck, ngspice, printed, transistors
+from bafsett.netlist import LEAVES, NetlistError, command, deck, ngspice, printed
 
 LEVEL = 0.2
 
@@ -39,37 +36,21 @@ def summary(by_device, supply_ua):
     return figures, table
 
 
+def measure(found, arguments):
+    branches = supplied(found)
+    probes = "".join(PROBE.format(label=device.label, device=device.path) for device in branches)
+    control = f"op\nlet b_supply = 1e6 * abs(i(vdd))\nprint b_supply\n{probes}"
+    text = deck(f"bafsett supply branches at {LEVEL} V input", LEVEL,
+                arguments.header, arguments.netlist, arguments.root, control)
+    output = ngspice(text, arguments.folder, "branches")
+    supply = printed(output, "b_").get("b_supply")
+    if supply is None:
+        raise NetlistError("no supply current printed; see branches.log")
+    return summary(currents(output, branches), supply)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m bafsett.branches")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--root", default=os.getcwd())
-    arguments = parser.parse_args(argv)
-
-    try:
-        for option in ("folder", "header", "netlist"):
-            if not getattr(arguments, option):
-                raise NetlistError(f"--{option} is not given and its SIGNOFF_ variable is not set")
-        top = Path(arguments.root, "netlist", "bafsett.spice").read_text()
-        branches = supplied(transistors(Path(arguments.netlist).read_text(), top))
-        probes = "".join(PROBE.format(label=device.label, device=device.path) for device in branches)
-        control = f"op\nlet b_supply = 1e6 * abs(i(vdd))\nprint b_supply\n{probes}"
-        text = deck(f"bafsett supply branches at {LEVEL} V input", LEVEL,
-                    arguments.header, arguments.netlist, arguments.root, control)
-        output = ngspice(text, arguments.folder, "branches")
-        supply = printed(output, "b_").get("b_supply")
-        if supply is None:
-            raise NetlistError("no supply current printed; see branches.log")
-        figures, table = summary(currents(output, branches), supply)
-    except (NetlistError, OSError) as error:
-        print(f"bafsett.branches: error: {error}", file=sys.stderr)
-        return 1
-
-    Path(arguments.folder, "branches.csv").write_text("\n".join(table) + "\n")
-    for figure, value in figures.items():
-        print(f"{figure} = {value:.6g}")
-    return 0
+    return command("branches", measure, argv)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,6 @@
-import argparse
-import os
 import sys
-from pathlib import Path
 
-from bafsett.netlist import NetlistError, deck, ngspice, printed, transistors
+from bafsett.netlist import NetlistError, command, deck, ngspice, printed
 
 LEVEL = 0.2
 
@@ -40,32 +37,17 @@ def margins(text, groups):
     return figures
 
 
+def measure(found, arguments):
+    groups = selected(found)
+    probes = "".join(PROBE.format(label=device.label, device=device.path)
+                     for members in groups.values() for device in members)
+    text = deck(f"bafsett headroom of the pair devices at {LEVEL} V input", LEVEL,
+                arguments.header, arguments.netlist, arguments.root, f"op\n{probes}")
+    return margins(ngspice(text, arguments.folder, "headroom"), groups), None
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m bafsett.headroom")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--root", default=os.getcwd())
-    arguments = parser.parse_args(argv)
-
-    try:
-        for option in ("folder", "header", "netlist"):
-            if not getattr(arguments, option):
-                raise NetlistError(f"--{option} is not given and its SIGNOFF_ variable is not set")
-        top = Path(arguments.root, "netlist", "bafsett.spice").read_text()
-        groups = selected(transistors(Path(arguments.netlist).read_text(), top))
-        probes = "".join(PROBE.format(label=device.label, device=device.path)
-                         for members in groups.values() for device in members)
-        text = deck(f"bafsett headroom of the pair devices at {LEVEL} V input", LEVEL,
-                    arguments.header, arguments.netlist, arguments.root, f"op\n{probes}")
-        figures = margins(ngspice(text, arguments.folder, "headroom"), groups)
-    except (NetlistError, OSError) as error:
-        print(f"bafsett.headroom: error: {error}", file=sys.stderr)
-        return 1
-
-    for figure, value in figures.items():
-        print(f"{figure} = {value:.6g}")
-    return 0
+    return command("headroom", measure, argv)
 
 
 if __name__ == "__main__":

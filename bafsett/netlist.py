@@ -1,5 +1,8 @@
+import argparse
+import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 MODELS = ("sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__nfet_g5v0d10v5")
@@ -159,3 +162,29 @@ def printed(text, prefix):
         except ValueError:
             raise NetlistError(f"{label}: '{value}' is not a number") from None
     return values
+
+
+def command(name, measure, argv=None):
+    parser = argparse.ArgumentParser(prog=f"python3 -m bafsett.{name}")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--root", default=os.getcwd())
+    arguments = parser.parse_args(argv)
+
+    try:
+        for option in ("folder", "header", "netlist"):
+            if not getattr(arguments, option):
+                raise NetlistError(f"--{option} is not given and its SIGNOFF_ variable is not set")
+        top = Path(arguments.root, "netlist", "bafsett.spice").read_text()
+        found = transistors(Path(arguments.netlist).read_text(), top)
+        figures, table = measure(found, arguments)
+    except (NetlistError, OSError) as error:
+        print(f"bafsett.{name}: error: {error}", file=sys.stderr)
+        return 1
+
+    if table:
+        Path(arguments.folder, f"{name}.csv").write_text("\n".join(table) + "\n")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

@@ -1,10 +1,7 @@
-import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
-from bafsett.netlist import LEAVES, NetlistError, deck, ngspice, printed, transistors
+from bafsett.netlist import LEAVES, NetlistError, command, deck, ngspice, printed
 
 LEVEL = 2.5
 STEP = 1e-3
@@ -80,30 +77,13 @@ def summary(rows):
     return figures, table
 
 
+def measure(found, arguments):
+    gains = simulate(found, arguments.folder, arguments.header, arguments.netlist, arguments.root)
+    return summary(contributions(found, gains))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m bafsett.sensitivity")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--root", default=os.getcwd())
-    arguments = parser.parse_args(argv)
-
-    try:
-        for option in ("folder", "header", "netlist"):
-            if not getattr(arguments, option):
-                raise NetlistError(f"--{option} is not given and its SIGNOFF_ variable is not set")
-        top = Path(arguments.root, "netlist", "bafsett.spice").read_text()
-        found = transistors(Path(arguments.netlist).read_text(), top)
-        gains = simulate(found, arguments.folder, arguments.header, arguments.netlist, arguments.root)
-        figures, table = summary(contributions(found, gains))
-    except (NetlistError, OSError) as error:
-        print(f"bafsett.sensitivity: error: {error}", file=sys.stderr)
-        return 1
-
-    Path(arguments.folder, "sensitivity.csv").write_text("\n".join(table) + "\n")
-    for figure, value in figures.items():
-        print(f"{figure} = {value:.6g}")
-    return 0
+    return command("sensitivity", measure, argv)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ Bafsett is signed off at the five locked corners in signoff/bafsett.toml
 and at the crossings kept in signoff/bafsett_crossed.toml. In both the input
 pair is simulated from the capacitance-only extraction of its layout and the
 other four leaves from their schematics. Unless a table names another run,
-its figures come from ``make signoff`` at commit dff63d3.
+its figures come from ``make signoff`` at commit e15c74e.
 
 Crossings
 ---------
@@ -13,11 +13,12 @@ Crossings
 The crossings of process, supply and temperature that the locked corners
 leave out were run once with every bench. The first cut (commit 970ecb0) was
 run on a scratch configuration holding the nine crossings, and the design at
-dff63d3 on a copy of signoff/bafsett_crossed.toml holding the six crossings
+e15c74e on a copy of signoff/bafsett_crossed.toml holding the six crossings
 that it does not keep, with ``signoff sim -j 8``. Neither scratch
-configuration is committed. A crossing is kept in
-signoff/bafsett_crossed.toml where a row failed on the first cut or came
-within 20% of its limit at dff63d3.
+configuration is committed. signoff/bafsett_crossed.toml keeps the two
+crossings where a row failed on the first cut. No row came within 20% of its
+limit at e15c74e, and the configuration also keeps the crossing with the
+least dead-zone edge. The last column gives the row with the least margin.
 
 .. list-table::
    :header-rows: 1
@@ -25,22 +26,22 @@ within 20% of its limit at dff63d3.
    * - Crossing
      - Process, supply, temperature
      - First cut
-     - Least margin at dff63d3
+     - Least margin at e15c74e
      - Kept
    * - fs_hot_high
      - fs, 5.5 V, 105 C
      - offset_wide and function 14.36 mV, no rising edge at 0.2 V
-     - phase_margin 66.4 deg
+     - phase_margin 74.2 deg
      - yes
    * - fs_hot_low
      - fs, 4.5 V, 105 C
      - offset_wide and function 12.70 mV, no rising edge at 0.2 V
-     - phase_margin 66.2 deg
+     - phase_margin 73.9 deg
      - yes
    * - tt_rc_low_cold_low
      - tt, res and cap low, 4.5 V, -40 C
      - met
-     - dead_zone 75.3 mV (within 20% of 60 mV)
+     - dead_zone 75.3 mV
      - yes
    * - sf_cold_low
      - sf, 4.5 V, -40 C
@@ -55,22 +56,22 @@ within 20% of its limit at dff63d3.
    * - sf_hot_high
      - sf, 5.5 V, 105 C
      - met
-     - phase_margin 66.4 deg
+     - phase_margin 74.1 deg
      - no
    * - ss_hot_high
      - ss, 5.5 V, 105 C, res and cap high
      - met
-     - phase_margin 69.8 deg
+     - phase_margin 78.0 deg
      - no
    * - ff_cold_low
      - ff, 4.5 V, -40 C, res and cap low
      - met
-     - phase_margin 66.3 deg
+     - dead_zone 77.6 mV
      - no
    * - tt_rc_high_cold_low
      - tt, res and cap high, 4.5 V, -40 C
      - met
-     - phase_margin 75.6 deg
+     - dead_zone 87.7 mV
      - no
 
 signoff/bafsett_crossed.toml also carries the 30-sample dead-zone row at
@@ -137,7 +138,7 @@ The sensitivity bench shifts each threshold in turn by 1 mV and reads the
 offset at 2.5 V input, so the predicted sigma is the root sum of each gain
 times its threshold sigma. The table is from
 ``signoff sim -j 2 signoff/bafsett.toml sensitivity --corner tt --schematic``
-at dff63d3, which keeps the schematic's device names. The extracted pair
+(``make branches``) at e15c74e, which keeps the schematic's device names. The extracted pair
 gives the same 1.096 mV.
 
 .. list-table::
@@ -190,7 +191,7 @@ Supply branches
 
 The branches bench prints the current of every PMOS whose source is on vdd,
 with the input at 0.2 V, where M7 sees the most drain voltage. The table is
-from ``make branches`` at dff63d3. The idle bench gives 277.1 uA for the
+from ``make branches`` at e15c74e. The idle bench gives 277.0 uA for the
 whole supply at tt.
 
 .. list-table::

@@ -122,7 +122,7 @@ The first cut, with every leaf a schematic, was read and simulated again
 outside CI at its operating points, in its settle waveforms, by threshold
 sensitivity and at crossings of process, supply and temperature. Cases 12 to
 18 came from that review. The figures in the last column are from
-``make signoff`` at commit dff63d3 (input pair extracted from its layout,
+``make signoff`` at commit e15c74e (input pair extracted from its layout,
 other leaves schematics), unless another run is named.
 
 .. list-table::
@@ -161,11 +161,12 @@ other leaves schematics), unless another run is named.
        auxiliary PMOS.
      - serious
      - The cause was found in the pair's tail node (doc/design_failures.rst).
-       The Miller capacitor is 1.5 pF, each auxiliary gate carries a 1.5 pF
-       MIM capacitor, and a comparator-type high clamp sinks o1 above twice
-       M6's settled density. M6's peak during the boost is 31 to 42 uA, a
-       quarter of its settled 165 to 175 uA, and o1 stays below its settled
-       level. The phase margin is 62.8 degrees or more.
+       The Miller capacitor is 1.5 pF with a 6.5 kohm nulling resistor, each
+       auxiliary gate carries a 1.5 pF MIM capacitor, and a comparator-type
+       high clamp sinks o1 above twice M6's settled density. M6's peak during
+       the boost is 31 to 41 uA, a quarter of its settled 165 to 175 uA, and
+       o1 stays below its settled level. The phase margin is 69.3 degrees or
+       more.
      - settle bench: m6_peak_ua against m6_settled_ua and o1_rise_mv at
        every corner; loop bench: pm_deg.
    * - 15
@@ -196,7 +197,7 @@ other leaves schematics), unless another run is named.
      - moderate
      - M7, the tail and the reference diode are L = 4, which removes most of
        the channel-length lift at the bottom of the range, and the comparator
-       folds run at half the leg current. The supply draws 277.1 uA at tt.
+       folds run at half the leg current. The supply draws 277.0 uA at tt.
      - idle bench, row quiescent_current; branches bench (``make branches``)
        for the table in doc/corners.rst.
    * - 18
@@ -205,6 +206,6 @@ other leaves schematics), unless another run is named.
      - minor
      - The high clamp and the auxiliary gate capacitors hold it at 2.3 mV or
        less at every locked corner and kept crossing. The fall takes 0.46 to
-       0.56 us, longer than the first cut's 0.25 to 0.32 us, because the high
+       0.55 us, longer than the first cut's 0.25 to 0.32 us, because the high
        clamp also bounds M6 on the falling edge.
      - settle bench: fall_overshoot_mv at every corner; row settle_fall.

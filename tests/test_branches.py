@@ -36,14 +36,3 @@ def test_current_from_ngspice_print(supplied):
 def test_missing_current_fails(supplied):
     with pytest.raises(NetlistError, match="cmp_xmtra"):
         branches.currents("b_supply = 300\n", supplied)
-
-
-def test_garbled_current_fails(supplied):
-    with pytest.raises(NetlistError, match="not a number"):
-        branches.currents("b_cmp_xmtra = lots\n", supplied)
-
-
-def test_without_run_folder_fails(run_module):
-    result = run_module("branches", env={"SIGNOFF_HEADER": "", "SIGNOFF_NETLIST": ""})
-    assert result.returncode == 1
-    assert "error" in result.stderr

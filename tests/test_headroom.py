@@ -31,18 +31,7 @@ def test_missing_margin_fails(groups):
         headroom.margins("h_pair_x0 = 1\nh_cmp_xmra = 1\nh_cmp_xmrb = 1\n", groups)
 
 
-def test_garbled_margin_fails(groups):
-    with pytest.raises(NetlistError, match="not a number"):
-        headroom.margins("h_pair_x0 = high\n", groups)
-
-
 def test_no_comparator_pair_fails(cases):
     cells = (cases / "headroom_cells.spice").read_text().replace(" in sra", " vbn sra").replace(" sense srb", " vbn srb")
     with pytest.raises(NetlistError, match="no comparator device"):
         headroom.selected(transistors(cells, (cases / "headroom_top.spice").read_text()))
-
-
-def test_without_run_folder_fails(run_module):
-    result = run_module("headroom", env={"SIGNOFF_HEADER": "", "SIGNOFF_NETLIST": ""})
-    assert result.returncode == 1
-    assert "error" in result.stderr

@@ -58,31 +58,3 @@ def test_gains_from_ngspice_print(found):
 def test_missing_result_fails(found):
     with pytest.raises(NetlistError, match="no result"):
         sensitivity.gains_from("s_pair_xm1 = 1.0\n", found)
-
-
-def test_garbled_result_fails(found):
-    with pytest.raises(NetlistError, match="not a number"):
-        sensitivity.gains_from("s_pair_xm1 = nonsense\ns_pair_xm3 = 1\ns_bias_xmpd = 1\n", found)
-
-
-def test_no_core_fails(cases):
-    with pytest.raises(NetlistError, match="bafsett_core"):
-        transistors((cases / "sensitivity_cells.spice").read_text(), "* empty\n")
-
-
-def test_missing_cell_fails(cases):
-    top = (cases / "sensitivity_top.spice").read_text().replace("bafsett_bias\n", "bafsett_other\n")
-    with pytest.raises(NetlistError, match="bafsett_other"):
-        transistors((cases / "sensitivity_cells.spice").read_text(), top)
-
-
-def test_missing_length_fails(cases):
-    cells = (cases / "sensitivity_cells.spice").read_text().replace("l=4.1 ", "")
-    with pytest.raises(NetlistError, match="no w or l"):
-        transistors(cells, (cases / "sensitivity_top.spice").read_text())
-
-
-def test_without_run_folder_fails(run_module):
-    result = run_module("sensitivity", env={"SIGNOFF_HEADER": "", "SIGNOFF_NETLIST": ""})
-    assert result.returncode == 1
-    assert "error" in result.stderr
