@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {low clamp: sources into o1 only when o1 falls below vrl,
-so M6 keeps about a fifth of its current in the rising handover} -140 -1250 0 0 0.2 0.2 {}
+so M6 keeps a tenth to a seventh of its current in the rising handover} -140 -1250 0 0 0.2 0.2 {}
 T {reference source,
 one 1 uA finger} -60 -915 0 0 0.2 0.2 {}
 T {replica at 1 uA, 3/4 of M4's W/L:
@@ -43,7 +43,7 @@ T {W/L sixteen times M4, so
 (W/L)4/(W/L)6 = I_tail/(2 I7);
 L=2 keeps the gate load on o1 small} 3640 -655 0 0 0.2 0.2 {}
 T {1.5 pF MIM Miller capacitor, small so that
-the boosted pin lifts o1 little; unity gain 5 to 9 MHz} 3340 -625 0 0 0.2 0.2 {}
+the boosted pin lifts o1 little; unity gain 5 to 14 MHz} 3340 -625 0 0 0.2 0.2 {}
 T {about 6.5 kohm nulling resistor, above 1/gm6
 at a fifth of its current; with the 1.5 pF CC
 its zero keeps 60 degrees at every corner} 3340 -365 0 0 0.2 0.2 {}
