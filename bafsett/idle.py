@@ -5,7 +5,7 @@ import numpy as np
 from bafsett import waveform
 from bafsett.waveform import ArgumentError, MeasurementError
 
-COLUMNS = ("time", "v(in)", "v(out)", "i(vdd)", "i_up", "i_dn", "i_low", "i_high", "i_rate")
+COLUMNS = ("time", "v(in)", "v(out)", "i(vdd)", "i_up", "i_dn", "i_low", "i_high")
 
 
 def measure(path, startup, settled, powerup_end):

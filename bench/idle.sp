@@ -15,7 +15,6 @@ xline out far dataline
 
 .save v(in) v(out) i(vdd) @m.xdut.xcore.xaux.xmap.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xcore.xaux.xman.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xdut.xcore.xout.xmlc.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xcore.xout.xmhc.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xcore.xout.xmkc.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 .control
 set wr_singlescale
@@ -25,7 +24,6 @@ let i_up = @m.xdut.xcore.xaux.xmap.msky130_fd_pr__pfet_g5v0d10v5[id]
 let i_dn = @m.xdut.xcore.xaux.xman.msky130_fd_pr__nfet_g5v0d10v5[id]
 let i_low = @m.xdut.xcore.xout.xmlc.msky130_fd_pr__pfet_g5v0d10v5[id]
 let i_high = @m.xdut.xcore.xout.xmhc.msky130_fd_pr__nfet_g5v0d10v5[id]
-let i_rate = @m.xdut.xcore.xout.xmkc.msky130_fd_pr__nfet_g5v0d10v5[id]
-wrdata idle.txt v(in) v(out) i(vdd) i_up i_dn i_low i_high i_rate
+wrdata idle.txt v(in) v(out) i(vdd) i_up i_dn i_low i_high
 .endc
 .end

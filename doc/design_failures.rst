@@ -64,6 +64,28 @@ edges moved past the 200 mV sweep. The edge is about the offset current times
 resistor. The resistor is now 24 kohm, and the larger standing currents carry
 most of the built-in offset, so fold-mirror mismatch counts for less.
 
+Falling standing pull too large
+-------------------------------
+With the standing pull-down source MFS at W = 7.2 um the falling edge was 180
+to 193 mV at the ff corners, and it moves about 23 mV per um of MFS. MFS is
+now W = 2.6 um.
+
+Planted fault no longer applying
+--------------------------------
+The dead-zone fault patch carried MRQ's old length (L = 8) in its context, so
+it stopped applying once MRQ became L = 16. It was rewritten against the new
+sheet to plant the same slip (MRQ at its diode's width, MRS with its gate on
+vdd), and the idle bench on a patched copy gave 6.2 to 21.0 uA of auxiliary
+current at every corner.
+
+Rising-pin clamp made redundant
+-------------------------------
+A differentiator from the pin (0.29 pF into a diode, with a sink on o1) was
+added to take Miller current off o1 while the boost lifted the pin. Once the
+auxiliary gates carried their capacitors it changed no figure of the settle
+and loop benches at any locked corner by more than 0.3 mV or 0.1 degree, so
+it was removed.
+
 Low clamp as a relaxation oscillator
 ------------------------------------
 The first comparator-type low clamp had a 1 uA tail and a current gain of 40.

@@ -29,13 +29,6 @@ T {pair compares o1 with vrh} 2140 -655 0 0 0.2 0.2 {}
 T {takes the excess of MHB
 over MHA only} 2440 -395 0 0 0.2 0.2 {}
 T {x20, up to 40 uA from o1} 2440 -655 0 0 0.2 0.2 {}
-T {rising-pin clamp: the pin's rise through CK
-turns MKC on, which takes most of
-the Miller current off o1 while the boost lifts the pin} 2760 -1250 0 0 0.2 0.2 {}
-T {0.29 pF, a fifth of CC} 2840 -915 0 0 0.2 0.2 {}
-T {x10} 3140 -655 0 0 0.2 0.2 {}
-T {0.25 uA holds hk at vss and
-restores it after a falling edge} 2840 -395 0 0 0.2 0.2 {}
 T {class-A source, 150 fingers of the
 L=4 bias diode: 160 uA mid-range,
 169 uA at 0.2 V out (tt)} 3640 -915 0 0 0.2 0.2 {}
@@ -135,20 +128,6 @@ N 2520 -800 2520 -770 {lab=o1}
 N 2450 -740 2480 -740 {lab=hb}
 N 2520 -710 2520 -680 {lab=vss}
 N 2520 -740 2630 -740 {lab=vss}
-N 2900 -1060 2900 -1030 {lab=out}
-N 2900 -970 2900 -940 {lab=hk}
-N 2920 -800 2920 -770 {lab=hk}
-N 2850 -740 2880 -740 {lab=hk}
-N 2920 -710 2920 -680 {lab=vss}
-N 2920 -740 3030 -740 {lab=vss}
-N 3220 -800 3220 -770 {lab=o1}
-N 3150 -740 3180 -740 {lab=hk}
-N 3220 -710 3220 -680 {lab=vss}
-N 3220 -740 3330 -740 {lab=vss}
-N 2920 -540 2920 -510 {lab=hk}
-N 2850 -480 2880 -480 {lab=vbn}
-N 2920 -450 2920 -420 {lab=vss}
-N 2920 -480 3030 -480 {lab=vss}
 N 3720 -1060 3720 -1030 {lab=vdd}
 N 3650 -1000 3680 -1000 {lab=vbp}
 N 3720 -970 3720 -940 {lab=out}
@@ -518,63 +497,6 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 -740 0 0 {name=MHC
 L=1
 W=20
 nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2900 -1060 0 1 {name=p81 lab=out}
-C {devices/lab_pin.sym} 2900 -940 0 1 {name=p82 lab=hk}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -1000 0 0 {name=CK model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 -800 0 1 {name=p83 lab=hk}
-C {devices/lab_pin.sym} 2850 -740 0 0 {name=p84 lab=hk}
-C {devices/lab_pin.sym} 2920 -680 0 1 {name=p85 lab=vss}
-C {devices/lab_pin.sym} 3030 -740 0 1 {name=p86 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 -740 0 0 {name=MKD
-L=1
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3220 -800 0 1 {name=p87 lab=o1}
-C {devices/lab_pin.sym} 3150 -740 0 0 {name=p88 lab=hk}
-C {devices/lab_pin.sym} 3220 -680 0 1 {name=p89 lab=vss}
-C {devices/lab_pin.sym} 3330 -740 0 1 {name=p90 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 -740 0 0 {name=MKC
-L=1
-W=20
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2920 -540 0 1 {name=p91 lab=hk}
-C {devices/lab_pin.sym} 2850 -480 0 0 {name=p92 lab=vbn}
-C {devices/lab_pin.sym} 2920 -420 0 1 {name=p93 lab=vss}
-C {devices/lab_pin.sym} 3030 -480 0 1 {name=p94 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 -480 0 0 {name=MKS
-L=8
-W=0.42
-nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -193,7 +193,7 @@ def drive_cases():
 
 # idle: supply ramps over 0 to 20 us, checked at 40 us, settled at 60 and 80 us
 
-def idle_case(name, error, supply, up, down, low, high, rate):
+def idle_case(name, error, supply, up, down, low, high):
     time = np.arange(1001) * 100e-9
     scale = lambda points: [(t * 1e-6, value) for t, value in points]
     vout = pwl(time, scale([(0, 0), (5, 0), (25, 2.6), (35, 2.5 + error * 1e-3), (100, 2.5 + error * 1e-3)]))
@@ -206,7 +206,6 @@ def idle_case(name, error, supply, up, down, low, high, rate):
         "i_dn": pwl(time, scale(down)) * 1e-6,
         "i_low": pwl(time, scale(low)) * 1e-9,
         "i_high": pwl(time, scale(high)) * 1e-9,
-        "i_rate": pwl(time, scale(rate)) * 1e-9,
     })
 
 
@@ -222,7 +221,6 @@ def idle_cases():
               (28, 0), (30, -0.6), (60, -0.6), (80, -0.5), (100, -0.5)],
         low=[(0, 0), (24, 0), (25, 2000), (28, 0), (60, -3), (80, 1), (100, 1)],
         high=[(0, 0), (24, 0), (25, -900), (28, 0), (60, 2), (80, -4.5), (100, -4.5)],
-        rate=[(0, 0), (24, 0), (25, 50000), (28, 0), (60, 1), (100, 1)],
     )
     idle_case(
         "idle_high.txt", 6.0,
@@ -233,7 +231,6 @@ def idle_cases():
               (30, 0.4), (100, 0.4)],
         low=[(0, 0), (24, 0), (25, -2000), (28, 0), (60, 3.5), (80, 0.5), (100, 0.5)],
         high=[(0, 0), (24, 0), (25, 900), (28, 0), (60, -1), (80, 2.5), (100, 2.5)],
-        rate=[(0, 0), (24, 0), (25, 50000), (28, 0), (60, -1), (100, -1)],
     )
 
 
