@@ -82,9 +82,10 @@ Rising-pin clamp made redundant
 -------------------------------
 A differentiator from the pin (0.29 pF into a diode, with a sink on o1) was
 added to take Miller current off o1 while the boost lifted the pin. Once the
-auxiliary gates carried their capacitors it changed no figure of the settle
-and loop benches at any locked corner by more than 0.3 mV or 0.1 degree, so
-it was removed.
+auxiliary gates carried their capacitors it no longer mattered. Without it
+M6's peak, the phase margins and the falling undershoot moved by under 0.5 uA,
+0.1 degree and 0.1 mV at the locked corners, and the rise at ss_hot got
+faster (1.40 us to 1.28 us), so it was removed.
 
 Low clamp as a relaxation oscillator
 ------------------------------------
