@@ -5,7 +5,7 @@ Bafsett is signed off at the five locked corners in signoff/bafsett.toml
 and at the crossings kept in signoff/bafsett_crossed.toml. In both the input
 pair is simulated from the capacitance-only extraction of its layout and the
 other four leaves from their schematics. Unless a table names another run,
-its figures come from ``make signoff`` at commit e15c74e.
+its figures come from ``make signoff`` at commit da93f68.
 
 Crossings
 ---------
@@ -15,10 +15,13 @@ leave out were run once with every bench. The first cut (commit 970ecb0) was
 run on a scratch configuration holding the nine crossings, and the design at
 e15c74e on a copy of signoff/bafsett_crossed.toml holding the six crossings
 that it does not keep, with ``signoff sim -j 8``. Neither scratch
-configuration is committed. signoff/bafsett_crossed.toml keeps the two
+configuration is committed. The rising-pin clamp that e15c74e still had was
+off at every DC and small-signal operating point and was removed afterwards
+(doc/design_failures.rst). signoff/bafsett_crossed.toml keeps the two
 crossings where a row failed on the first cut. No row came within 20% of its
-limit at e15c74e, and the configuration also keeps the crossing with the
-least dead-zone edge. The last column gives the row with the least margin.
+limit, and the configuration also keeps the crossing with the least
+dead-zone edge. The last column gives the row with the least margin, from
+da93f68 for the kept crossings and from e15c74e for the others.
 
 .. list-table::
    :header-rows: 1
@@ -26,17 +29,17 @@ least dead-zone edge. The last column gives the row with the least margin.
    * - Crossing
      - Process, supply, temperature
      - First cut
-     - Least margin at e15c74e
+     - Least margin
      - Kept
    * - fs_hot_high
      - fs, 5.5 V, 105 C
      - offset_wide and function 14.36 mV, no rising edge at 0.2 V
-     - phase_margin 74.2 deg
+     - phase_margin 74.3 deg
      - yes
    * - fs_hot_low
      - fs, 4.5 V, 105 C
      - offset_wide and function 12.70 mV, no rising edge at 0.2 V
-     - phase_margin 73.9 deg
+     - phase_margin 74.0 deg
      - yes
    * - tt_rc_low_cold_low
      - tt, res and cap low, 4.5 V, -40 C
@@ -75,11 +78,12 @@ least dead-zone edge. The last column gives the row with the least margin.
      - no
 
 signoff/bafsett_crossed.toml also carries the 30-sample dead-zone row at
-ff_cold. Over the 30 samples the smaller edge is 66.5 mV at least, 71.6 mV on
-average, with a sigma of 2.39 mV (mean less three sigma 64.5 mV).
+ff_cold. Over the 30 samples the smaller edge is 68.5 mV at least, 72.6 mV on
+average, with a sigma of 2.04 mV (mean less three sigma 66.5 mV).
 
-Two figures that no row judges miss their targets at crossings. The settled
-clamp current is 5.28 nA at sf_hot_high against a 5 nA target, and at
+Two figures that no row judges miss their targets at crossings dropped from
+the configuration (run at e15c74e). The settled clamp current is 5.28 nA at
+sf_hot_high against a 5 nA target, and at
 sf_cold_low the loop bench's handover case reads 134.7 degrees at 0.26 MHz.
 That reading is the low clamp's own loop, because the clamp acts at the
 operating point of that case, so it is not a phase margin of the main loop.
@@ -138,8 +142,8 @@ The sensitivity bench shifts each threshold in turn by 1 mV and reads the
 offset at 2.5 V input, so the predicted sigma is the root sum of each gain
 times its threshold sigma. The table is from
 ``signoff sim -j 2 signoff/bafsett.toml sensitivity --corner tt --schematic``
-(``make branches``) at e15c74e, which keeps the schematic's device names. The extracted pair
-gives the same 1.096 mV.
+(``make branches``) at da93f68, which keeps the schematic's device names.
+The extracted pair gives the same 1.096 mV.
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +195,7 @@ Supply branches
 
 The branches bench prints the current of every PMOS whose source is on vdd,
 with the input at 0.2 V, where M7 sees the most drain voltage. The table is
-from ``make branches`` at e15c74e. The idle bench gives 277.0 uA for the
+from ``make branches`` at da93f68. The idle bench gives 277.0 uA for the
 whole supply at tt.
 
 .. list-table::

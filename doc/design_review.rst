@@ -122,7 +122,7 @@ The first cut, with every leaf a schematic, was read and simulated again
 outside CI at its operating points, in its settle waveforms, by threshold
 sensitivity and at crossings of process, supply and temperature. Cases 12 to
 18 came from that review. The figures in the last column are from
-``make signoff`` at commit e15c74e (input pair extracted from its layout,
+``make signoff`` at commit da93f68 (input pair extracted from its layout,
 other leaves schematics), unless another run is named.
 
 .. list-table::
@@ -164,8 +164,8 @@ other leaves schematics), unless another run is named.
        The Miller capacitor is 1.5 pF with a 6.5 kohm nulling resistor, each
        auxiliary gate carries a 1.5 pF MIM capacitor, and a comparator-type
        high clamp sinks o1 above twice M6's settled density. M6's peak during
-       the boost is 31 to 41 uA, a quarter of its settled 165 to 175 uA, and
-       o1 stays below its settled level. The phase margin is 69.3 degrees or
+       the boost is 31 to 42 uA, a quarter of its settled 165 to 175 uA, and
+       o1 stays below its settled level. The phase margin is 69.4 degrees or
        more.
      - settle bench: m6_peak_ua against m6_settled_ua and o1_rise_mv at
        every corner; loop bench: pm_deg.
@@ -176,7 +176,7 @@ other leaves schematics), unless another run is named.
      - Both clamps compare o1 with a replica reference and act only past it.
        Settled they carry at most 3.7 nA (ff_hot), and the systematic offset
        is under 0.07 mV at every locked corner. During the handover M6 holds
-       12 to 18 uA. That is a seventh to a tenth of its settled current, not
+       13 to 18 uA. That is a seventh to a tenth of its settled current, not
        a fifth, because a clamp referenced at a fifth acts in the loop bench's
        handover case. The rising overshoot stays under 11 mV.
      - idle bench: clamp_na; settle bench: m6_least_ua (least M6 current

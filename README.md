@@ -56,7 +56,7 @@ M6 when the pin is pulled up. Both carry a few nanoamperes when settled.
 
 The table is build/signoff/bafsett/spec/table.md from `make signoff`
 (`signoff run` on each configuration in signoff/, signoff 1.6c) at commit
-e15c74e on 2026-12-20. Every row is judged at the five locked corners (tt;
+da93f68 on 2026-12-20. Every row is judged at the five locked corners (tt;
 ss at 4.5 V, 105 C and -40 C; ff at 5.5 V, -40 C and 105 C) on the
 capacitance-only extraction of the drawn input pair, with the other four
 leaves as schematics. signoff's status column reads "met on the schematic"
@@ -66,19 +66,19 @@ signoff/bafsett_crossed.toml and signoff/bafsett_input_pair.toml.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Rising settling, 0.5 V to 2.8 V, to within 10 mV at the pin | at most 3.5 | 1.397 | us | ss_hot | met |
-| Falling settling, 2.8 V to 0.5 V, to within 10 mV at the pin | at most 3.5 | 0.553 | us | ss_hot | met |
+| Rising settling, 0.5 V to 2.8 V, to within 10 mV at the pin | at most 3.5 | 1.378 | us | ss_cold | met |
+| Falling settling, 2.8 V to 0.5 V, to within 10 mV at the pin | at most 3.5 | 0.552 | us | ss_hot | met |
 | Systematic offset magnitude, input 1.0 V to 2.5 V | at most 3 | 0.031 | mV | ff_cold | met |
 | Systematic offset magnitude, input 0.2 V to VDD - 1.6 V | at most 12 | 0.068 | mV | ss_hot | met |
 | Random offset sigma, input 2.5 V | at most 3 | 1.094 | mV | tt, 30 samples | met |
 | Random offset sigma, input 2.5 V (stretch) | at most 1.5 | 1.094 | mV | tt, 30 samples | met |
-| Main-loop phase margin with the line load | at least 50 | 69.3 | deg | ff_hot | met |
+| Main-loop phase margin with the line load | at least 50 | 69.4 | deg | ff_hot | met |
 | Pin error 40 us after the supply ramp starts | at most 12 | 0.037 | mV | ff_cold | met |
 | Supply current, settled, 5 V and 27 C | at most 400 | 277.0 | uA | tt | met |
 | Auxiliary-device current when settled | at most 1 | 0.015 | uA | ff_hot | met |
 | Auxiliary-device current when settled, every mismatch sample | at most 1 | 0.00008 | uA | tt | met |
 | Pin error at the end of each 10 us line, typical | at most 12 | 0.033 | mV | tt | met |
-| Pin error at the end of each 10 us line | at most 12 | 0.062 | mV | ss_hot | met |
+| Pin error at the end of each 10 us line | at most 12 | 0.061 | mV | ss_hot | met |
 | Model rising settling time against transistors | at most 15 | | % | | not measured (pending) |
 | Smaller dead-zone edge of both comparators (project row) | at least 60 | 73.6 | mV | ff_cold | met |
 | Predicted random offset sigma (project row) | at most 1.2 | 1.140 | mV | ss_cold | met |
@@ -90,15 +90,15 @@ read against the targets of the design review (doc/design_review.rst).
 
 | Figure | tt | Range over the five corners |
 | --- | --- | --- |
-| settle.overshoot_mv, rising edge | 5.0 | 1.6 to 10.1 |
+| settle.overshoot_mv, rising edge | 4.9 | 1.5 to 9.7 |
 | settle.fall_overshoot_mv, falling edge | 1.5 | 0.9 to 2.3 |
 | settle.overlap_ua, opposite auxiliary device | 0.0001 | up to 0.014 |
-| settle.m6_peak_ua / m6_settled_ua, during the rising boost | 34 / 169 | 31 to 41 / 165 to 175 |
-| settle.m6_least_ua, at the rising handover | 15.0 | 12.1 to 17.9 |
+| settle.m6_peak_ua / m6_settled_ua, during the rising boost | 34 / 169 | 31 to 42 / 165 to 175 |
+| settle.m6_least_ua, at the rising handover | 15.1 | 13.3 to 18.2 |
 | idle.clamp_na, both o1 clamps settled | 1.3 | up to 3.7 |
 | loop.ugf_mhz, five levels | 7.2 to 10.0 | 5.3 to 13.7 |
-| loop.pm_handover_deg, 128 uA drawn at the line's end | 65.2 | 60.9 to 71.2 |
-| loop.boost_pm_deg, 0.5 mA drawn at the pin | 83.4 | 77.3 to 91.9 |
+| loop.pm_handover_deg, 128 uA drawn at the line's end | 65.3 | 60.9 to 71.3 |
+| loop.boost_pm_deg, 0.5 mA drawn at the pin | 83.4 | 77.4 to 92.0 |
 | deadzone.rise_edge_mv / fall_edge_mv | 93.7 / 91.7 | 73.7 to 114.3 / 73.6 to 109.6 |
 
 The rising edge settles in 1.2 to 1.4 us, where the first cut took 1.0 to
