@@ -20,6 +20,8 @@ ipin out 0 dc 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let vtop = v(vdd) - 1.6
 set top = $&vtop
@@ -65,6 +67,11 @@ foreach case 1 2 3 4 5 6 7
   let {$margin[$case]} = 180 + phu
   let {$crossing[$case]} = fu/1e6
   print {$margin[$case]} {$crossing[$case]}
+
+  * the 1.5 V level's loop gain, for the datasheet plot
+  if $case = 3
+    wrdata loop_gain.txt mag phase
+  end
   destroy $voltage_run $current_run
 end
 .endc
