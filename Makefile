@@ -6,7 +6,7 @@ CONFIGS := signoff/bafsett.toml signoff/bafsett_crossed.toml signoff/bafsett_inp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/bafsett_input_pair.gds
 
-.PHONY: all netlists layout picture drive branches test unit signoff pair crossed pending clean
+.PHONY: all netlists layout picture plots drive branches test unit signoff pair crossed pending clean
 
 all: drive
 
@@ -30,6 +30,10 @@ picture: doc/layout_input_pair.png
 
 doc/layout_input_pair.png: build/layout/bafsett_input_pair.gds layout/snapshot.py
 	klayout -zz -rd gds=$< -rd png=$@ -rd width=300 -r layout/snapshot.py
+
+# datasheet plots from the run that make signoff leaves in build/signoff/bafsett
+plots: picture
+	python3 -m bafsett.plots --run build/signoff/bafsett --out doc
 
 drive: netlists
 	signoff sim $(CONFIG) drive --corner tt

@@ -138,6 +138,7 @@ the GDS by `make picture`.
 | `make` | netlists the leaves into build/netlist and runs the drive bench at tt |
 | `make layout` | draws build/layout/bafsett_input_pair.gds with Magic |
 | `make picture` | renders doc/layout_input_pair.png from the GDS with KLayout |
+| `make plots` | draws the datasheet plots doc/plot_*.png from the run in build/signoff/bafsett, after the layout picture |
 | `make branches` | supply branches and offset sensitivities at tt, for doc/corners.rst |
 | `make pair`, `make crossed` | one configuration alone |
 | `make test` | netlists, layout, unit tests, `signoff run` on every configuration, then prints signoff/pending |
@@ -147,6 +148,13 @@ each `signoff run` gives its verdict, and only SIGNOFF PASS is a sign-off.
 SIGNOFF OPEN means that every failing item stands on signoff/pending. The
 branches bench has no row, so `signoff run` notes it as not run; `make
 branches` runs it.
+
+The plots are drawn from the settle and mismatch benches at tt and from the
+offset and loop benches at the five locked corners. Each names its run folder,
+the commit and the netlist in its lower right corner.
+Benches run alone with `signoff sim` can be plotted with
+`python3 -m bafsett.plots --run build/signoff/bafsett --bench-runs --out doc`,
+which reads each bench from build/signoff/bafsett.sim.BENCH.
 
 ## Tools
 
@@ -158,7 +166,7 @@ branches` runs it.
 | Magic | draws the input pair and extracts it (through signoff) |
 | Netgen and KLayout | LVS and DRC through signoff; KLayout also renders the layout picture |
 | SKY130A under PDK_ROOT | device models, xschem symbols and Magic technology |
-| Python 3 with numpy, scipy, pytest | measurement package bafsett/ and its tests (matplotlib is installed for plots) |
+| Python 3 with numpy, scipy, matplotlib, pytest | measurement package bafsett/, its tests and the datasheet plots |
 | make, patch | build, and planting the faults in a copy |
 
 ## Tree
@@ -169,7 +177,7 @@ branches` runs it.
 | netlist/bafsett.spice | bafsett_core and bafsett, written by hand |
 | layout/ | the input pair's Magic script and the picture script |
 | bench/ | ngspice testbenches and the data-line model |
-| bafsett/ | waveform extraction (settle, offset, idle, drive, dead zone) and the command benches (headroom, sensitivity, branches) |
+| bafsett/ | waveform extraction (settle, offset, idle, drive, dead zone), the command benches (headroom, sensitivity, branches) and the plot generator |
 | signoff/ | configurations, the locked limits copy, and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review, design failures, corners and matching, the layout picture |
+| doc/ | design review, design failures, corners and matching, the layout picture (`make picture`) and the datasheet plots plot_*.png (`make plots`) |
