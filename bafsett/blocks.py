@@ -86,6 +86,11 @@ vload load 0 {level}
 
 FREQUENCIES = "dec 10 1k 1g"
 
+# lines of an ngspice log that void its results
+FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                     r"no such command|no such device|could not find a valid modelname",
+                     re.I | re.M)
+
 
 class Table:
     """A current over a regular grid of two node voltages, x inner, y outer."""
@@ -130,7 +135,9 @@ class Runner:
     def run(self, stem, title, circuit, body):
         front = FRONT.format(title=title, header=self.header, netlist=self.netlist)
         text = f"{front}{circuit}\n{CONTROL.format(body=body)}"
-        return ngspice(text, self.folder, stem)
+        output = ngspice(text, self.folder, stem)
+        checked(self.path(f"{stem}.log").read_text(), stem)
+        return output
 
     def path(self, name):
         return self.folder / name
@@ -273,7 +280,15 @@ class Runner:
                       body, flags=re.M)
         text = (f"{lines[0]}\n.include {self.header}\n.include {self.netlist}\n{body}\n")
         ngspice(text, self.folder, "transistors")
+        checked(self.path("transistors.log").read_text(), "transistors")
         return settle.measure(self.path("settle.txt"))
+
+
+def checked(log, stem):
+    failure = FAILURE.search(log)
+    if failure:
+        line = log[failure.start():].splitlines()[0].strip()
+        raise NetlistError(f"{stem}: ngspice reports '{line[:120]}'; see {stem}.log")
 
 
 def complex_pairs(values, prefix):

@@ -79,6 +79,15 @@ class Curve:
         return float(self.spline(min(max(x, self.range[0]), self.range[1])))
 
 
+class Blend:
+    def __init__(self, below, above, weight):
+        self.below, self.above, self.weight = below, above, weight
+        self.y_range = below.y_range
+
+    def __call__(self, x, y):
+        return (1 - self.weight) * self.below(x, y) + self.weight * self.above(x, y)
+
+
 class Level:
     """The comparators with the input at one level."""
 
@@ -143,9 +152,18 @@ class Buffer:
         self.inverse = np.linalg.inv(matrix)
 
     def level(self, value):
-        if value not in self.levels:
-            raise ModelError(f"no block run with the input at {value} V")
-        return self.levels[value]
+        """Comparators at an input level, blended between the two nearest block runs."""
+        if value in self.levels:
+            return self.levels[value]
+        known = sorted(self.levels)
+        if len(known) < 2 or not known[0] < value < known[-1]:
+            raise ModelError(f"no block run with the input at or around {value} V")
+        upper = next(level for level in known if level > value)
+        lower = known[known.index(upper) - 1]
+        weight = (value - lower) / (upper - lower)
+        below, above = self.levels[lower], self.levels[upper]
+        return Level(value, Blend(below.rising, above.rising, weight),
+                     Blend(below.falling, above.falling, weight))
 
     # node equations
 

@@ -223,3 +223,9 @@ def test_bench_with_a_missing_netlist_fails(run_module, tmp_path):
                         "--netlist", tmp_path / "missing.spice", "--vdd", "5.0")
     assert result.returncode == 1
     assert result.stdout == ""
+
+
+def test_ngspice_error_in_a_block_log_fails():
+    with pytest.raises(NetlistError):
+        blocks.checked("Circuit: pair\nError: no such device or model name xm9\n", "pair_points")
+    blocks.checked("Circuit: pair\nNo. of Data Rows : 201\n", "pair_points")
