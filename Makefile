@@ -6,7 +6,7 @@ CONFIGS := signoff/bafsett.toml signoff/bafsett_crossed.toml signoff/bafsett_inp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/bafsett_input_pair.gds
 
-.PHONY: all netlists layout picture plots drive branches test unit signoff pair crossed pending clean
+.PHONY: all netlists layout picture plots characteristics sweep drive branches test unit signoff pair crossed pending clean
 
 all: drive
 
@@ -34,6 +34,17 @@ doc/layout_input_pair.png: build/layout/bafsett_input_pair.gds layout/snapshot.p
 # datasheet plots from the run that make signoff leaves in build/signoff/bafsett
 plots: picture
 	python3 -m bafsett.plots --run build/signoff/bafsett --out doc
+
+# the datasheet's electrical characteristics, from the run in build/signoff/bafsett
+characteristics:
+	python3 -m bafsett.characteristics --run build/signoff/bafsett --out doc/characteristics.rst
+
+# 256 gray levels on the model at tt and three slow and fast corners; not part of make test.
+# The block runs reuse the model bench's header, cells and ngspice start-up file.
+sweep: netlists layout
+	signoff sim -j 4 $(CONFIG) model
+	SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/bafsett.sim.model/spice python3 -m bafsett.sweep \
+	  --runs build/signoff/bafsett.sim.model/spec/model --jobs 4 --out doc
 
 drive: netlists
 	signoff sim $(CONFIG) drive --corner tt

@@ -218,6 +218,9 @@ class Runner:
                 for quantity in ("gm", "gds"):
                     body += (f"let p{index}_{quantity}_{device.instance} = @{path}[{quantity}]\n"
                              f"print p{index}_{quantity}_{device.instance}\n")
+
+            # every op leaves a plot behind, and lookups slow down with their number
+            body += "destroy $curplot\n"
         level = levels[0]
         text = self.run("pair_points", "bafsett pair balanced level and device gm over the input",
                         PAIR_POINT.format(level=level), body)
