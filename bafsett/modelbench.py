@@ -187,12 +187,13 @@ def brent_level(function, low, high):
     return brentq(function, low, high, xtol=1e-6)
 
 
-def write_edge(buffer, folder):
-    time, states = buffer.edge(LOW, HIGH)
-    lines = ["time o1 out far"]
-    lines += [f"{t:.4e} {o1:.6f} {out:.6f} {far:.6f}"
-              for t, o1, out, far in zip(time[::10], states[0][::10], states[1][::10], states[-1][::10])]
-    Path(folder, "model_rise.txt").write_text("\n".join(lines) + "\n")
+def write_edges(buffer, folder):
+    for name, start, target in (("model_rise.txt", LOW, HIGH), ("model_fall.txt", HIGH, LOW)):
+        time, states = buffer.edge(start, target)
+        lines = ["time o1 out far"]
+        lines += [f"{t:.4e} {o1:.6f} {out:.6f} {far:.6f}" for t, o1, out, far
+                  in zip(time[::5], states[0][::5], states[1][::5], states[-1][::5])]
+        Path(folder, name).write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):
@@ -217,7 +218,7 @@ def main(argv=None):
             raise ModelError(f"offset levels miss {SIGMA_LEVEL} V")
         buffer, o1, points = build(runner, EDGE_LEVELS, devices, levels)
         figures, table = figures_of(buffer, runner, devices, o1, points, levels, arguments.root)
-        write_edge(buffer, arguments.folder)
+        write_edges(buffer, arguments.folder)
     except (NetlistError, ModelError, ExtractionError, OSError, ValueError) as error:
         print(f"bafsett.model: error: {error}", file=sys.stderr)
         return 1

@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib.ticker import MaxNLocator
 
-from bafsett import offset, settle, waveform
+from bafsett import model, offset, settle, waveform
 from bafsett.waveform import DataFileError, ExtractionError, MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,7 +55,14 @@ class Run:
 
     def source(self, bench, version):
         values = self.top(bench) / "spec" / "values.csv"
-        return f"{self.top(bench)}, commit {version}, {netlist(values)} netlist"
+        kind = netlist(values)
+
+        # signoff calls a run schematic while any leaf is undrawn; name the drawn ones
+        cells = self.top(bench) / "cells"
+        drawn = sorted(path.name for path in cells.iterdir() if path.is_dir()) if cells.is_dir() else []
+        if drawn and kind == "schematic":
+            return f"{self.top(bench)}, commit {version}, {', '.join(drawn)} extracted, other leaves schematic"
+        return f"{self.top(bench)}, commit {version}, {kind} netlist"
 
 
 def corners(path=LIMITS):
@@ -124,6 +131,23 @@ def settle_waveform(run):
         "fall_us": 1e6 * measured(path, settle.settling, "falling", time[falling],
                                   vin[falling], vout[falling], fall),
     }
+
+
+def model_edges(run):
+    folder = run.folder("model", "tt")
+    path = folder / "settle.txt"
+    time, vin, vout, far = waveform.load(path, "time", "v(in)", "v(out)", "far")
+    rise, fall = measured(path, settle.edges, time, vin)
+    edges = {}
+    for kind, start, end, name in (("rising", rise, fall, "model_rise.txt"),
+                                   ("falling", fall, None, "model_fall.txt")):
+        part = settle.segment(time, start, end if end and end > start else None)
+        model_time, model_out, model_far = waveform.load(folder / name, "time", "out", "far")
+        edges[kind] = {
+            "time": time[part] - start, "out": vout[part], "far": far[part],
+            "model_time": model_time - model.RAMP / 2, "model_out": model_out,
+            "model_far": model_far}
+    return edges
 
 
 def offset_sweeps(run, supplies):
@@ -241,6 +265,26 @@ def draw_settle(data, source, path):
     save(fig, path)
 
 
+def draw_model(edges, source, path):
+    fig, axes = figure(source, 1, 2)
+    for axis, (kind, data) in zip(axes, edges.items()):
+        axis.plot(data["time"] * 1e6, data["out"], color="C0", label="pin, transistors")
+        axis.plot(data["model_time"] * 1e6, data["model_out"], color="C0", linestyle="--",
+                  label="pin, model")
+        axis.plot(data["time"] * 1e6, data["far"], color="C1", label="far end, transistors")
+        axis.plot(data["model_time"] * 1e6, data["model_far"], color="C1", linestyle="--",
+                  label="far end, model")
+        axis.set_xlim(-0.2, 4)
+        axis.set_xlabel(f"time after the {kind} edge (us)")
+        axis.set_ylabel("V")
+        axis.set_title(f"{kind} edge at tt", fontsize=9)
+        axis.tick_params(labelsize=7)
+        axis.grid(alpha=0.3)
+    axes[1].legend(fontsize=7, loc="upper right")
+    fig.tight_layout(rect=MARGIN)
+    save(fig, path)
+
+
 def draw_offset(sweeps, supplies, source, path):
     fig, axis = figure(source)
     low, high = offset.MID_RANGE
@@ -332,9 +376,10 @@ def main(argv=None):
         sweeps = offset_sweeps(run, supplies)
         gains = loop_gains(run, supplies)
         offsets = mismatch_offsets(run)
+        edges = model_edges(run)
         version = commit()
         sources = {bench: run.source(bench, version)
-                   for bench in ("settle", "offset", "loop", "mismatch")}
+                   for bench in ("settle", "offset", "loop", "mismatch", "model")}
     except ExtractionError as error:
         print(f"bafsett.plots: error: {error}", file=sys.stderr)
         return 1
@@ -346,6 +391,7 @@ def main(argv=None):
         draw_offset(sweeps, supplies, sources["offset"], out / "plot_offset.png")
         draw_loop(gains, sources["loop"], out / "plot_loop.png")
         draw_mismatch(offsets, sources["mismatch"], out / "plot_mismatch.png")
+        draw_model(edges, sources["model"], out / "plot_model.png")
     except OSError as error:
         print(f"bafsett.plots: error: cannot write {out}: {error}", file=sys.stderr)
         return 1

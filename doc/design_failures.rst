@@ -158,3 +158,26 @@ The pair's own row first used the bias and output-stage leaves as its load.
 signoff fails a row of a kind-analog configuration whose bench uses a block
 with no layout, so the bench now builds its tail and second stage from kit
 transistors at the leaves' sizes, and its comment says to keep them equal.
+
+Model fall 40% slow with a static pair
+--------------------------------------
+The first model took the pair as a table of its current into o1 against the
+input difference, with the tail held by its source. Its rising settling time
+was within 0.3% of the transistors at tt, but its falling time was 40% long.
+In the transistors the input step pulls the tail node's 1.6 pF (the pair's
+n-well and sources) down by 2.2 V within the 5 ns edge, and that charge leaves
+through M2 into o1, so M6 sinks over 1 mA for a few nanoseconds. The model
+now carries the tail as a node with one pair-device law and the tail source
+from a block run, and ramps its input over 5 ns as the bench does. The falling
+error fell to 26%. A first-order delay on the high clamp, tried at 30 ns to
+100 ns, matched o1 during the slew but left the falling comparator late, and
+moved the falling error to 32% to 45%, so the clamps stay static. The rest of
+the error is listed with the model in doc/datasheet.rst.
+
+Op sweep slowed by its own plots
+--------------------------------
+The model's pair run takes an op at each input level and prints every device's
+gm and gds. With 256 levels for the gray-level sweep it had not finished after
+90 s, where 65 levels took 4 s, because every op leaves a plot and vector
+lookups slow down with their number. Each level now destroys its plot after
+printing, and 256 levels take 5 s.

@@ -75,3 +75,15 @@ def test_netlist_column(tmp_path, cases):
     bare.write_text("row,where,value,unit\nsettle_rise,tt,1.26588,us\n")
     with pytest.raises(ExtractionError, match="no netlist column"):
         plots.netlist(bare)
+
+
+def test_model_edges_without_the_model_waveform(tmp_path, cases):
+    # the transistor run of the model bench, with its pin repeated as the far end
+    lines = (cases / "settle_exponential.txt").read_text().splitlines()
+    column = lines[0].split().index("v(out)")
+    text = [lines[0] + " far"] + [line + " " + line.split()[column] for line in lines[1:]]
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "settle.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(ExtractionError, match="model_rise.txt: no such file"):
+        plots.model_edges(plots.Run(tmp_path))

@@ -56,13 +56,13 @@ M6 when the pin is pulled up. Both carry a few nanoamperes when settled.
 
 The table is build/signoff/bafsett/spec/table.md from `make signoff`
 (`signoff run` on each configuration in signoff/, signoff 1.6c) at commit
-da93f68 on 2026-12-20. Every row is judged at the five locked corners (tt;
+41da3da on 2026-12-20. Every row is judged at the five locked corners (tt;
 ss at 4.5 V, 105 C and -40 C; ff at 5.5 V, -40 C and 105 C) on the
 capacitance-only extraction of the drawn input pair, with the other four
 leaves as schematics. signoff's status column reads "met on the schematic"
-because those four leaves are not drawn. The run ended SIGNOFF OPEN for
-signoff/bafsett.toml, with only the model row open, and SIGNOFF PASS for
-signoff/bafsett_crossed.toml and signoff/bafsett_input_pair.toml.
+because those four leaves are not drawn. The run ended SIGNOFF PASS for
+signoff/bafsett.toml, signoff/bafsett_crossed.toml and
+signoff/bafsett_input_pair.toml, and every planted fault was caught.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -74,13 +74,14 @@ signoff/bafsett_crossed.toml and signoff/bafsett_input_pair.toml.
 | Random offset sigma, input 2.5 V (stretch) | at most 1.5 | 1.094 | mV | tt, 30 samples | met |
 | Main-loop phase margin with the line load | at least 50 | 69.4 | deg | ff_hot | met |
 | Pin error 40 us after the supply ramp starts | at most 12 | 0.037 | mV | ff_cold | met |
-| Supply current, settled, 5 V and 27 C | at most 400 | 277.0 | uA | tt | met |
+| Supply current, settled, 5 V and 27 C | at most 400 | 276.9 | uA | tt | met |
 | Auxiliary-device current when settled | at most 1 | 0.015 | uA | ff_hot | met |
 | Auxiliary-device current when settled, every mismatch sample | at most 1 | 0.00008 | uA | tt | met |
 | Pin error at the end of each 10 us line, typical | at most 12 | 0.033 | mV | tt | met |
 | Pin error at the end of each 10 us line | at most 12 | 0.061 | mV | ss_hot | met |
-| Model rising settling time against transistors | at most 15 | | % | | not measured (pending) |
+| Model rising settling time against transistors | at most 15 | 0.84 | % | tt | met |
 | Smaller dead-zone edge of both comparators (project row) | at least 60 | 73.6 | mV | ff_cold | met |
+| Smaller dead-zone edge of the model's comparators (project row) | at least 60 | 73.4 | mV | ff_cold | met |
 | Predicted random offset sigma (project row) | at most 1.2 | 1.140 | mV | ss_cold | met |
 | Least Vds - Vdsat of the main pair at 0.2 V (project row) | at least 50 | 249.9 | mV | ff_hot | met |
 | Least Vds - Vdsat of the comparator pairs at 0.2 V (project row) | at least 50 | 256.6 | mV | ff_hot | met |
@@ -100,21 +101,39 @@ read against the targets of the design review (doc/design_review.rst).
 | loop.pm_handover_deg, 128 uA drawn at the line's end | 65.3 | 60.9 to 71.3 |
 | loop.boost_pm_deg, 0.5 mA drawn at the pin | 83.4 | 77.4 to 92.0 |
 | deadzone.rise_edge_mv / fall_edge_mv | 93.7 / 91.7 | 73.7 to 114.3 / 73.6 to 109.6 |
+| model.rise_us / fall_us | 1.28 / 0.64 | 1.18 to 1.38 / 0.59 to 0.67 |
+| model.fall_error_pct, against the transistor run | 25.8 | 15.9 to 36.9 |
+| model.offset_wide_mv / offset_sigma_mv | 0.019 / 1.08 | up to 0.085 / 1.05 to 1.13 |
+| model.noise_uv, 1 kHz to 1 GHz, estimate from .noise | 136 | 125 to 146 |
 
-The rising edge settles in 1.2 to 1.4 us, where the first cut took 1.0 to
-1.1 us. M6 no longer fights the boost, and
+The rising edge settles in 1.2 to 1.4 us. M6 no longer fights the boost, and
 the approach after the boost is set by M7's 169 uA into the line and by the
 dead zone. M6 holds a seventh to a tenth of its settled current at the
 handover, below the fifth that the design review aims at, because a clamp
 referenced at a fifth acts in the loop bench's handover case.
 doc/corners.rst gives the crossings, the headroom at 0.2 V, the offset
-sensitivities and the supply branches.
+sensitivities and the supply branches. doc/datasheet.rst is the datasheet,
+with the electrical characteristics over the corners, the model and the
+porting note from the 0.35 um original.
+
+## Model
+
+bafsett/model.py is the buffer as its node equations, with every current and
+capacitance taken from block runs at the corner (bafsett/blocks.py). The
+command bench `model` (bafsett/modelbench.py) makes those runs, one transistor
+run of the settle bench, and prints the model's settling, offsets, random
+offset, loop margin, noise estimate and slewing figures beside
+rise_error_pct. The rising time agrees with the transistors within 0.84% at
+tt and within 8.0% at the other corners. The falling time reads 16% to 37%
+slow, because the model keeps the high o1 clamp and the comparators static
+(doc/datasheet.rst says where the two differ). `make sweep` runs the model
+over 256 gray levels outside CI, and doc/sweep.rst records the result.
 
 ## Configurations
 
 | Configuration | Kind | What it judges |
 | --- | --- | --- |
-| signoff/bafsett.toml | models | every locked row (signoff/bafsett.limits.toml) and the project rows at the five locked corners, with the planted dead-zone fault |
+| signoff/bafsett.toml | models | every locked row (signoff/bafsett.limits.toml) and the project rows at the five locked corners, with two planted circuit faults: the rising dead zone collapsed (caught by aux_idle) and the falling pull mirror drawn even (caught by the model's dead-zone row) |
 | signoff/bafsett_crossed.toml | models | the locked rows' limits and the project rows at the crossings fs_hot_high, fs_hot_low and tt_rc_low_cold_low, and a 30-sample dead-zone row at ff_cold |
 | signoff/bafsett_input_pair.toml | analog | the drawn input pair: DRC in both decks, LVS, and the pair's own random offset over 30 samples at the five locked corners, with the planted layout fault |
 
@@ -139,6 +158,8 @@ the GDS by `make picture`.
 | `make layout` | draws build/layout/bafsett_input_pair.gds with Magic |
 | `make picture` | renders doc/layout_input_pair.png from the GDS with KLayout |
 | `make plots` | draws the datasheet plots doc/plot_*.png from the run in build/signoff/bafsett, after the layout picture |
+| `make characteristics` | writes doc/characteristics.rst, the datasheet's table, from the run in build/signoff/bafsett |
+| `make sweep` | runs the model bench at every corner, then the model over 256 gray levels at tt, ss_cold, ss_hot and ff_cold, writing doc/sweep.csv, doc/sweep.rst and doc/plot_sweep.png; not part of `make test` |
 | `make branches` | supply branches and offset sensitivities at tt, for doc/corners.rst |
 | `make pair`, `make crossed` | one configuration alone |
 | `make test` | netlists, layout, unit tests, `signoff run` on every configuration, then prints signoff/pending |
@@ -177,7 +198,7 @@ which reads each bench from build/signoff/bafsett.sim.BENCH.
 | netlist/bafsett.spice | bafsett_core and bafsett, written by hand |
 | layout/ | the input pair's Magic script and the picture script |
 | bench/ | ngspice testbenches and the data-line model |
-| bafsett/ | waveform extraction (settle, offset, idle, drive, dead zone), the command benches (headroom, sensitivity, branches) and the plot generator |
+| bafsett/ | waveform extraction (settle, offset, idle, drive, dead zone), the command benches (headroom, sensitivity, branches, model), the model and its block runs, the gray-level sweep, and the generators of the datasheet's plots and table |
 | signoff/ | configurations, the locked limits copy, and the pending list |
 | tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review, design failures, corners and matching, the layout picture (`make picture`) and the datasheet plots plot_*.png (`make plots`) |
+| doc/ | the datasheet, design review, design failures, corners and matching, the layout picture (`make picture`), the datasheet plots plot_*.png (`make plots`), the characteristics table (`make characteristics`) and the gray-level sweep's results (`make sweep`) |
