@@ -1,4 +1,4 @@
-Min, typical (tt) and max over the five locked corners, from ``make signoff`` at commit 41da3da, written by ``make characteristics``. Transistor figures simulate the extracted input pair with the other four leaves as schematics. Model figures come from bafsett/model.py with parameters from block runs at the same corner.
+Min, typical (tt) and max over the five locked corners, from ``make signoff`` at commit 55acafa, written by ``make characteristics``. Transistor figures simulate the extracted input pair with the other four leaves as schematics. Model figures come from bafsett/model.py with parameters from block runs at the same corner.
 
 .. list-table::
    :header-rows: 1

@@ -13,7 +13,7 @@ PMOS current-source load (M7), compensated by a 1.5 pF MIM capacitor in series
 with a 6.5 kohm poly resistor. Two comparators watch the input against the pin.
 Once the difference passes a dead zone of about 90 mV, the rising comparator
 turns on an auxiliary PMOS pull-up or the falling one an auxiliary NMOS
-pull-down, in proportion to the excess and up to about 0.45 mA. Inside the dead
+pull-down, in proportion to the excess. Inside the dead
 zone both auxiliary devices are off, so a settled buffer is a quiet class-A
 amplifier whose offset the main loop alone sets. Two small comparators clamp o1
 against replicas of M6 while the boost acts, and carry a few nanoamperes when
@@ -129,7 +129,7 @@ Typical curves
 --------------
 
 The plots are drawn by ``make plots`` from the same sign-off run as the table
-above, and each names its run folder and commit.
+above (commit 55acafa), and each names its run folder and commit.
 
 .. figure:: plot_settle.png
 
@@ -268,8 +268,9 @@ only. A PMOS pair over an NMOS mirror limits the input to 0.2 V to VDD - 1.6 V
 voltages of the driver must fit that range.
 
 Figures on the same line load. The original's column is copied from its Table 1
-(simulation, 5 V). Bafsett's are from ``make signoff`` (transistors, extracted
-pair) at tt, with the worst of the five locked corners in parentheses. The two
+(simulation, 5 V). Bafsett's are from ``make signoff`` at commit 55acafa
+(transistors, extracted pair) at tt, with the worst of the five locked corners
+in parentheses. The two
 settling definitions differ. The original reads settling from a 100 kHz square
 wave, and Bafsett from a 0.5 V to 2.8 V step to within 10 mV.
 

@@ -56,7 +56,7 @@ M6 when the pin is pulled up. Both carry a few nanoamperes when settled.
 
 The table is build/signoff/bafsett/spec/table.md from `make signoff`
 (`signoff run` on each configuration in signoff/, signoff 1.6c) at commit
-41da3da on 2026-12-20. Every row is judged at the five locked corners (tt;
+55acafa on 2026-12-20. Every row is judged at the five locked corners (tt;
 ss at 4.5 V, 105 C and -40 C; ff at 5.5 V, -40 C and 105 C) on the
 capacitance-only extraction of the drawn input pair, with the other four
 leaves as schematics. signoff's status column reads "met on the schematic"
