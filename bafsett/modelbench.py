@@ -1,6 +1,4 @@
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +8,7 @@ from bafsett import blocks
 from bafsett.model import (COEFFICIENT, HIGH, LOW, MID_RANGE, SIGMA_LEVEL, Buffer, Curve,
                            FirstStage, Level, ModelError, Surface, edges, fit_coupling,
                            output_noise, random_sigma, systematic)
-from bafsett.netlist import NetlistError, transistors
+from bafsett.netlist import NetlistError, command
 from bafsett.waveform import ExtractionError
 
 EDGE_LEVELS = (LOW, 1.5, HIGH)
@@ -196,22 +194,10 @@ def write_edges(buffer, folder):
         Path(folder, name).write_text("\n".join(lines) + "\n")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m bafsett.model")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--root", default=os.getcwd())
-    arguments = parser.parse_args(argv)
-
+def measure(found, arguments):
     try:
-        for option in ("folder", "header", "netlist", "vdd"):
-            if not getattr(arguments, option):
-                raise NetlistError(f"--{option} is not given and its SIGNOFF_ variable is not set")
         vdd = float(arguments.vdd)
-        top = Path(arguments.root, "netlist", "bafsett.spice").read_text()
-        devices = pair_devices(transistors(Path(arguments.netlist).read_text(), top))
+        devices = pair_devices(found)
         runner = blocks.Runner(arguments.folder, arguments.header, arguments.netlist, vdd)
         levels = offset_levels(vdd)
         if SIGMA_LEVEL not in levels:
@@ -219,18 +205,13 @@ def main(argv=None):
         buffer, o1, points = build(runner, EDGE_LEVELS, devices, levels)
         figures, table = figures_of(buffer, runner, devices, o1, points, levels, arguments.root)
         write_edges(buffer, arguments.folder)
-    except (NetlistError, ModelError, ExtractionError, OSError, ValueError) as error:
-        print(f"bafsett.model: error: {error}", file=sys.stderr)
-        return 1
+    except (ModelError, ExtractionError, ValueError) as error:
+        raise NetlistError(str(error)) from None
+    return figures, table
 
-    Path(arguments.folder, "model_offset.csv").write_text("\n".join(table) + "\n")
-    for figure, value in figures.items():
-        if not math.isfinite(value):
-            print(f"bafsett.model: error: {figure} came out as {value}", file=sys.stderr)
-            return 1
-    for figure, value in figures.items():
-        print(f"{figure} = {value:.6g}")
-    return 0
+
+def main(argv=None):
+    return command("model", measure, argv, required=("folder", "header", "netlist", "vdd"))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -164,21 +165,25 @@ def printed(text, prefix):
     return values
 
 
-def command(name, measure, argv=None):
+def command(name, measure, argv=None, required=("folder", "header", "netlist")):
     parser = argparse.ArgumentParser(prog=f"python3 -m bafsett.{name}")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--root", default=os.getcwd())
     arguments = parser.parse_args(argv)
 
     try:
-        for option in ("folder", "header", "netlist"):
+        for option in required:
             if not getattr(arguments, option):
                 raise NetlistError(f"--{option} is not given and its SIGNOFF_ variable is not set")
         top = Path(arguments.root, "netlist", "bafsett.spice").read_text()
         found = transistors(Path(arguments.netlist).read_text(), top)
         figures, table = measure(found, arguments)
+        for figure, value in figures.items():
+            if not math.isfinite(value):
+                raise NetlistError(f"{figure} came out as {value}")
     except (NetlistError, OSError) as error:
         print(f"bafsett.{name}: error: {error}", file=sys.stderr)
         return 1

@@ -168,12 +168,7 @@ def loop_gains(run, supplies):
 
 
 def printed(path, name):
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DataFileError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DataFileError(f"{path}: cannot read: {error}") from None
+    text = waveform.text_of(path)
 
     found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
     if len(found) != 1:

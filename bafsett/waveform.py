@@ -29,14 +29,18 @@ class MeasurementError(ExtractionError):
     pass
 
 
-def read(path):
-    path = Path(path)
+def text_of(path):
     try:
-        text = path.read_text()
+        return Path(path).read_text()
     except FileNotFoundError:
         raise DataFileError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise DataFileError(f"{path}: cannot read: {error}") from None
+
+
+def read(path):
+    path = Path(path)
+    text = text_of(path)
 
     lines = [(number, line.split())
              for number, line in enumerate(text.splitlines(), 1) if line.strip()]
