@@ -227,7 +227,12 @@ falls to 37.8 mV to 56.8 mV over the five corners, against 73.4 mV to
 109.7 mV without it, and the project's 60 mV row on the model catches it.
 
 ``make sweep`` runs the model over 256 gray levels at tt, ss_cold, ss_hot and
-ff_cold, outside CI, and doc/sweep.rst records its result.
+ff_cold, outside CI, and doc/sweep.rst records its result from commit 74a6568.
+No level misses a limit. The worst systematic offset is 0.085 mV (ss_hot, at
+0.2 V), three times the random sigma stays between 3.15 mV and 3.40 mV, and the
+slowest transition takes 1.75 us (ff_cold, between 0.2 V and 3.9 V). The
+settling times carry the model's own error, so the falling transitions read
+long by the 16% to 37% given above.
 
 .. figure:: plot_sweep.png
 

@@ -76,9 +76,9 @@ schematic netlists where the README's results table quotes it.
      - Random offset budget. A 64 um2 pair with the mirror misses the 1.2 mV
        target and the 1.5 mV stretch row.
      - moderate
-     - The pair devices are 128 um2 and the mirror devices 64 um2. The
-       measured sigma still misses the stretch row and is listed in
-       signoff/pending.
+     - The pair devices were made 128 um2 and the mirror devices 64 um2.
+       That still missed the stretch row, and case 16 sized them again to
+       512 um2 and 256 um2, which meets it.
      - mismatch bench, 30 samples: rows offset_sigma and
        offset_sigma_stretch.
    * - 8
@@ -111,9 +111,9 @@ schematic netlists where the README's results table quotes it.
        (a model that settles 40% early, a pin stuck at 0 V).
      - moderate
      - startup_mv, error_mv and the offset figures are magnitudes. The model's
-       rise_error_pct will be the magnitude of the relative difference.
+       rise_error_pct is the magnitude of the relative difference.
      - tests/test_idle.py and tests/test_drive.py with errors of both signs;
-       the model is listed in signoff/pending.
+       model bench: rise_error_pct (row model_agreement).
 
 Review of the first cut
 -----------------------

@@ -166,7 +166,8 @@ the GDS by `make picture`.
 
 `.ci/run` installs what is missing and calls `make test`. The last line of
 each `signoff run` gives its verdict, and only SIGNOFF PASS is a sign-off.
-SIGNOFF OPEN means that every failing item stands on signoff/pending. The
+SIGNOFF OPEN means that every failing item stands on signoff/pending, which is
+empty now that every row is met and every part is built. The
 branches bench has no row, so `signoff run` notes it as not run; `make
 branches` runs it.
 
