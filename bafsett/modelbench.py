@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 from bafsett import blocks
 from bafsett.model import (COEFFICIENT, HIGH, LOW, MID_RANGE, SIGMA_LEVEL, Buffer, Curve,
@@ -27,8 +28,7 @@ def capacitances(nodes):
     omega = 2 * math.pi * MEGAHERTZ
     frequency, coupling = nodes["coupling"]
     direct, cc, rz = fit_coupling(frequency, coupling)
-    miller = float(np.imag(np.interp(MEGAHERTZ, frequency, coupling.real)
-                           + 1j * np.interp(MEGAHERTZ, frequency, coupling.imag))) / omega
+    miller = float(np.interp(MEGAHERTZ, frequency, coupling.imag)) / omega
 
     # a driven node's own source sees -i; the gates see 1 A and answer in volts
     o1 = float(np.imag(-nodes["o1"]["o1"])) / omega - miller
@@ -179,7 +179,6 @@ def figures_of(buffer, runner, devices, o1, points, levels, root):
 
 
 def brent_level(function, low, high):
-    from scipy.optimize import brentq
     if function(low) * function(high) > 0:
         raise ModelError("the low clamp never carries the pair's full current inside the table")
     return brentq(function, low, high, xtol=1e-6)
