@@ -4,19 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {reference diode, ten 1 uA fingers
-of W=11 L=4: L=4 halves the
-channel-length error of M7 and
-the tail, W=11 keeps vbp where
-the L=8 comparator sources expect it} -300 -680 0 0 0.2 0.2 {}
+T {reference diode, W/L = 20 at 10 uA:
+moderate inversion, so the tail keeps
+its saturation margin at the top of
+the input range; L=2 like M7 and the tail} -300 -680 0 0 0.2 0.2 {}
 T {5 kohm poly, with the mirror
 gates it filters the vbp line} 60 -475 0 0 0.2 0.2 {}
 T {input tail,
-20 fingers = 20 uA} 980 -620 0 0 0.2 0.2 {}
-T {vbn leg, 10 uA in L=8 fingers
-like the comparator sources} 560 -545 0 0 0.2 0.2 {}
-T {vbn diode, W=16 L=8
-like the comparator diodes} 680 -375 0 0 0.2 0.2 {}
+10 uA, the diode's size} 980 -620 0 0 0.2 0.2 {}
+T {vbn leg,
+2 uA} 560 -545 0 0 0.2 0.2 {}
+T {vbn diode,
+2 uA} 680 -375 0 0 0.2 0.2 {}
 T {estimated
 wire load} 395 -500 0 0 0.2 0.2 {}
 T {estimated
@@ -81,9 +80,9 @@ N 900 -370 900 -260 {lab=vss}
 N 1180 -520 1180 -490 {lab=tail}
 N 1180 -430 1180 -260 {lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -600 0 0 {name=MPD
-L=4
-W=110
-nf=10
+L=2
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -101,9 +100,9 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 820 -600 0 0 {name=MPT
-L=4
-W=220
-nf=20
+L=2
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -115,9 +114,9 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 -600 0 0 {name=MPN
-L=8
-W=200
-nf=10
+L=2
+W=8
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -130,8 +129,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 -360 0 0 {name=MND
 L=8
-W=16
-nf=2
+W=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -29,10 +29,9 @@ T {x20, up to 40 uA from o1} 2240 -580 0 0 0.2 0.2 {}
 T {reference source, 3 uA} 2500 -950 0 0 0.2 0.2 {}
 T {M6's length at twice its settled density;
 any lower and the fall slows to 1 us} 2620 -560 0 0 0.2 0.2 {}
-T {class-A source, 150 fingers of the
-L=4 bias diode: 160 uA mid-range,
-169 uA at 0.2 V out (tt)} 3330 -1010 0 0 0.2 0.2 {}
-T {W/L sixteen times M4, so
+T {class-A source, 6.2 times the
+bias diode: about 62 uA mid-range} 3330 -1010 0 0 0.2 0.2 {}
+T {W/L 12.4 times M4, so
 (W/L)4/(W/L)6 = I_tail/(2 I7);
 L=2 keeps the gate load on o1 small} 2920 -600 0 0 0.2 0.2 {}
 T {about 6.5 kohm nulling resistor, above 1/gm6
@@ -522,9 +521,9 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3160 -1000 0 0 {name=M7
-L=4
-W=1650
-nf=150
+L=2
+W=248
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -537,8 +536,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3160 -500 0 0 {name=M6
 L=2
-W=512
-nf=32
+W=396
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
