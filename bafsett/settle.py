@@ -2,6 +2,7 @@ import math
 import sys
 
 import numpy as np
+from scipy.integrate import trapezoid
 
 from bafsett import waveform
 from bafsett.waveform import MeasurementError
@@ -12,7 +13,9 @@ SETTLED_MARGIN = 1e-6
 MIN_STEP = 0.1
 EDGE_GUARD = 50e-9
 BOOST_ON = 1e-6
-COLUMNS = ("time", "v(in)", "v(out)", "o1", "i_up", "i_m6")
+ONSET = 70e-6
+CHARGE_WINDOW = 0.3e-6
+COLUMNS = ("time", "v(in)", "v(out)", "o1", "i_up", "i_dn", "i_m6")
 
 
 def edges(time, vin):
@@ -71,17 +74,53 @@ def settling(kind, time, vin, vout, start):
     return leaves - start
 
 
-def rising_boost(pull_up):
-    # the boost acts from the first to the last sample with the pull-up above 1 uA
-    on = np.flatnonzero(pull_up > BOOST_ON)
+def boost(kind, current):
+    # the boost acts from the first to the last sample with its device above 1 uA
+    on = np.flatnonzero(current > BOOST_ON)
     if on.size == 0:
-        raise MeasurementError("rising edge: the pull-up never reaches 1 uA, no boost to measure")
+        device = "pull-up" if kind == "rising" else "pull-down"
+        raise MeasurementError(f"{kind} edge: the {device} never reaches 1 uA, no boost to measure")
     return slice(on[0], on[-1] + 1)
 
 
-def handover(pull_up, boost, settled):
+def crossing(time, values, level):
+    above = np.flatnonzero(values >= level)
+    if above.size == 0 or above[0] == 0:
+        return None
+    index = above[0]
+    fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+    return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
+def charge(time, current, start, span):
+    inside = (time > start) & (time < start + span)
+    grid = np.concatenate(([start], time[inside], [start + span]))
+    return float(trapezoid(np.interp(grid, time, current), grid))
+
+
+def boost_figures(kind, time, vin, vout, current, edge):
+    """Peak, early charge, onset and release of one edge's auxiliary device."""
+    acting = boost(kind, current)
+    onset = crossing(time, current, ONSET)
+    if onset is None:
+        raise MeasurementError(
+            f"{kind} edge: the auxiliary current never passes {ONSET * 1e6:.0f} uA, no onset")
+    waveform.check_inside(time, [edge + CHARGE_WINDOW], f"{kind} charge window end")
+
+    released = acting.stop - 1
+    error = vin[released] - vout[released]
+    return {
+        "peak_ma": float(np.max(current)) * 1e3,
+        "charge_nc": charge(time, current, edge, CHARGE_WINDOW) * 1e9,
+        "onset_ns": (onset - edge) * 1e9,
+        "release_us": (time[released] - edge) * 1e6,
+        "release_error_mv": abs(float(error)) * 1e3,
+    }
+
+
+def handover(pull_up, acting, settled):
     # from the boost's peak on, once the pull-up carries less than M6's settled current
-    window = np.arange(boost.start, boost.stop)
+    window = np.arange(acting.start, acting.stop)
     peak = window[np.argmax(pull_up[window])]
     late = window[(window > peak) & (pull_up[window] <= settled)]
     if late.size == 0:
@@ -91,7 +130,7 @@ def handover(pull_up, boost, settled):
 
 
 def measure(path):
-    time, vin, vout, o1, pull_up, m6 = waveform.load(path, *COLUMNS)
+    time, vin, vout, o1, pull_up, pull_down, m6 = waveform.load(path, *COLUMNS)
     rise, fall = edges(time, vin)
 
     rising = segment(time, rise, fall if fall > rise else None)
@@ -109,20 +148,36 @@ def measure(path):
     waveform.check_inside(time, [before], "instant ahead of the rising edge")
     m6_settled = float(np.interp(before, time, m6))
     o1_settled = float(np.interp(before, time, o1))
-    boost = rising_boost(pull_up[rising])
-    m6_boost = m6[rising][boost]
-    m6_handover = m6[rising][handover(pull_up[rising], boost, m6_settled)]
+    acting = boost("rising", pull_up[rising])
+    m6_boost = m6[rising][acting]
+    m6_handover = m6[rising][handover(pull_up[rising], acting, m6_settled)]
 
-    return {
+    figures = {
         "rise_us": rise_time * 1e6,
         "fall_us": fall_time * 1e6,
         "overshoot_mv": overshoot * 1e3,
         "fall_overshoot_mv": undershoot * 1e3,
         "m6_settled_ua": m6_settled * 1e6,
         "m6_peak_ua": float(np.max(m6_boost)) * 1e6,
+        "m6_peak_ratio": float(np.max(m6_boost)) / m6_settled,
         "m6_least_ua": float(np.min(m6_handover)) * 1e6,
-        "o1_rise_mv": (float(np.max(o1[rising][boost])) - o1_settled) * 1e3,
+        "m6_fall_peak_ua": float(np.max(m6[falling])) * 1e6,
+        "o1_rise_mv": (float(np.max(o1[rising][acting])) - o1_settled) * 1e3,
     }
+
+    # each edge's own auxiliary device, then the weaker of the two
+    edges_found = {
+        "up": boost_figures("rising", time[rising], vin[rising], vout[rising],
+                            pull_up[rising], rise),
+        "dn": boost_figures("falling", time[falling], vin[falling], vout[falling],
+                            pull_down[falling], fall),
+    }
+    for side, found in edges_found.items():
+        figures.update({f"{side}_{name}": value for name, value in found.items()})
+    figures["boost_peak_ma"] = min(found["peak_ma"] for found in edges_found.values())
+    figures["boost_charge_nc"] = min(found["charge_nc"] for found in edges_found.values())
+    figures["boost_onset_ns"] = max(found["onset_ns"] for found in edges_found.values())
+    return figures
 
 
 def main(argv=None):

@@ -94,16 +94,68 @@ def test_m6_extremes_inside_the_rising_boost(cases, name, peak, least):
     assert result["o1_rise_mv"] == pytest.approx(40.0, rel=1e-6)
 
 
+# pull-up: 0 until 20 ns, 300 uA from 80 to 600 ns, 0 at 800 ns after the rising edge;
+# pull-down: 0 until 10 ns, 500 uA from 70 to 200 ns, 0 at 400 ns after the falling edge;
+# charges in nC from ns times uA
+UP = {"peak_ma": 0.3, "charge_nc": (0.5 * 60 * 300 + 220 * 300) * 1e-6,
+      "onset_ns": 20 + 60 * 70 / 300, "release_us": 0.8 - 0.2 / 300}
+DOWN = {"peak_ma": 0.5, "charge_nc": (0.5 * 60 * 500 + 130 * 500 + 100 * 375) * 1e-6,
+        "onset_ns": 10 + 60 * 70 / 500, "release_us": 0.4 - 0.2 / 500}
+
+
+def held_level():
+    return HIGH - (HIGH - LOW) * math.exp(-(FALL_AT - RISE_AT) / RISE_TAU)
+
+
+def check_edge(result, side, expected):
+    assert result[f"{side}_peak_ma"] == pytest.approx(expected["peak_ma"], rel=1e-6)
+    assert result[f"{side}_charge_nc"] == pytest.approx(expected["charge_nc"], rel=1e-3)
+    assert result[f"{side}_onset_ns"] == pytest.approx(expected["onset_ns"], rel=1e-3)
+    # the release is the last sample above 1 uA, on a 10 ns grid
+    assert result[f"{side}_release_us"] == pytest.approx(expected["release_us"], abs=0.011)
+
+
+def test_boost_on_each_edge(cases):
+    result = settle.measure(cases / "settle_exponential.txt")
+    check_edge(result, "up", UP)
+    check_edge(result, "dn", DOWN)
+
+    # pin still low at the rising release, still high at the falling one
+    rise_error = (HIGH - LOW) * math.exp(-result["up_release_us"] * 1e-6 / RISE_TAU)
+    fall_error = (held_level() - LOW) * math.exp(-result["dn_release_us"] * 1e-6 / FALL_TAU)
+    assert result["up_release_error_mv"] == pytest.approx(rise_error * 1e3, rel=2e-2)
+    assert result["dn_release_error_mv"] == pytest.approx(fall_error * 1e3, rel=2e-2)
+
+    assert result["m6_peak_ratio"] == pytest.approx(250 / 170, rel=1e-6)
+    assert result["m6_fall_peak_ua"] == pytest.approx(660, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["settle_exponential.txt", "settle_swapped_boost.txt"])
+def test_weaker_edge_sets_the_boost_figures(cases, name):
+    result = settle.measure(cases / name)
+    assert result["boost_peak_ma"] == pytest.approx(UP["peak_ma"], rel=1e-6)
+    assert result["boost_charge_nc"] == pytest.approx(UP["charge_nc"], rel=1e-3)
+    assert result["boost_onset_ns"] == pytest.approx(UP["onset_ns"], rel=1e-3)
+
+
+def test_swapped_boosts_follow_their_edges(cases):
+    result = settle.measure(cases / "settle_swapped_boost.txt")
+    assert result["up_peak_ma"] == pytest.approx(0.5, rel=1e-6)
+    assert result["dn_peak_ma"] == pytest.approx(0.3, rel=1e-6)
+
+
 FAILING = [
     ("settle_ramping.txt", "still leaves the band"),
     ("settle_not_following.txt", "does not follow"),
     ("settle_one_edge.txt", "no falling edge"),
     ("settle_empty.txt", "empty"),
     ("settle_garbled_text.txt", "not a number"),
-    ("settle_garbled_ragged.txt", "5 values for 6 columns"),
+    ("settle_garbled_ragged.txt", "6 values for 7 columns"),
     ("settle_no_boost.txt", "never reaches 1 uA"),
     ("settle_abrupt_release.txt", "never falls below"),
     ("settle_no_m6.txt", "no column i_m6"),
+    ("settle_no_fall_boost.txt", "pull-down never reaches 1 uA"),
+    ("settle_weak_fall_boost.txt", "never passes 70 uA"),
 ]
 
 
@@ -124,8 +176,11 @@ def test_bad_waveform_fails_cli(cases, run_module, name):
 def test_cli_prints_figures(cases, run_module):
     result = run_module("settle", cases / "settle_exponential.txt")
     assert result.returncode == 0, result.stderr
+    edge = ["peak_ma", "charge_nc", "onset_ns", "release_us", "release_error_mv"]
     assert figure_names(result.stdout) == [
         "rise_us", "fall_us", "overshoot_mv", "fall_overshoot_mv",
-        "m6_settled_ua", "m6_peak_ua", "m6_least_ua", "o1_rise_mv"]
+        "m6_settled_ua", "m6_peak_ua", "m6_peak_ratio", "m6_least_ua", "m6_fall_peak_ua",
+        "o1_rise_mv"] + [f"up_{name}" for name in edge] + [f"dn_{name}" for name in edge] + [
+        "boost_peak_ma", "boost_charge_nc", "boost_onset_ns"]
     assert figures(result.stdout)["rise_us"] == pytest.approx(
         settled_exponential(HIGH - LOW, RISE_TAU, RISE_SPAN) * 1e6, rel=1e-3)

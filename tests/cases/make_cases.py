@@ -65,7 +65,7 @@ def settle_pin(time, rise, fall):
 # that sampling cannot miss them; the values outside the boost must be ignored,
 # and so must the mid-boost dip for the least current, which is read only once
 # the pull-up has fallen below 170 uA (after 687 ns)
-BOOST = [(0, 0), (20, 0), (40, 300), (600, 300), (800, 0)]
+BOOST = [(0, 0), (20, 0), (80, 300), (600, 300), (800, 0)]
 M6_EARLY_PEAK = [(0, 170), (10, 5), (18, 100), (90, 250), (120, 250), (390, 30), (420, 30),
                  (680, 45), (700, 40), (790, 40), (800, 100), (900, 400), (1500, 160)]
 M6_LATE_PEAK = [(0, 170), (10, 5), (18, 100), (90, 25), (120, 25), (390, 260), (420, 260),
@@ -74,16 +74,23 @@ O1 = [(0, 0.88), (10, 0.60), (18, 0.85), (90, 0.92), (120, 0.92), (400, 0.75), (
       (900, 1.0), (1500, 0.88)]
 
 
-def after_rise(time, points, scale):
-    shifted = [(RISE_AT + offset * 1e-9, value * scale) for offset, value in points]
+# the falling edge's pull-down, stronger than the pull-up, and M6's excursion on that edge
+FALL_BOOST = [(0, 0), (10, 0), (70, 500), (200, 500), (400, 0)]
+M6_FALL = [(0, 0), (20, 0), (40, 500), (300, 500), (600, 0)]
+
+
+def after_rise(time, points, scale, at=RISE_AT):
+    shifted = [(at + offset * 1e-9, value * scale) for offset, value in points]
     return pwl(time, [(0, points[0][1] * scale)] + shifted + [(END, points[-1][1] * scale)])
 
 
-def settle_columns(rise, fall, step=10e-9, falls=True, m6=M6_EARLY_PEAK):
+def settle_columns(rise, fall, step=10e-9, falls=True, m6=M6_EARLY_PEAK, up=BOOST, down=FALL_BOOST):
     time = np.arange(round(END / step) + 1) * step
     return {"time": time, "v(in)": settle_input(time, falls),
             "v(out)": settle_pin(time, rise, fall), "o1": after_rise(time, O1, 1),
-            "i_up": after_rise(time, BOOST, 1e-6), "i_m6": after_rise(time, m6, 1e-6)}
+            "i_up": after_rise(time, up, 1e-6),
+            "i_dn": after_rise(time, down, 1e-6, FALL_AT),
+            "i_m6": after_rise(time, m6, 1e-6) + after_rise(time, M6_FALL, 1e-6, FALL_AT)}
 
 
 def settle_cases():
@@ -113,6 +120,13 @@ def settle_cases():
     blind = settle_columns(rise, fall)
     del blind["i_m6"]
     write("settle_no_m6.txt", blind)
+    write("settle_swapped_boost.txt", settle_columns(rise, fall, up=FALL_BOOST, down=BOOST))
+    weak = settle_columns(rise, fall)
+    weak["i_dn"] = np.minimum(weak["i_dn"], 50e-6)
+    write("settle_weak_fall_boost.txt", weak)
+    dark = settle_columns(rise, fall)
+    dark["i_dn"] = np.minimum(dark["i_dn"], 0.5e-6)
+    write("settle_no_fall_boost.txt", dark)
     write("settle_ramping.txt", settle_columns(rise, ramp, step=50e-9))
     write("settle_not_following.txt", settle_columns(short, fall, step=50e-9))
     write("settle_one_edge.txt", settle_columns(rise, stay, step=50e-9, falls=False))
