@@ -13,7 +13,7 @@ FRONT = """* {title}
 vdd vdd 0 {{vdd}}
 ib ibias 0 10u
 rb ibias 0 10meg
-xbias vdd 0 ibias vbp vbn tail bafsett_bias
+{bias}
 """
 
 CONTROL = """.control
@@ -24,7 +24,7 @@ set wr_vecnames
 """
 
 # pair with its tail held: the tail source alone, then one pair device alone
-PAIR_LAW = """xpair vdd 0 tail inp inn o1 bafsett_input_pair
+PAIR_LAW = """{pair}
 vtail tail 0 {tail}
 vinp inp 0 {{vdd}}
 vinn inn 0 {{vdd}}
@@ -32,27 +32,27 @@ vo1 o1 0 0.9
 """
 
 # stage: o1 and the pin held; the stage's current into the pin and the clamps' into o1
-STAGE_TABLE = """xout vdd 0 vbp vbn o1 out bafsett_output_stage
+STAGE_TABLE = """{stage}
 vo1 o1 0 0.8
 vout out 0 1.5
-"""
+{enable}"""
 
 # comparators: both auxiliary gates held at a distance from their idle rail
-COMPARATOR_TABLE = """xcmp vdd 0 vbp vbn in sense up_n dn bafsett_comparators
+COMPARATOR_TABLE = """{comparators}
 vin in 0 {level}
 vsense sense 0 {level}
 vup vdd up_n 0
 vdn dn 0 0
 """
 
-AUXILIARY_TABLE = """xaux vdd 0 up_n dn out bafsett_auxiliary
+AUXILIARY_TABLE = """{auxiliary}
 vup vdd up_n 0
 vdn dn 0 0
 vout out 0 1.5
 """
 
 # pair alone with o1 free, so the op finds its balanced level
-PAIR_POINT = """xpair vdd 0 tail inp inn o1 bafsett_input_pair
+PAIR_POINT = """{pair}
 vinp inp 0 dc {level} ac 1
 vinn inn 0 {level}
 """
@@ -61,29 +61,64 @@ vinn inn 0 {level}
 # reaches them; a second pair puts its inn gate on the pin, so that its gm
 # current goes to a node of its own
 NODES = """itail 0 tail dc 0 ac 0
-xout vdd 0 vbp vbn o1 out bafsett_output_stage
+{stage}
 vo1 o1 0 dc {o1} ac 0
 vout out 0 dc {level} ac 0
 vinp inp 0 {level}
-xpair vdd 0 tail inp inp o1 bafsett_input_pair
+{pair}
 ib2 ibias2 0 10u
 rb2 ibias2 0 10meg
-xbias2 vdd 0 ibias2 vbp2 vbn2 tail2 bafsett_bias
-xfeedback vdd 0 tail2 inp out o1x bafsett_input_pair
+{bias2}
+{feedback}
 vo1x o1x 0 {o1}
-xcmp vdd 0 vbp vbn inp out up_n dn bafsett_comparators
-xaux vdd 0 up_n dn out bafsett_auxiliary
+{comparators}
+{auxiliary}
 iup 0 up_n dc 0 ac 0
 idn 0 dn dc 0 ac 0
 """
 
-STAGE_NOISE = """xout vdd 0 vbp vbn o1 out bafsett_output_stage
+# both auxiliary gates held, with every block that reaches them: the
+# comparators' outputs, the auxiliary devices and the clamp's enable
+GATES = """{comparators}
+{auxiliary}
+{stage}
+vin in 0 {level}
+vsense sense 0 {level}
+vo1 o1 0 {o1}
+vout out 0 dc {level} ac 0
+vup vdd up_n dc 0 ac 0
+vdn dn 0 dc 0 ac 0
+"""
+
+# the input steps past the edge and back, with the pin and both gates held
+STEP = """{comparators}
+vin in 0 {wave}
+vsense sense 0 {start}
+vup vdd up_n {up}
+vdn dn 0 {down}
+"""
+
+STAGE_NOISE = """{stage}
 vo1 o1 0 dc {o1} ac 1
 rload out load 100k
 vload load 0 {level}
-"""
+{enable}"""
 
 FREQUENCIES = "dec 10 1k 1g"
+GATE_FREQUENCY = 1e6
+
+# ports every leaf must have, and those a leaf may have
+PORTS = {
+    "bafsett_bias": ("vdd", "vss", "ibias", "vbp", "vbn", "tail"),
+    "bafsett_input_pair": ("vdd", "vss", "tail", "inp", "inn", "o1"),
+    "bafsett_output_stage": ("vdd", "vss", "vbp", "vbn", "o1", "out"),
+    "bafsett_comparators": ("vdd", "vss", "vbp", "vbn", "in", "sense", "up_n", "dn"),
+    "bafsett_auxiliary": ("vdd", "vss", "up_n", "dn", "out"),
+}
+OPTIONAL_PORTS = {"bafsett_output_stage": ("up_n",)}
+
+SUBCKT = re.compile(r"^(?:\*\*)?\.subckt[ \t]+(\S+)([^\n]*(?:\n(?:\*\*)?\+[^\n]*)*)",
+                    re.I | re.M)
 
 # lines of an ngspice log that void its results
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
@@ -101,6 +136,47 @@ class Table:
                                f"{len(self.y)} x {len(self.x)}")
         if not np.all(np.isfinite(self.values)):
             raise NetlistError("table holds values that are not finite")
+
+
+def subckt_ports(text, cell):
+    """Port names of a cell's .subckt line, also in the **.subckt form that xschem
+    writes for the top cell it netlists."""
+    for match in SUBCKT.finditer(text):
+        if match.group(1).lower() != cell.lower():
+            continue
+        fields = re.sub(r"\n(?:\*\*)?\+", " ", match.group(2)).split()
+        ports = []
+        for field in fields:
+            if "=" in field or field.lower() == "params:":
+                break
+            ports.append(field.lower())
+        if not ports:
+            raise NetlistError(f"{cell}: .subckt line without ports")
+        return ports
+    raise NetlistError(f"no .subckt line for {cell} in the netlist")
+
+
+class Leaves:
+    """The leaf cells' port lists, so that each block deck wires a leaf by port name."""
+
+    def __init__(self, netlist_text):
+        self.ports = {}
+        for cell, required in PORTS.items():
+            ports = subckt_ports(netlist_text, cell)
+            allowed = required + OPTIONAL_PORTS.get(cell, ())
+            missing = [port for port in required if port not in ports]
+            unknown = [port for port in ports if port not in allowed]
+            if missing or unknown or len(set(ports)) != len(ports):
+                raise NetlistError(f"{cell}: ports {' '.join(ports)}; missing {missing}, "
+                                   f"unknown {unknown}")
+            self.ports[cell] = ports
+
+    def has(self, cell, port):
+        return port in self.ports[cell]
+
+    def line(self, instance, cell, **nets):
+        wired = [nets.get(port, "0" if port == "vss" else port) for port in self.ports[cell]]
+        return f"{instance} {' '.join(wired)} {cell}"
 
 
 def grid(start, stop, step):
@@ -130,9 +206,14 @@ def read_sweep(path, column, inner, outer):
 class Runner:
     def __init__(self, folder, header, netlist, vdd):
         self.folder, self.header, self.netlist, self.vdd = Path(folder), header, netlist, vdd
+        try:
+            self.leaves = Leaves(Path(netlist).read_text())
+        except OSError as error:
+            raise NetlistError(f"{netlist}: cannot read: {error}") from None
 
     def run(self, stem, title, circuit, body):
-        front = FRONT.format(title=title, header=self.header, netlist=self.netlist)
+        bias = self.leaves.line("xbias", "bafsett_bias")
+        front = FRONT.format(title=title, header=self.header, netlist=self.netlist, bias=bias)
         text = f"{front}{circuit}\n{CONTROL.format(body=body)}"
         output = ngspice(text, self.folder, stem)
         checked(self.path(f"{stem}.log").read_text(), stem)
@@ -140,6 +221,28 @@ class Runner:
 
     def path(self, name):
         return self.folder / name
+
+    # leaf instances
+
+    @property
+    def has_enable(self):
+        """The output stage takes up_n, the high clamp's enable."""
+        return self.leaves.has("bafsett_output_stage", "up_n")
+
+    def pair(self, instance="xpair", **nets):
+        return self.leaves.line(instance, "bafsett_input_pair", **nets)
+
+    def stage(self, instance="xout", **nets):
+        return self.leaves.line(instance, "bafsett_output_stage", **nets)
+
+    def comparators(self, instance="xcmp", **nets):
+        return self.leaves.line(instance, "bafsett_comparators", **nets)
+
+    def auxiliary(self, instance="xaux", **nets):
+        return self.leaves.line(instance, "bafsett_auxiliary", **nets)
+
+    def enable(self, depth):
+        return f"venable vdd up_n {depth:.6g}\n" if self.has_enable else ""
 
     # large-signal tables
 
@@ -150,8 +253,8 @@ class Runner:
         body = (f"dc {sweep_text('vtail', tails)}\nwrdata pair_tail.txt i(vtail)\n"
                 f"alter vtail dc={tail}\nalter vinp dc={tail}\n"
                 f"dc {sweep_text('vinn', gates)}\nwrdata pair_device.txt i(vtail)\n")
-        self.run("pair_law", "bafsett tail source and pair device law", PAIR_LAW.format(tail=tail),
-                 body)
+        self.run("pair_law", "bafsett tail source and pair device law",
+                 PAIR_LAW.format(pair=self.pair(), tail=tail), body)
         source = read_sweep(self.path("pair_tail.txt"), "i(vtail)", tails, [0])[0]
         held = read_sweep(self.path("pair_device.txt"), "i(vtail)", gates, [0])[0]
 
@@ -159,15 +262,30 @@ class Runner:
         device = held[-1] - held
         return tails, source, (tail - gates)[::-1], device[::-1]
 
+    def enable_depths(self):
+        """up_n depths for the stage tables: one layer when the stage has no enable."""
+        return grid(0.0, 3.0, 0.25) if self.has_enable else np.array([0.0])
+
     def stage_table(self):
+        """The stage's current into the pin and the clamps' into o1, over o1 and the pin,
+        one layer for each depth of up_n below vdd."""
         o1 = grid(0.2, 1.8, 0.01)
         out = grid(0.1, self.vdd - 1.3, 0.2)
-        body = (f"dc {sweep_text('vo1', o1)} {sweep_text('vout', out)}\n"
-                f"wrdata stage.txt i(vout) i(vo1)\n")
-        self.run("stage", "bafsett output stage currents over o1 and the pin", STAGE_TABLE, body)
-        pin = read_sweep(self.path("stage.txt"), "i(vout)", o1, out)
-        clamps = read_sweep(self.path("stage.txt"), "i(vo1)", o1, out)
-        return Table(o1, out, pin), Table(o1, out, clamps)
+        depths = self.enable_depths()
+        body = ""
+        for index, depth in enumerate(depths):
+            if self.has_enable:
+                body += f"alter venable dc={depth:.6g}\n"
+            body += (f"dc {sweep_text('vo1', o1)} {sweep_text('vout', out)}\n"
+                     f"wrdata stage_{index}.txt i(vout) i(vo1)\n")
+        self.run("stage", "bafsett output stage currents over o1, the pin and up_n",
+                 STAGE_TABLE.format(stage=self.stage(), enable=self.enable(0.0)), body)
+        pins, clamps = [], []
+        for index in range(len(depths)):
+            path = self.path(f"stage_{index}.txt")
+            pins.append(Table(o1, out, read_sweep(path, "i(vout)", o1, out)))
+            clamps.append(Table(o1, out, read_sweep(path, "i(vo1)", o1, out)))
+        return depths, pins, clamps
 
     def comparator_tables(self, level):
         sense = grid(level - 0.5, level + 0.5, 0.005)
@@ -179,7 +297,7 @@ class Runner:
                      f"dc {sweep_text('vsense', sense)}\n"
                      f"wrdata {stem}_{index}.txt i(vup) i(vdn)\n")
         self.run(stem, f"bafsett comparator currents into both auxiliary gates, in at {level} V",
-                 COMPARATOR_TABLE.format(level=level), body)
+                 COMPARATOR_TABLE.format(comparators=self.comparators(), level=level), body)
         up, down = [], []
         for index in range(len(depth)):
             table = waveform.read(self.path(f"{stem}_{index}.txt"))
@@ -196,12 +314,12 @@ class Runner:
         body = (f"dc {sweep_text('vup', depth)} {sweep_text('vout', out)}\n"
                 f"wrdata auxiliary.txt i(vout)\n")
         self.run("auxiliary", "bafsett auxiliary pull-up over its gate and the pin",
-                 AUXILIARY_TABLE, body)
+                 AUXILIARY_TABLE.format(auxiliary=self.auxiliary()), body)
         up = read_sweep(self.path("auxiliary.txt"), "i(vout)", depth, out)
         body = (f"alter vup dc=0\ndc {sweep_text('vdn', depth)} {sweep_text('vout', out)}\n"
                 f"wrdata auxiliary_down.txt i(vout)\n")
         self.run("auxiliary_down", "bafsett auxiliary pull-down over its gate and the pin",
-                 AUXILIARY_TABLE, body)
+                 AUXILIARY_TABLE.format(auxiliary=self.auxiliary()), body)
         down = read_sweep(self.path("auxiliary_down.txt"), "i(vout)", depth, out)
         return Table(depth, out, up), Table(depth, out, down)
 
@@ -222,7 +340,7 @@ class Runner:
             body += "destroy $curplot\n"
         level = levels[0]
         text = self.run("pair_points", "bafsett pair balanced level and device gm over the input",
-                        PAIR_POINT.format(level=level), body)
+                        PAIR_POINT.format(pair=self.pair(), level=level), body)
         values = printed(text, "p")
         points = []
         for index in range(len(levels)):
@@ -240,6 +358,13 @@ class Runner:
     # small-signal nodes at one settled level
 
     def nodes(self, level, o1):
+        circuit = NODES.format(
+            level=level, o1=o1, stage=self.stage(), pair=self.pair(inn="inp"),
+            feedback=self.pair("xfeedback", tail="tail2", inn="out", o1="o1x"),
+            comparators=self.comparators(**{"in": "inp", "sense": "out"}),
+            auxiliary=self.auxiliary(),
+            bias2=self.leaves.line("xbias2", "bafsett_bias", ibias="ibias2", vbp="vbp2",
+                                   vbn="vbn2", tail="tail2"))
         body = ""
         for index, source in enumerate(("vo1", "vout", "iup", "idn", "itail")):
             body += f"alter {source} acmag=1\nac lin 1 1meg 1meg\n"
@@ -252,9 +377,47 @@ class Runner:
         body += ("alter vout acmag=1\nac dec 20 100k 1g\n"
                  "let coupling_real = real(i(vo1))\nlet coupling_imag = imag(i(vo1))\n"
                  "wrdata coupling.txt coupling_real coupling_imag\n")
-        text = self.run("nodes", f"bafsett node admittances at {level} V",
-                        NODES.format(level=level, o1=o1), body)
+        text = self.run("nodes", f"bafsett node admittances at {level} V", circuit, body)
         return node_admittances(text, self.path("coupling.txt"))
+
+    # auxiliary gates
+
+    def gate_capacitance(self, level, o1, depths):
+        """Each auxiliary gate's capacitance, and its part to the pin, against the gate's
+        distance from its idle rail, read at 1 MHz with the pin at the level."""
+        body = ""
+        for index, depth in enumerate(depths):
+            body += f"alter vup dc={depth:.6g}\nalter vdn dc={depth:.6g}\n"
+            for source, label in (("vup", "self"), ("vdn", "self"), ("vout", "pin")):
+                body += (f"alter {source} acmag=1\nac lin 1 {GATE_FREQUENCY:g} {GATE_FREQUENCY:g}\n"
+                         f"let g{index}_{label}_{source} = imag(i(vup))\n"
+                         f"let g{index}_{label}_{source}_dn = imag(i(vdn))\n"
+                         f"print g{index}_{label}_{source} g{index}_{label}_{source}_dn\n"
+                         f"alter {source} acmag=0\ndestroy $curplot\n")
+        circuit = GATES.format(comparators=self.comparators(), auxiliary=self.auxiliary(),
+                               stage=self.stage(), level=level, o1=o1)
+        text = self.run("gates", f"bafsett auxiliary gate capacitance, pin at {level} V", circuit,
+                        body)
+        return gate_table(text, depths)
+
+    def comparator_step(self, kind, start, target, up, down, ramp, hold=1.5e-6, begin=10e-9):
+        """Both comparators' output currents, gates and pin held, as the input steps from
+        start to target and, after the hold, back. Time 0 is the first step."""
+        stem = f"step_{kind}"
+        back = begin + hold
+        wave = (f"pwl 0 {start} {begin:.6g} {start} {begin + ramp:.6g} {target} {back:.6g} {target} "
+                f"{back + ramp:.6g} {start}")
+        circuit = STEP.format(comparators=self.comparators(), wave=wave, start=start,
+                              up=f"{up:.6g}", down=f"{down:.6g}")
+        body = (f"tran 0.2n {back + hold:.6g}\n"
+                f"let into_up = -i(vup)\nlet into_dn = i(vdn)\n"
+                f"wrdata {stem}.txt v(in) into_up into_dn\n")
+        self.run(stem, f"bafsett comparator step response, {kind} input", circuit, body)
+        table = waveform.read(self.path(f"{stem}.txt"))
+        for column in ("time", "v(in)", "into_up", "into_dn"):
+            if column not in table:
+                raise NetlistError(f"{stem}.txt: no column {column}")
+        return table["time"] - begin, table["into_up"], table["into_dn"], hold
 
     # noise
 
@@ -262,14 +425,15 @@ class Runner:
         body = (f"noise v(o1) vinp {FREQUENCIES}\nsetplot noise1\n"
                 f"wrdata pair_noise.txt inoise_spectrum\n")
         self.run("pair_noise", f"bafsett pair input noise at {level} V",
-                 PAIR_POINT.format(level=level), body)
+                 PAIR_POINT.format(pair=self.pair(), level=level), body)
         return spectrum(self.path("pair_noise.txt"))
 
-    def stage_noise(self, level, o1):
+    def stage_noise(self, level, o1, depth=0.0):
         body = (f"noise v(out) vo1 {FREQUENCIES}\nsetplot noise1\n"
                 f"wrdata stage_noise.txt inoise_spectrum\n")
         self.run("stage_noise", f"bafsett output stage noise at o1, pin at {level} V",
-                 STAGE_NOISE.format(level=level, o1=o1), body)
+                 STAGE_NOISE.format(stage=self.stage(), level=level, o1=o1,
+                                    enable=self.enable(depth)), body)
         return spectrum(self.path("stage_noise.txt"))
 
     # the transistors, through the settle bench's own deck
@@ -313,6 +477,26 @@ def node_admittances(text, coupling_path):
         raise NetlistError(f"{coupling_path}: expected frequency, real and imaginary columns")
     found["coupling"] = (table["frequency"], table["coupling_real"] + 1j * table["coupling_imag"])
     return found
+
+
+def gate_table(text, depths):
+    """Capacitance of each gate and its part to the pin, from the gate run's prints.
+
+    A gate's held source sees -j w C for its own drive; with the pin driven instead,
+    the coupled current enters up_n's source at its negative end and dn's at its positive one.
+    """
+    omega = 2 * np.pi * GATE_FREQUENCY
+    values = printed(text, "g")
+    found = {"up": [], "down": [], "up_pin": [], "down_pin": []}
+    for index in range(len(depths)):
+        try:
+            found["up"].append(-values[f"g{index}_self_vup"] / omega)
+            found["down"].append(-values[f"g{index}_self_vdn_dn"] / omega)
+            found["up_pin"].append(-values[f"g{index}_pin_vout"] / omega)
+            found["down_pin"].append(values[f"g{index}_pin_vout_dn"] / omega)
+        except KeyError as error:
+            raise NetlistError(f"gates: nothing printed for {error}") from None
+    return {key: np.array(value) for key, value in found.items()}
 
 
 def spectrum(path):

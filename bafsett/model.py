@@ -1,8 +1,8 @@
+import bisect
 import math
-import sys
 
 import numpy as np
-from scipy.integrate import solve_ivp, trapezoid
+from scipy.integrate import LSODA, OdeSolution, trapezoid
 from scipy.interpolate import CubicSpline, RectBivariateSpline
 from scipy.optimize import brentq, fsolve, least_squares
 
@@ -19,10 +19,12 @@ LOW, HIGH = 0.5, 2.8
 EDGE_TIME = 15e-6
 RAMP = 5e-9
 SAMPLE = 1e-9
+MAX_STEP = 20e-9
 
 MID_RANGE = (1.0, 2.5)
 SIGMA_LEVEL = 2.5
 BOOST_CURRENT = 1e-6
+ONSET_WINDOW = 200e-9
 
 # kit mismatch coefficients, V um, one threshold draw per instance
 COEFFICIENT = {
@@ -88,6 +90,67 @@ class Blend:
         return (1 - self.weight) * self.below(x, y) + self.weight * self.above(x, y)
 
 
+class Layered:
+    """Surfaces over (o1, pin), one for each depth of up_n below vdd, linear between them."""
+
+    def __init__(self, depths, surfaces):
+        depths = np.asarray(depths, float)
+        if len(surfaces) == 0 or len(depths) != len(surfaces):
+            raise ModelError(f"{len(surfaces)} surfaces for {len(depths)} depths")
+        if len(depths) > 1 and not np.all(np.diff(depths) > 0):
+            raise ModelError("up_n depths of the stage tables do not increase")
+        self.depths, self.surfaces = depths, list(surfaces)
+        self.x_range, self.y_range = surfaces[0].x_range, surfaces[0].y_range
+
+    def __call__(self, x, y, depth=0.0):
+        if len(self.surfaces) == 1:
+            return self.surfaces[0](x, y)
+        depth = min(max(depth, self.depths[0]), self.depths[-1])
+        upper = min(int(np.searchsorted(self.depths, depth, side="right")), len(self.depths) - 1)
+        lower = upper - 1
+        weight = (depth - self.depths[lower]) / (self.depths[upper] - self.depths[lower])
+        return ((1 - weight) * self.surfaces[lower](x, y)
+                + weight * self.surfaces[upper](x, y))
+
+
+class Gate:
+    """An auxiliary gate: its capacitance, and the part of it to the pin, against its
+    distance from the idle rail."""
+
+    def __init__(self, depths, capacitance, pin):
+        capacitance, pin = np.asarray(capacitance, float), np.asarray(pin, float)
+        if not np.all(capacitance > 0):
+            raise ModelError("gate capacitance is not positive at every depth")
+        if not np.all((pin >= 0) & (pin < capacitance)):
+            raise ModelError("gate-to-pin capacitance is negative or above the gate's own")
+        self.capacitance = Curve(depths, capacitance)
+        self.pin = Curve(depths, pin)
+
+    def slope(self, current, pin_slope, depth):
+        """Rate of the gate voltage: the comparator's current plus what the pin couples in."""
+        return (current + self.pin(depth) * pin_slope) / self.capacitance(depth)
+
+
+class History:
+    """The pin over the steps already taken, for the comparators' delayed view of it."""
+
+    def __init__(self, start, value):
+        self.start, self.value = start, value
+        self.ends, self.pieces = [], []
+
+    def add(self, end, piece):
+        self.ends.append(end)
+        self.pieces.append(piece)
+
+    def __call__(self, t):
+        if t <= self.start or not self.ends:
+            return self.value
+        index = bisect.bisect_left(self.ends, t)
+        if index == len(self.ends):
+            return float(self.pieces[-1](self.ends[-1])[1])
+        return float(self.pieces[index](t)[1])
+
+
 class Level:
     """The comparators with the input at one level."""
 
@@ -126,30 +189,45 @@ class FirstStage:
 class Buffer:
     """Bafsett as its node equations, with currents from the block runs of one corner."""
 
-    def __init__(self, vdd, first, levels, stage, clamps, pull_up, pull_down, capacitance):
+    def __init__(self, vdd, first, levels, stage, clamps, pull_up, pull_down, capacitance,
+                 gates, delays):
         self.vdd = vdd
         self.first = first
         self.levels = levels          # {input level: Level}
-        self.stage = stage            # M7 less M6 into the pin, over (o1, out)
-        self.clamps = clamps          # o1 clamps into o1, over (o1, out)
+        self.stage = layered(stage)   # M7 less M6 into the pin, over (o1, out, up_n depth)
+        self.clamps = layered(clamps) # o1 clamps into o1, over (o1, out, up_n depth)
         self.pull_up = pull_up        # into the pin, over (vdd - up_n, out)
         self.pull_down = pull_down    # into the pin, over (dn, out)
+        self.up_gate = gates["up"]
+        self.down_gate = gates["down"]
         self.c_o1 = capacitance["o1"]
         self.c_pin = capacitance["pin"]
         self.c_direct = capacitance["direct"]
         self.cc = capacitance["cc"]
         self.rz = capacitance["rz"]
-        self.c_up = capacitance["up"]
-        self.c_down = capacitance["down"]
         self.c_tail = capacitance["tail"]
         for name, value in capacitance.items():
             if not value > 0 or not math.isfinite(value):
                 raise ModelError(f"{name}: {value} is not a positive value")
+        for name, pair in delays.items():
+            if len(pair) != 2 or not all(value >= 0 and math.isfinite(value) for value in pair):
+                raise ModelError(f"{name} comparator: {pair} are not an onset and a release delay")
+
+        # (onset, release); a delay under one sample cannot show in the edge and would
+        # only shorten the steps
+        self.up_delays = tuple(value if value >= SAMPLE else 0.0 for value in delays["up"])
+        self.down_delays = tuple(value if value >= SAMPLE else 0.0 for value in delays["down"])
 
         # nodal capacitance of o1 and the pin, coupled by the direct o1-pin part
         matrix = np.array([[self.c_o1 + self.c_direct, -self.c_direct],
                            [-self.c_direct, self.c_pin + self.c_direct]])
         self.inverse = np.linalg.inv(matrix)
+
+        # the rising gate's settled depth, at which the settled stage is read
+        self.rest_up = 0.0
+        if levels:
+            known = sorted(levels)
+            self.rest_up = self.idle(levels[known[len(known) // 2]].rising, 0.0)
 
     def level(self, value):
         """Comparators at an input level, blended between the two nearest block runs."""
@@ -167,14 +245,18 @@ class Buffer:
 
     # node equations
 
-    def derivatives(self, x, vin, side, feedback=None):
+    def derivatives(self, x, vin, side, feedback=None, seen=None):
+        """Slopes of every state. seen holds the input error each comparator acts on,
+        which lags the present one by its onset delay; by default it is vin - out."""
         o1, out, cc, up, down, tail = x[:6]
         line = x[6:]
         inn = out if feedback is None else feedback
+        seen_up, seen_down = (vin - out, vin - out) if seen is None else seen
 
+        # currents into o1, the pin and the tail
         i_pair, i_tail = self.first.currents(tail, vin, inn, o1)
-        i_clamp = self.clamps(o1, out)
-        i_stage = self.stage(o1, out)
+        i_clamp = self.clamps(o1, out, up)
+        i_stage = self.stage(o1, out, up)
         i_up = self.pull_up(up, out)
         i_down = self.pull_down(down, out)
         i_miller = (o1 - cc - out) / self.rz
@@ -184,8 +266,10 @@ class Buffer:
             i_pair + i_clamp - i_miller,
             i_stage + i_up + i_down + i_miller - i_line])
         d_cc = i_miller / self.cc
-        d_up = -side.rising(vin - out, up) / self.c_up
-        d_down = side.falling(vin - out, down) / self.c_down
+
+        # gates: depth below vdd for up_n, above vss for dn
+        d_up = -self.up_gate.slope(side.rising(seen_up, up), d_out, up)
+        d_down = self.down_gate.slope(side.falling(seen_down, down), d_out, down)
         d_tail = i_tail / self.c_tail
 
         return np.concatenate(([d_o1, d_out, d_cc, d_up, d_down, d_tail],
@@ -193,12 +277,13 @@ class Buffer:
 
     # settled state
 
-    def needed_o1(self, out):
+    def needed_o1(self, out, up=None):
         """o1 at which M6 sinks exactly what M7 sources, at this pin level."""
+        depth = self.rest_up if up is None else up
         low, high = self.stage.x_range
-        if self.stage(low, out) * self.stage(high, out) > 0:
+        if self.stage(low, out, depth) * self.stage(high, out, depth) > 0:
             raise ModelError(f"M6 cannot balance M7 with the pin at {out:.3f} V")
-        return brentq(lambda o1: self.stage(o1, out), low, high, xtol=1e-7)
+        return brentq(lambda o1: self.stage(o1, out, depth), low, high, xtol=1e-7)
 
     def idle(self, surface, sense_error):
         """Gate depth at which a comparator's output current is zero."""
@@ -210,9 +295,9 @@ class Buffer:
 
     def settled(self, level):
         side = self.level(level)
-        o1 = self.needed_o1(level)
         up = self.idle(side.rising, 0.0)
         down = self.idle(side.falling, 0.0)
+        o1 = self.needed_o1(level, up)
         tail = self.first.resting_tail(level)
         guess = np.array([o1, level, up, down, tail])
 
@@ -232,28 +317,57 @@ class Buffer:
     # large signal
 
     def edge(self, start, target, duration=EDGE_TIME):
-        """The pin after the input steps from start to target, sampled every nanosecond."""
+        """Every state after the input steps from start to target, sampled every nanosecond.
+
+        Each comparator acts on the input error as it stood one delay earlier: its onset
+        delay while it turns on and its release delay while it turns off. The steps are
+        kept within the shortest delay, so that the delayed pin always lies in a step
+        already taken.
+        """
         x0 = self.settled(start)
         side = self.level(target)
         time = np.arange(0.0, duration + SAMPLE / 2, SAMPLE)
+        history = History(0.0, x0[1])
+        delays = [value for value in self.up_delays + self.down_delays if value > 0]
+        longest_step = min([MAX_STEP] + delays)
 
         def vin(t):
-            return start + (target - start) * min(t / RAMP, 1.0)
+            return start + (target - start) * min(max(t / RAMP, 0.0), 1.0)
 
-        result = solve_ivp(lambda t, x: self.derivatives(x, vin(t), side), (0.0, duration), x0,
-                           method="LSODA", t_eval=time, rtol=1e-6, atol=1e-7, max_step=20e-9)
-        if not result.success:
-            raise ModelError(f"edge {start} V to {target} V: {result.message}")
-        return result.t, result.y
+        def error(t, out, delay):
+            if delay == 0:
+                return vin(t) - out
+            return vin(t - delay) - history(t - delay)
+
+        def slopes(t, x):
+            seen = (seen_error(error(t, x[1], self.up_delays[0]),
+                               error(t, x[1], self.up_delays[1]), self.up_delays, 1.0),
+                    seen_error(error(t, x[1], self.down_delays[0]),
+                               error(t, x[1], self.down_delays[1]), self.down_delays, -1.0))
+            return self.derivatives(x, vin(t), side, seen=seen)
+
+        solver = LSODA(slopes, 0.0, x0, duration, rtol=1e-6, atol=1e-7, max_step=longest_step)
+        ends, pieces = [0.0], []
+        while solver.status == "running":
+            message = solver.step()
+            if solver.status == "failed":
+                raise ModelError(f"edge {start} V to {target} V: {message}")
+            piece = solver.dense_output()
+            history.add(solver.t, piece)
+            ends.append(solver.t)
+            pieces.append(piece)
+        return time, OdeSolution(ends, pieces)(time)
 
     def settling(self, start, target):
         time, states = self.edge(start, target)
-        kind = "rising" if target > start else "falling"
-        vin = np.full_like(time, target)
-        try:
-            return settle.settling(kind, time, vin, states[1], RAMP / 2)
-        except MeasurementError as error:
-            raise ModelError(f"model: {error}") from None
+        return settling_time(start, target, time, states[1])
+
+    def auxiliary_currents(self, states):
+        """Pull-up current into the pin and pull-down current out of it, over an edge."""
+        out, up, down = states[1], states[3], states[4]
+        pull_up = np.array([self.pull_up(gate, pin) for gate, pin in zip(up, out)])
+        pull_down = np.array([-self.pull_down(gate, pin) for gate, pin in zip(down, out)])
+        return pull_up, pull_down
 
     # small signal, with the pair's inn input split from the pin
 
@@ -307,6 +421,73 @@ class Buffer:
             up.append(self.pull_up(self.idle(side.rising, error), out))
             down.append(-self.pull_down(self.idle(side.falling, error), out))
         return errors, np.array(up), np.array(down)
+
+
+def seen_error(early, late, delays, sign):
+    """The error a comparator acts on, from the error one onset delay ago (early) and one
+    release delay ago (late). sign is +1 for the rising comparator, which turns on with a
+    positive error, and -1 for the falling one. With the release delay the longer, the
+    larger drive of the two is seen, so the comparator turns on after its onset delay and
+    off after its release delay; with it the shorter, the smaller drive is seen."""
+    onset, release = delays
+    pick = max if release >= onset else min
+    return sign * pick(sign * early, sign * late)
+
+
+def layered(table):
+    return table if isinstance(table, Layered) else Layered([0.0], [table])
+
+
+def settling_time(start, target, time, pin):
+    kind = "rising" if target > start else "falling"
+    vin = np.full_like(time, target)
+    try:
+        return settle.settling(kind, time, vin, pin, RAMP / 2)
+    except MeasurementError as error:
+        raise ModelError(f"model: {error}") from None
+
+
+# comparator onset
+
+def onset(time, current, window=ONSET_WINDOW):
+    """Onset of a current stepped at time 0: the time its final value would need to deliver
+    the charge that it falls short of over the window, so that a delayed, instant current
+    carries the same charge into a gate."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if len(time) < 10 or len(time) != len(current) or not np.all(np.diff(time) > 0):
+        raise ModelError("onset: the waveform needs ten or more samples in increasing time")
+    if not np.all(np.isfinite(current)):
+        raise ModelError("onset: the current is not finite")
+    if not (time[0] <= 0.0 and time[-1] >= window):
+        raise ModelError("onset: the waveform does not span the step and the window")
+    initial = float(np.interp(0.0, time, current))
+    tail = time >= time[-1] - 0.1 * (time[-1] - max(time[0], 0.0))
+    final = float(np.mean(current[tail]))
+    change = final - initial
+    if abs(change) < BOOST_CURRENT:
+        raise ModelError(f"onset: the current moves by only {change * 1e6:.3f} uA after the step")
+    if np.ptp(current[tail]) > 0.1 * abs(change):
+        raise ModelError("onset: the current is still moving at the end of the waveform")
+    inside = (time > 0.0) & (time < window)
+    grid = np.concatenate(([0.0], time[inside], [window]))
+    shortfall = 1.0 - (np.interp(grid, time, current) - initial) / change
+    return float(trapezoid(shortfall, grid))
+
+
+def onset_delay(measured, static):
+    """Onset delay of a comparator: its onset in the transistors less that of its table."""
+    delay = measured - static
+    if not math.isfinite(delay):
+        raise ModelError("onset delay is not finite")
+    return max(delay, 0.0)
+
+
+def peak(time, current, start, end):
+    """Largest current between two instants."""
+    inside = (time >= start) & (time < end)
+    if not np.any(inside):
+        raise ModelError(f"no samples between {start * 1e6:.3f} us and {end * 1e6:.3f} us")
+    return float(np.max(current[inside]))
 
 
 def edges(errors, up, down):
@@ -378,12 +559,3 @@ def fit_coupling(frequency, admittance):
     if worst > 0.05:
         raise ModelError(f"Cc and Rz do not fit the o1-to-pin admittance ({100 * worst:.1f}% off)")
     return direct, cc, rz
-
-
-def main(argv=None):
-    from bafsett.modelbench import main as bench
-    return bench(argv)
-
-
-if __name__ == "__main__":
-    sys.exit(main())

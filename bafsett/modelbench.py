@@ -5,16 +5,20 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from bafsett import blocks
-from bafsett.model import (COEFFICIENT, HIGH, LOW, MID_RANGE, SIGMA_LEVEL, Buffer, Curve,
-                           FirstStage, Level, ModelError, Surface, edges, fit_coupling,
-                           output_noise, random_sigma, systematic)
+from bafsett import blocks, settle, waveform
+from bafsett.model import (COEFFICIENT, HIGH, LOW, MID_RANGE, RAMP, SIGMA_LEVEL, Buffer, Curve,
+                           FirstStage, Gate, Layered, Level, ModelError, Surface, edges,
+                           fit_coupling, onset, onset_delay, output_noise, peak, random_sigma,
+                           settling_time, systematic)
 from bafsett.netlist import NetlistError, command
 from bafsett.waveform import ExtractionError
 
 EDGE_LEVELS = (LOW, 1.5, HIGH)
 NODE_LEVEL = 1.5
 MEGAHERTZ = 1e6
+GATE_DEPTHS = blocks.grid(0.0, 2.5, 0.1)
+DEEP_GATE = 2.0
+CLAMP_STEP = 0.1
 
 
 def level_blocks(runner, level):
@@ -30,14 +34,48 @@ def capacitances(nodes):
     direct, cc, rz = fit_coupling(frequency, coupling)
     miller = float(np.interp(MEGAHERTZ, frequency, coupling.imag)) / omega
 
-    # a driven node's own source sees -i; the gates see 1 A and answer in volts
+    # a driven node's own source sees -i; the tail sees 1 A and answers in volts
     o1 = float(np.imag(-nodes["o1"]["o1"])) / omega - miller
     pin = float(np.imag(-nodes["out"]["out"])) / omega - miller
-    up = float(np.imag(1 / nodes["up"]["up"])) / omega
-    down = float(np.imag(1 / nodes["dn"]["dn"])) / omega
     tail = float(np.imag(1 / nodes["tail"]["tail"])) / omega
-    return {"o1": o1, "pin": pin, "direct": direct, "cc": cc, "rz": rz, "up": up, "down": down,
-            "tail": tail}
+    return {"o1": o1, "pin": pin, "direct": direct, "cc": cc, "rz": rz, "tail": tail}
+
+
+def gates_of(table):
+    return {"up": Gate(GATE_DEPTHS, table["up"], table["up_pin"]),
+            "down": Gate(GATE_DEPTHS, table["down"], table["down_pin"])}
+
+
+def table_onset(time, surface, start, target, sense, depth):
+    """The onset that a comparator's table alone gives for the same input step."""
+    vin = start + (target - start) * np.clip(time / RAMP, 0.0, 1.0)
+    current = np.array([surface(value - sense, depth) for value in vin])
+    return onset(time, current)
+
+
+def delays_of(runner, probe):
+    """Each comparator's onset and release delays: in stepped past the edge and back,
+    gates and pin held at their settled levels, the transistors' times less the table's."""
+    found = {}
+    for kind, start, target in (("rising", LOW, HIGH), ("falling", HIGH, LOW)):
+        before = probe.level(start)
+        up = probe.idle(before.rising, 0.0)
+        down = probe.idle(before.falling, 0.0)
+        time, into_up, into_down, back = runner.comparator_step(kind, start, target, up, down,
+                                                                RAMP)
+        surface, depth = (probe.level(target).rising, up) if kind == "rising" else \
+            (probe.level(target).falling, down)
+        current = into_up if kind == "rising" else into_down
+        first = time < back
+        second = time >= back - RAMP
+        times = []
+        for part, shift, begin, end in ((first, 0.0, start, target),
+                                        (second, back, target, start)):
+            measured = onset(time[part] - shift, current[part])
+            static = table_onset(time[part] - shift, surface, begin, end, start, depth)
+            times.append((measured, static, onset_delay(measured, static)))
+        found[kind] = times
+    return found
 
 
 def pair_devices(found):
@@ -86,46 +124,91 @@ def first_stage_of(runner, devices, levels):
                       conductance), points
 
 
+def stage_tables(runner):
+    depths, pins, clamps = runner.stage_table()
+    return (Layered(depths, [Surface(table.x, table.y, table.values) for table in pins]),
+            Layered(depths, [Surface(table.x, table.y, table.values) for table in clamps]))
+
+
 def build(runner, edge_levels, devices, levels):
     """The model of one corner, from its block runs."""
     first, points = first_stage_of(runner, devices, levels)
-    stage, clamps = runner.stage_table()
+    stage, clamps = stage_tables(runner)
     pull_up, pull_down = runner.auxiliary_tables()
     comparators = {level: level_blocks(runner, level) for level in edge_levels}
-    provisional = dict(o1=1e-12, pin=1e-12, direct=1e-12, cc=1e-12, rz=1.0, up=1e-12, down=1e-12,
-                       tail=1e-12)
-    stage_surface = Surface(stage.x, stage.y, stage.values)
-    clamp_surface = Surface(clamps.x, clamps.y, clamps.values)
     up_surface = Surface(pull_up.x, pull_up.y, pull_up.values)
     down_surface = Surface(pull_down.x, pull_down.y, pull_down.values)
 
-    # the node run needs o1 where M6 balances M7 at its level
-    probe = Buffer(runner.vdd, first, comparators, stage_surface, clamp_surface, up_surface,
-                   down_surface, provisional)
+    # the node, gate and onset runs need the settled levels of a first, static model
+    provisional = dict(o1=1e-12, pin=1e-12, direct=1e-12, cc=1e-12, rz=1.0, tail=1e-12)
+    flat = Gate(GATE_DEPTHS, np.full(len(GATE_DEPTHS), 1e-12), np.zeros(len(GATE_DEPTHS)))
+    probe = Buffer(runner.vdd, first, comparators, stage, clamps, up_surface, down_surface,
+                   provisional, {"up": flat, "down": flat}, {"up": (0.0, 0.0), "down": (0.0, 0.0)})
     o1 = probe.needed_o1(NODE_LEVEL)
     capacitance = capacitances(runner.nodes(NODE_LEVEL, o1))
-    buffer = Buffer(runner.vdd, first, comparators, stage_surface, clamp_surface, up_surface,
-                    down_surface, capacitance)
-    return buffer, o1, points
+    gates = gates_of(runner.gate_capacitance(NODE_LEVEL, o1, GATE_DEPTHS))
+    onsets = delays_of(runner, probe)
+    delays = {"up": (onsets["rising"][0][2], onsets["rising"][1][2]),
+              "down": (onsets["falling"][0][2], onsets["falling"][1][2])}
+    buffer = Buffer(runner.vdd, first, comparators, stage, clamps, up_surface, down_surface,
+                    capacitance, gates, delays)
+    return buffer, o1, points, onsets
 
 
 def offset_levels(vdd):
     return [round(level, 3) for level in np.arange(0.2, vdd - 1.6 + 1e-6, 0.05)]
 
 
-def figures_of(buffer, runner, devices, o1, points, levels, root):
+def transistor_peaks(path):
+    """Peak pull-up current on the rising edge and pull-down current on the falling edge."""
+    time, vin, pull_up, pull_down = waveform.load(path, "time", "v(in)", "i_up", "i_dn")
+    rise, fall = settle.edges(time, vin)
+    end = time[-1] + 1.0
+    return (peak(time, pull_up, rise, fall if fall > rise else end),
+            peak(time, pull_down, fall, rise if rise > fall else end))
+
+
+def figures_of(buffer, runner, devices, o1, points, levels, root, onsets):
     figures = {}
 
-    # settling, model against the transistors
-    rise = buffer.settling(LOW, HIGH)
-    fall = buffer.settling(HIGH, LOW)
+    # settling and boost peaks, model against the transistors
+    rise_time, rise_states = buffer.edge(LOW, HIGH)
+    fall_time, fall_states = buffer.edge(HIGH, LOW)
+    rise = settling_time(LOW, HIGH, rise_time, rise_states[1])
+    fall = settling_time(HIGH, LOW, fall_time, fall_states[1])
     measured = runner.transistors(root)
+    transistor_up, transistor_down = transistor_peaks(runner.path("settle.txt"))
+    model_up = float(np.max(buffer.auxiliary_currents(rise_states)[0]))
+    model_down = float(np.max(buffer.auxiliary_currents(fall_states)[1]))
     figures["rise_us"] = rise * 1e6
     figures["fall_us"] = fall * 1e6
     figures["transistor_rise_us"] = measured["rise_us"]
     figures["transistor_fall_us"] = measured["fall_us"]
     figures["rise_error_pct"] = 100 * abs(rise * 1e6 - measured["rise_us"]) / measured["rise_us"]
     figures["fall_error_pct"] = 100 * abs(fall * 1e6 - measured["fall_us"]) / measured["fall_us"]
+    figures["rise_peak_aux_ua"] = model_up * 1e6
+    figures["fall_peak_aux_ua"] = model_down * 1e6
+    figures["transistor_rise_peak_aux_ua"] = transistor_up * 1e6
+    figures["transistor_fall_peak_aux_ua"] = transistor_down * 1e6
+    figures["peak_error_pct"] = 100 * abs(model_up - transistor_up) / transistor_up
+    figures["fall_peak_error_pct"] = 100 * abs(model_down - transistor_down) / transistor_down
+
+    # comparator onset, gates and the clamp's enable
+    for kind, name in (("rising", "up"), ("falling", "down")):
+        for (transistors, table, delay), step in zip(onsets[kind], ("onset", "release")):
+            figures[f"{step}_{name}_ns"] = transistors * 1e9
+            figures[f"table_{step}_{name}_ns"] = table * 1e9
+            figures[f"{step}_delay_{name}_ns"] = delay * 1e9
+    rest_up = buffer.rest_up
+    rest_down = buffer.idle(buffer.level(NODE_LEVEL).falling, 0.0)
+    figures["c_up_pf"] = buffer.up_gate.capacitance(rest_up) * 1e12
+    figures["c_up_deep_pf"] = buffer.up_gate.capacitance(DEEP_GATE) * 1e12
+    figures["c_down_pf"] = buffer.down_gate.capacitance(rest_down) * 1e12
+    figures["c_down_deep_pf"] = buffer.down_gate.capacitance(DEEP_GATE) * 1e12
+    figures["c_up_pin_ff"] = buffer.up_gate.pin(DEEP_GATE) * 1e15
+    lifted = buffer.needed_o1(NODE_LEVEL) + CLAMP_STEP
+    figures["high_clamp_idle_ua"] = -buffer.clamps(lifted, NODE_LEVEL, rest_up) * 1e6
+    figures["high_clamp_boost_ua"] = -buffer.clamps(lifted, NODE_LEVEL, DEEP_GATE) * 1e6
 
     # offsets
     rows = offsets(buffer, levels, points, devices)
@@ -139,7 +222,7 @@ def figures_of(buffer, runner, devices, o1, points, levels, root):
     figures["pm_deg"] = min(margin for margin, _ in pm_levels.values())
     figures["ugf_mhz"] = pm_levels[NODE_LEVEL][1] / 1e6
     frequency, pair_density = runner.pair_noise(NODE_LEVEL)
-    stage_frequency, stage_density = runner.stage_noise(NODE_LEVEL, o1)
+    stage_frequency, stage_density = runner.stage_noise(NODE_LEVEL, o1, buffer.rest_up)
     if len(stage_frequency) != len(frequency) or not np.allclose(stage_frequency, frequency):
         raise ModelError("pair and stage noise runs differ in frequency")
     gain, first = buffer.loop(NODE_LEVEL, frequency)
@@ -150,7 +233,7 @@ def figures_of(buffer, runner, devices, o1, points, levels, root):
     low_o1 = buffer.stage.x_range[0]
     figures["i7_ua"] = 1e6 * buffer.stage(low_o1, middle_pin)
     full_sink = buffer.first.tail_source(middle_pin + 1.0)
-    clamped = brent_level(lambda value: buffer.clamps(value, middle_pin) - full_sink,
+    clamped = brent_level(lambda value: buffer.clamps(value, middle_pin, DEEP_GATE) - full_sink,
                           *buffer.clamps.x_range)
     figures["m6_clamped_ua"] = 1e6 * (buffer.stage(low_o1, middle_pin)
                                       - buffer.stage(clamped, middle_pin))
@@ -169,13 +252,12 @@ def figures_of(buffer, runner, devices, o1, points, levels, root):
     figures["rz_kohm"] = buffer.rz * 1e-3
     figures["c_o1_pf"] = buffer.c_o1 * 1e12
     figures["c_pin_pf"] = buffer.c_pin * 1e12
-    figures["c_gate_pf"] = buffer.c_up * 1e12
 
     table = ["level_v,balanced_o1_v,needed_o1_v,gm1_us,g1_us,clamp_na,offset_mv"]
     table += [f"{level:.3f},{balanced:.5f},{needed:.5f},{gm1 * 1e6:.3f},{g1 * 1e6:.5f},"
               f"{clamp * 1e9:.4f},{offset * 1e3:.5f}"
               for level, balanced, needed, gm1, g1, clamp, offset in rows]
-    return figures, table
+    return figures, table, (rise_time, rise_states), (fall_time, fall_states)
 
 
 def brent_level(function, low, high):
@@ -184,12 +266,14 @@ def brent_level(function, low, high):
     return brentq(function, low, high, xtol=1e-6)
 
 
-def write_edges(buffer, folder):
-    for name, start, target in (("model_rise.txt", LOW, HIGH), ("model_fall.txt", HIGH, LOW)):
-        time, states = buffer.edge(start, target)
-        lines = ["time o1 out far"]
-        lines += [f"{t:.4e} {o1:.6f} {out:.6f} {far:.6f}" for t, o1, out, far
-                  in zip(time[::5], states[0][::5], states[1][::5], states[-1][::5])]
+def write_edges(buffer, folder, rising, falling):
+    for name, (time, states) in (("model_rise.txt", rising), ("model_fall.txt", falling)):
+        pull_up, pull_down = buffer.auxiliary_currents(states[:, ::5])
+        lines = ["time o1 out far up_n_depth dn_depth i_up i_dn"]
+        lines += [f"{t:.4e} {o1:.6f} {out:.6f} {far:.6f} {up:.5f} {down:.5f} {iu:.4e} {id_:.4e}"
+                  for t, o1, out, far, up, down, iu, id_
+                  in zip(time[::5], states[0][::5], states[1][::5], states[-1][::5],
+                         states[3][::5], states[4][::5], pull_up, pull_down)]
         Path(folder, name).write_text("\n".join(lines) + "\n")
 
 
@@ -201,16 +285,17 @@ def measure(found, arguments):
         levels = offset_levels(vdd)
         if SIGMA_LEVEL not in levels:
             raise ModelError(f"offset levels miss {SIGMA_LEVEL} V")
-        buffer, o1, points = build(runner, EDGE_LEVELS, devices, levels)
-        figures, table = figures_of(buffer, runner, devices, o1, points, levels, arguments.root)
-        write_edges(buffer, arguments.folder)
+        buffer, o1, points, onsets = build(runner, EDGE_LEVELS, devices, levels)
+        figures, table, rising, falling = figures_of(buffer, runner, devices, o1, points, levels,
+                                                     arguments.root, onsets)
+        write_edges(buffer, arguments.folder, rising, falling)
     except (ModelError, ExtractionError, ValueError) as error:
         raise NetlistError(str(error)) from None
     return figures, table
 
 
 def main(argv=None):
-    return command("model", measure, argv, required=("folder", "header", "netlist", "vdd"))
+    return command("modelbench", measure, argv, required=("folder", "header", "netlist", "vdd"))
 
 
 if __name__ == "__main__":

@@ -78,7 +78,7 @@ def sweep_corner(name, vdd, run, folder, root, jobs):
     runner = blocks.Runner(folder, str(header), str(netlist), vdd)
 
     levels = gray_levels(vdd)
-    buffer, _, points = modelbench.build(runner, block_levels(vdd), devices, levels)
+    buffer, _, points, _ = modelbench.build(runner, block_levels(vdd), devices, levels)
     rows = modelbench.offsets(buffer, levels, points, devices)
 
     work = []

@@ -125,10 +125,18 @@ def stage_surface(balance):
     return model.Surface(o1, out, values)
 
 
-def buffer_with(stage):
-    capacitance = dict(o1=1e-12, pin=1e-12, direct=1e-13, cc=1e-12, rz=1e3, up=1e-12,
-                       down=1e-12, tail=1e-12)
-    return model.Buffer(5.0, None, {}, stage, stage, stage, stage, capacitance)
+DEPTHS = np.linspace(0.0, 2.5, 26)
+CAPACITANCE = dict(o1=1e-12, pin=1e-12, direct=1e-13, cc=1e-12, rz=1e3, tail=1e-12)
+NO_DELAYS = {"up": (0.0, 0.0), "down": (0.0, 0.0)}
+
+
+def gate(capacitance=2e-12, pin=0.0):
+    return model.Gate(DEPTHS, np.full(26, capacitance), np.full(26, pin))
+
+
+def buffer_with(stage, delays=NO_DELAYS):
+    return model.Buffer(5.0, None, {}, stage, stage, stage, stage, CAPACITANCE,
+                        {"up": gate(), "down": gate()}, delays)
 
 
 def test_needed_o1_is_where_m6_balances_m7():
@@ -142,10 +150,11 @@ def test_stage_that_never_balances_fails():
 
 
 def test_missing_capacitance_fails():
-    capacitance = dict(o1=1e-12, pin=0.0, direct=1e-13, cc=1e-12, rz=1e3, up=1e-12,
-                       down=1e-12, tail=1e-12)
+    capacitance = dict(CAPACITANCE, pin=0.0)
     with pytest.raises(ModelError):
-        model.Buffer(5.0, None, {}, stage_surface(0.9), None, None, None, capacitance)
+        stage = stage_surface(0.9)
+        model.Buffer(5.0, None, {}, stage, stage, stage, stage, capacitance,
+                     {"up": gate(), "down": gate()}, NO_DELAYS)
 
 
 def test_surface_with_a_nan_fails():
@@ -212,14 +221,14 @@ def test_node_run_without_its_prints_fails(cases):
 
 
 def test_bench_without_its_signoff_variables_fails(run_module):
-    result = run_module("model", env={"SIGNOFF_HEADER": "", "SIGNOFF_NETLIST": ""})
+    result = run_module("modelbench", env={"SIGNOFF_HEADER": "", "SIGNOFF_NETLIST": ""})
     assert result.returncode != 0
     assert "error" in result.stderr
     assert result.stdout == ""
 
 
 def test_bench_with_a_missing_netlist_fails(run_module, tmp_path):
-    result = run_module("model", "--folder", tmp_path, "--header", tmp_path / "header.spice",
+    result = run_module("modelbench", "--folder", tmp_path, "--header", tmp_path / "header.spice",
                         "--netlist", tmp_path / "missing.spice", "--vdd", "5.0")
     assert result.returncode == 1
     assert result.stdout == ""
@@ -229,3 +238,244 @@ def test_ngspice_error_in_a_block_log_fails():
     with pytest.raises(NetlistError):
         blocks.checked("Circuit: pair\nError: no such device or model name xm9\n", "pair_points")
     blocks.checked("Circuit: pair\nNo. of Data Rows : 201\n", "pair_points")
+
+
+def test_model_module_runs_no_bench(run_module):
+    result = run_module("model")
+    assert result.returncode == 0
+    assert result.stdout == ""
+
+
+# leaf ports
+
+def test_ports_of_a_commented_subckt_with_a_continuation(cases):
+    text = (cases / "model_ports.spice").read_text()
+    assert blocks.subckt_ports(text, "bafsett_output_stage") == [
+        "vdd", "vss", "vbp", "vbn", "o1", "up_n", "out"]
+    assert blocks.subckt_ports(text, "bafsett_auxiliary") == ["vdd", "vss", "up_n", "dn", "out"]
+
+
+def test_stage_with_an_enable_is_wired_to_up_n(cases):
+    leaves = blocks.Leaves((cases / "model_ports.spice").read_text())
+    assert leaves.has("bafsett_output_stage", "up_n")
+    assert leaves.line("xout", "bafsett_output_stage") == (
+        "xout vdd 0 vbp vbn o1 up_n out bafsett_output_stage")
+    assert leaves.line("xfeedback", "bafsett_input_pair", inn="out", o1="o1x") == (
+        "xfeedback vdd 0 tail inp out o1x bafsett_input_pair")
+
+
+def test_stage_without_an_enable_is_wired_as_before(cases):
+    text = (cases / "model_ports.spice").read_text().replace("**+ up_n out", "**+ out")
+    leaves = blocks.Leaves(text)
+    assert not leaves.has("bafsett_output_stage", "up_n")
+    assert leaves.line("xout", "bafsett_output_stage") == (
+        "xout vdd 0 vbp vbn o1 out bafsett_output_stage")
+
+
+def test_missing_cell_fails(cases):
+    text = (cases / "model_ports.spice").read_text().replace("bafsett_bias", "bafsett_bios")
+    with pytest.raises(NetlistError):
+        blocks.Leaves(text)
+
+
+def test_unknown_or_missing_port_fails(cases):
+    text = (cases / "model_ports.spice").read_text()
+    with pytest.raises(NetlistError):
+        blocks.Leaves(text.replace("**+ up_n out", "**+ up_n enable out"))
+    with pytest.raises(NetlistError):
+        blocks.Leaves(text.replace("**+ up_n out", "**+ up_n"))
+
+
+# auxiliary gates
+
+def test_gate_slope_is_current_over_capacitance():
+    assert gate(2e-12).slope(10e-6, 0.0, 1.0) == pytest.approx(5e6)
+    assert gate(4e-12).slope(10e-6, 0.0, 1.0) == pytest.approx(2.5e6)
+    assert gate(2e-12).slope(-10e-6, 0.0, 1.0) == pytest.approx(-5e6)
+
+
+def test_pin_couples_its_share_into_the_gate():
+    # 0.5 pF of 2 pF to the pin, pin rising at 1 V/us: the gate follows by a quarter
+    assert gate(2e-12, 0.5e-12).slope(0.0, 1e6, 1.0) == pytest.approx(0.25e6)
+    assert gate(2e-12, 0.5e-12).slope(0.0, -1e6, 1.0) == pytest.approx(-0.25e6)
+
+
+def test_gate_capacitance_follows_depth():
+    found = model.Gate(DEPTHS, 2e-12 - 0.2e-12 * DEPTHS, np.zeros(26))
+    assert found.capacitance(0.0) == pytest.approx(2e-12)
+    assert found.capacitance(2.5) == pytest.approx(1.5e-12)
+
+
+def test_gate_without_capacitance_fails():
+    with pytest.raises(ModelError):
+        gate(0.0)
+    with pytest.raises(ModelError):
+        gate(1e-12, 1e-12)
+    with pytest.raises(ModelError):
+        gate(1e-12, -1e-15)
+
+
+def test_gate_run_prints_read_as_capacitance():
+    omega = 2 * math.pi * blocks.GATE_FREQUENCY
+    text = ("g0_self_vup = {0}\ng0_self_vup_dn = 0\ng0_self_vdn = 0\ng0_self_vdn_dn = {1}\n"
+            "g0_pin_vout = {2}\ng0_pin_vout_dn = {3}\n").format(
+                -omega * 2e-12, -omega * 1.6e-12, -omega * 20e-15, omega * 25e-15)
+    table = blocks.gate_table(text, [0.0])
+    assert table["up"][0] == pytest.approx(2e-12)
+    assert table["down"][0] == pytest.approx(1.6e-12)
+    assert table["up_pin"][0] == pytest.approx(20e-15)
+    assert table["down_pin"][0] == pytest.approx(25e-15)
+
+
+def test_gate_run_without_its_prints_fails():
+    with pytest.raises(NetlistError):
+        blocks.gate_table("g0_self_vup = 1e-5\n", [0.0])
+
+
+# comparator onset
+
+def step_time(end=1.5e-6):
+    return np.arange(-10e-9, end, 0.2e-9)
+
+
+def test_onset_of_a_delayed_step_is_its_delay():
+    time = step_time()
+    current = np.where(time >= 40e-9, -9e-6, 0.0)
+    assert model.onset(time, current) == pytest.approx(40e-9, abs=0.3e-9)
+    assert model.onset(time, -current) == pytest.approx(40e-9, abs=0.3e-9)
+
+
+def test_onset_of_a_first_order_rise():
+    time = step_time()
+    tau = 30e-9
+    current = 10e-6 * (1 - np.exp(-np.maximum(time, 0.0) / tau))
+    expected = tau * (1 - math.exp(-model.ONSET_WINDOW / tau))
+    assert model.onset(time, current) == pytest.approx(expected, rel=1e-3)
+    assert model.onset(time, 2 * current) == pytest.approx(expected, rel=1e-3)
+
+
+def test_current_that_overshoots_has_an_early_onset():
+    time = step_time()
+    current = np.where(time >= 10e-9, 10e-6, 0.0) + np.where((time >= 10e-9) & (time < 60e-9),
+                                                             4e-6, 0.0)
+    assert model.onset(time, current) == pytest.approx(10e-9 - 0.4 * 50e-9, abs=0.3e-9)
+
+
+def test_release_from_a_standing_current():
+    time = step_time()
+    current = np.where(time >= 90e-9, 0.0, 10e-6)
+    assert model.onset(time, current) == pytest.approx(90e-9, abs=0.3e-9)
+
+
+def test_current_that_never_moves_has_no_onset():
+    time = step_time()
+    with pytest.raises(ModelError):
+        model.onset(time, np.full_like(time, 3e-6))
+
+
+def test_current_still_moving_at_the_end_fails():
+    time = step_time()
+    with pytest.raises(ModelError):
+        model.onset(time, 10e-6 * time / time[-1])
+
+
+def test_waveform_shorter_than_the_window_fails():
+    time = step_time(100e-9)
+    with pytest.raises(ModelError):
+        model.onset(time, np.where(time >= 0, 10e-6, 0.0))
+
+
+def test_onset_with_a_nan_fails():
+    time = step_time()
+    current = np.where(time >= 40e-9, 10e-6, 0.0)
+    current[100] = np.nan
+    with pytest.raises(ModelError):
+        model.onset(time, current)
+
+
+def test_onset_delay_is_the_transistors_less_the_table():
+    assert model.onset_delay(42e-9, 2e-9) == pytest.approx(40e-9)
+    assert model.onset_delay(2e-9, 42e-9) == 0.0
+    with pytest.raises(ModelError):
+        model.onset_delay(math.nan, 0.0)
+
+
+def test_rising_comparator_sees_the_larger_drive_with_the_longer_release():
+    # onset 10 ns, release 90 ns: on by the early error, still on by the late one
+    assert model.seen_error(0.3, 0.0, (10e-9, 90e-9), 1.0) == 0.3
+    assert model.seen_error(0.0, 0.3, (10e-9, 90e-9), 1.0) == 0.3
+    assert model.seen_error(0.3, 0.0, (90e-9, 10e-9), 1.0) == 0.0
+    assert model.seen_error(0.0, 0.3, (90e-9, 10e-9), 1.0) == 0.0
+
+
+def test_falling_comparator_sees_the_larger_drive_downward():
+    assert model.seen_error(-0.3, 0.0, (10e-9, 90e-9), -1.0) == -0.3
+    assert model.seen_error(0.0, -0.3, (10e-9, 90e-9), -1.0) == -0.3
+    assert model.seen_error(-0.3, 0.0, (90e-9, 10e-9), -1.0) == 0.0
+
+
+def test_history_holds_the_settled_pin_before_the_step():
+    history = model.History(0.0, 0.5)
+    assert history(-1e-9) == 0.5
+    assert history(5e-9) == 0.5
+    history.add(10e-9, lambda t: np.array([0.0, 0.5 + 1e8 * t]))
+    history.add(20e-9, lambda t: np.array([0.0, 1.5 + 2e8 * (t - 10e-9)]))
+    assert history(5e-9) == pytest.approx(1.0)
+    assert history(15e-9) == pytest.approx(2.5)
+    assert history(30e-9) == pytest.approx(3.5)
+
+
+def test_negative_delay_fails():
+    with pytest.raises(ModelError):
+        buffer_with(stage_surface(0.9), {"up": (-1e-9, 0.0), "down": (0.0, 0.0)})
+    with pytest.raises(ModelError):
+        buffer_with(stage_surface(0.9), {"up": (1e-9,), "down": (0.0, 0.0)})
+
+
+# high clamp's enable from up_n
+
+def flat_surface(value):
+    o1 = np.linspace(0.2, 1.8, 17)
+    out = np.linspace(0.1, 3.7, 19)
+    return model.Surface(o1, out, np.full((19, 17), value))
+
+
+def test_clamp_enable_interpolates_between_depths():
+    clamps = model.Layered([0.0, 1.0, 2.0], [flat_surface(0.0), flat_surface(-10e-6),
+                                             flat_surface(-30e-6)])
+    assert clamps(1.0, 1.5, 0.5) == pytest.approx(-5e-6)
+    assert clamps(1.0, 1.5, 1.5) == pytest.approx(-20e-6)
+    assert clamps(1.0, 1.5, 3.0) == pytest.approx(-30e-6)
+    assert clamps(1.0, 1.5, -1.0) == pytest.approx(0.0)
+
+
+def test_stage_without_an_enable_ignores_up_n():
+    clamps = model.Layered([0.0], [flat_surface(-7e-6)])
+    assert clamps(1.0, 1.5, 0.0) == clamps(1.0, 1.5, 2.0) == pytest.approx(-7e-6)
+
+
+def test_clamp_tables_that_do_not_match_their_depths_fail():
+    with pytest.raises(ModelError):
+        model.Layered([0.0, 1.0], [flat_surface(0.0)])
+    with pytest.raises(ModelError):
+        model.Layered([1.0, 0.0], [flat_surface(0.0), flat_surface(1.0)])
+
+
+# boost peaks of the transistor run
+
+def test_transistor_peaks_on_each_edge_in_both_orders(cases):
+    for name in ("model_peaks_rise_first.txt", "model_peaks_fall_first.txt"):
+        rising, falling = modelbench.transistor_peaks(cases / name)
+        assert rising == pytest.approx(450e-6)
+        assert falling == pytest.approx(260e-6)
+
+
+def test_transistor_run_without_the_pull_down_fails(cases):
+    from bafsett.waveform import ExtractionError
+    with pytest.raises(ExtractionError):
+        modelbench.transistor_peaks(cases / "model_peaks_missing.txt")
+
+
+def test_peak_outside_the_record_fails():
+    with pytest.raises(ModelError):
+        model.peak(np.arange(10.0), np.arange(10.0), 20.0, 30.0)
