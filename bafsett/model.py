@@ -24,6 +24,10 @@ MAX_STEP = 20e-9
 MID_RANGE = (1.0, 2.5)
 SIGMA_LEVEL = 2.5
 BOOST_CURRENT = 1e-6
+
+# A comparator's onset is read as the charge it falls short of over this window, about
+# the time its current takes to bring an auxiliary gate from rest to conduction. Its slow
+# fold branches keep moving for microseconds, and a longer window would count that tail.
 ONSET_WINDOW = 200e-9
 
 # kit mismatch coefficients, V um, one threshold draw per instance
@@ -121,8 +125,10 @@ class Gate:
         capacitance, pin = np.asarray(capacitance, float), np.asarray(pin, float)
         if not np.all(capacitance > 0):
             raise ModelError("gate capacitance is not positive at every depth")
-        if not np.all((pin >= 0) & (pin < capacitance)):
-            raise ModelError("gate-to-pin capacitance is negative or above the gate's own")
+        # the pin's share is a transcapacitance of the charge model, a few femtofarads
+        # below zero where the auxiliary device is off
+        if not np.all(np.abs(pin) < capacitance):
+            raise ModelError("gate-to-pin capacitance is not below the gate's own")
         self.capacitance = Curve(depths, capacitance)
         self.pin = Curve(depths, pin)
 
@@ -475,7 +481,9 @@ def onset(time, current, window=ONSET_WINDOW):
 
 
 def onset_delay(measured, static):
-    """Onset delay of a comparator: its onset in the transistors less that of its table."""
+    """Delay of a comparator: its onset in the transistors less that of its table. A
+    comparator that runs ahead of its table gets none, since the pin's history cannot be
+    read ahead."""
     delay = measured - static
     if not math.isfinite(delay):
         raise ModelError("onset delay is not finite")

@@ -312,7 +312,7 @@ def test_gate_without_capacitance_fails():
     with pytest.raises(ModelError):
         gate(1e-12, 1e-12)
     with pytest.raises(ModelError):
-        gate(1e-12, -1e-15)
+        gate(1e-12, -1e-12)
 
 
 def test_gate_run_prints_read_as_capacitance():
