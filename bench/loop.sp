@@ -29,7 +29,7 @@ set top = $&vtop
 * five settled levels, the handover with M6 near a fifth of its current,
 * then the boost loop with 0.5 mA drawn at the pin
 set levels = ( 0.2 0.5 1.5 2.8 $top 2.0 2.0 )
-set far_draw = ( 0 0 0 0 0 128u 0 )
+set far_draw = ( 0 0 0 0 0 52u 0 )
 set pin_draw = ( 0 0 0 0 0 0 0.5m )
 set voltage = ( vi vi vi vi vi vi vs )
 set current = ( ii ii ii ii ii ii is )

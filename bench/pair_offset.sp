@@ -8,24 +8,24 @@ vin in 0 2.5
 
 * fixture copied from MPD and MPT of bafsett_bias and M6, M7, CC and RZ of
 * bafsett_output_stage; keep the sizes equal to those leaves when they change
-xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=110 nf=10
+xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=40 nf=4
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xmpt tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=220 nf=20
+xmpt tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=40 nf=4
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xm6 out o1 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=512 nf=32
+xm6 out o1 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=185.6 nf=8
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xm7 out vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=4 W=1650 nf=150
+xm7 out vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=232 nf=10
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xcc o1 cz sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1 m=1
-xrz cz out 0 sky130_fd_pr__res_high_po W=0.35 L=7 mult=1 m=1
+xcc o1 cz sky130_fd_pr__cap_mim_m3_1 W=28 L=28 MF=1 m=1
+xrz cz out 0 sky130_fd_pr__res_high_po W=0.35 L=11 mult=1 m=1
 
 xpair vdd 0 tail in out o1 bafsett_input_pair
 xline out far dataline

@@ -7,7 +7,7 @@
 .subckt bafsett_core vdd vss ibias in inn sense out
 xbias vdd vss ibias vbp vbn tail bafsett_bias
 xpair vdd vss tail in inn o1 bafsett_input_pair
-xout vdd vss vbp vbn o1 out bafsett_output_stage
+xout vdd vss vbp vbn o1 up_n out bafsett_output_stage
 xcmp vdd vss vbp vbn in sense up_n dn bafsett_comparators
 xaux vdd vss up_n dn out bafsett_auxiliary
 .ends bafsett_core

@@ -53,7 +53,19 @@ N 140 -1100 140 -1000 {lab=vdd}
 N 20 -470 20 -380 {lab=vss}
 N 20 -500 140 -500 {lab=vss}
 N 140 -500 140 -380 {lab=vss}
-N -320 -1000 -20 -1000 {lab=vbp}
+N -60 -1000 -20 -1000 {lab=vbp}
+N -320 -960 -200 -960 {lab=vbp}
+N -200 -960 -200 -900 {lab=vbp}
+N -200 -900 -180 -900 {lab=vbp}
+N -220 -1000 -180 -1000 {lab=up_n}
+N -140 -1100 -140 -1030 {lab=vdd}
+N -140 -1000 -100 -1000 {lab=vdd}
+N -100 -1100 -100 -1000 {lab=vdd}
+N -140 -970 -140 -930 {lab=#net12}
+N -140 -900 -100 -900 {lab=vdd}
+N -100 -1000 -100 -900 {lab=vdd}
+N -140 -870 -140 -760 {lab=vrl}
+N -140 -760 20 -760 {lab=vrl}
 N 20 -970 20 -760 {lab=vrl}
 N 20 -760 20 -560 {lab=vrl}
 N 20 -560 20 -530 {lab=vrl}
@@ -103,25 +115,29 @@ N 860 -500 920 -500 {lab=#net3}
 N 960 -470 960 -380 {lab=vss}
 N 960 -500 1080 -500 {lab=vss}
 N 1080 -500 1080 -380 {lab=vss}
-N 960 -1100 960 -1030 {lab=vdd}
-N 840 -1000 960 -1000 {lab=vdd}
-N 840 -1100 840 -1000 {lab=vdd}
-N 960 -970 960 -940 {lab=#net4}
-N 960 -940 960 -530 {lab=#net4}
-N 960 -940 1040 -940 {lab=#net4}
-N 1040 -1000 1040 -940 {lab=#net4}
-N 1000 -1000 1040 -1000 {lab=#net4}
-N 1040 -1000 1100 -1000 {lab=#net4}
-N 1140 -1100 1140 -1030 {lab=vdd}
-N 1140 -1000 1260 -1000 {lab=vdd}
-N 1260 -1100 1260 -1000 {lab=vdd}
-N 1140 -970 1140 -880 {lab=o1}
-N 1140 -880 1200 -880 {lab=o1}
+N 840 -1100 840 -880 {lab=vdd}
+N 840 -880 960 -880 {lab=vdd}
+N 960 -910 1140 -910 {lab=vdd}
+N 960 -850 960 -820 {lab=#net4}
+N 960 -820 960 -530 {lab=#net4}
+N 960 -820 1040 -820 {lab=#net4}
+N 1040 -880 1040 -820 {lab=#net4}
+N 1000 -880 1040 -880 {lab=#net4}
+N 1040 -880 1100 -880 {lab=#net4}
+N 1260 -1100 1260 -880 {lab=vdd}
+N 1140 -880 1260 -880 {lab=vdd}
+N 1140 -1100 1140 -910 {lab=vdd}
+N 1140 -850 1140 -800 {lab=o1}
+N 1140 -800 1200 -800 {lab=o1}
 N 1740 -1100 1740 -1030 {lab=vdd}
 N 1740 -1000 1860 -1000 {lab=vdd}
 N 1860 -1100 1860 -1000 {lab=vdd}
-N 1660 -1000 1700 -1000 {lab=vbp}
-N 1740 -970 1740 -840 {lab=#net5}
+N 1660 -1000 1700 -1000 {lab=up_n}
+N 1740 -970 1740 -930 {lab=#net10}
+N 1740 -870 1740 -840 {lab=#net5}
+N 1740 -900 1860 -900 {lab=vdd}
+N 1860 -1000 1860 -900 {lab=vdd}
+N 1660 -900 1700 -900 {lab=vbp}
 N 1560 -840 1560 -790 {lab=#net5}
 N 1800 -840 1800 -790 {lab=#net5}
 N 1560 -760 1680 -760 {lab=#net5}
@@ -153,11 +169,25 @@ N 2040 -560 2040 -530 {lab=#net7}
 N 2040 -560 2120 -560 {lab=#net7}
 N 2120 -560 2120 -500 {lab=#net7}
 N 2080 -500 2120 -500 {lab=#net7}
-N 2120 -500 2180 -500 {lab=#net7}
-N 2220 -470 2220 -380 {lab=vss}
-N 2220 -500 2340 -500 {lab=vss}
-N 2340 -500 2340 -380 {lab=vss}
-N 2220 -600 2220 -530 {lab=o1}
+N 2120 -560 2180 -560 {lab=#net7}
+N 2220 -600 2220 -590 {lab=o1}
+N 2220 -530 2220 -470 {lab=#net13}
+N 2220 -410 2220 -380 {lab=vss}
+N 2220 -560 2340 -560 {lab=vss}
+N 2340 -560 2340 -440 {lab=vss}
+N 2340 -440 2340 -380 {lab=vss}
+N 2220 -440 2340 -440 {lab=vss}
+N 2140 -440 2180 -440 {lab=en}
+N 2760 -1100 2760 -1030 {lab=vdd}
+N 2760 -1000 2860 -1000 {lab=vdd}
+N 2860 -1100 2860 -1000 {lab=vdd}
+N 2680 -1000 2720 -1000 {lab=up_n}
+N 2760 -970 2760 -760 {lab=en}
+N 2760 -760 2760 -530 {lab=en}
+N 2680 -500 2720 -500 {lab=vbn}
+N 2760 -470 2760 -380 {lab=vss}
+N 2760 -500 2860 -500 {lab=vss}
+N 2860 -500 2860 -380 {lab=vss}
 N 2220 -600 2280 -600 {lab=o1}
 N 2480 -1100 2480 -1030 {lab=vdd}
 N 2480 -1000 2600 -1000 {lab=vdd}
@@ -165,8 +195,12 @@ N 2600 -1100 2600 -1000 {lab=vdd}
 N 2480 -470 2480 -380 {lab=vss}
 N 2480 -500 2600 -500 {lab=vss}
 N 2600 -500 2600 -380 {lab=vss}
-N 2400 -1000 2440 -1000 {lab=vbp}
-N 2480 -970 2480 -760 {lab=vrh}
+N 2400 -1000 2440 -1000 {lab=up_n}
+N 2480 -970 2480 -930 {lab=#net11}
+N 2480 -870 2480 -760 {lab=vrh}
+N 2480 -900 2600 -900 {lab=vdd}
+N 2600 -1000 2600 -900 {lab=vdd}
+N 2400 -900 2440 -900 {lab=vbp}
 N 2480 -760 2480 -560 {lab=vrh}
 N 2480 -560 2480 -530 {lab=vrh}
 N 2400 -560 2480 -560 {lab=vrh}
@@ -203,7 +237,9 @@ N 3500 -600 3500 -570 {lab=#net8}
 N 3500 -510 3500 -380 {lab=vss}
 N 3980 -760 3980 -730 {lab=out}
 N 3980 -670 3980 -380 {lab=vss}
-N -320 -1100 20 -1100 {lab=vdd}
+N -320 -1100 -140 -1100 {lab=vdd}
+N -140 -1100 -100 -1100 {lab=vdd}
+N -100 -1100 20 -1100 {lab=vdd}
 N 20 -1100 140 -1100 {lab=vdd}
 N 140 -1100 440 -1100 {lab=vdd}
 N 440 -1100 560 -1100 {lab=vdd}
@@ -215,7 +251,9 @@ N 1260 -1100 1740 -1100 {lab=vdd}
 N 1740 -1100 1860 -1100 {lab=vdd}
 N 1860 -1100 2480 -1100 {lab=vdd}
 N 2480 -1100 2600 -1100 {lab=vdd}
-N 2600 -1100 3180 -1100 {lab=vdd}
+N 2600 -1100 2760 -1100 {lab=vdd}
+N 2760 -1100 2860 -1100 {lab=vdd}
+N 2860 -1100 3180 -1100 {lab=vdd}
 N 3180 -1100 3300 -1100 {lab=vdd}
 N -320 -380 20 -380 {lab=vss}
 N 20 -380 140 -380 {lab=vss}
@@ -234,15 +272,31 @@ N 2040 -380 2220 -380 {lab=vss}
 N 2220 -380 2340 -380 {lab=vss}
 N 2340 -380 2480 -380 {lab=vss}
 N 2480 -380 2600 -380 {lab=vss}
-N 2600 -380 3060 -380 {lab=vss}
+N 2600 -380 2760 -380 {lab=vss}
+N 2760 -380 2860 -380 {lab=vss}
+N 2860 -380 3060 -380 {lab=vss}
 N 3060 -380 3180 -380 {lab=vss}
 N 3180 -380 3300 -380 {lab=vss}
 N 3300 -380 3360 -380 {lab=vss}
 N 3360 -380 3500 -380 {lab=vss}
 N 3500 -380 3980 -380 {lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -1000 0 0 {name=MLS
-L=4
-W=11
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -160 -900 0 0 {name=MLV
+L=2
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -255,9 +309,9 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -500 0 0 {name=MR6
-L=4
-W=48
-nf=3
+L=1
+W=25.5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -269,9 +323,9 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 -1000 0 0 {name=MLT
-L=4
-W=22
-nf=2
+L=2
+W=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -283,9 +337,9 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 -760 0 0 {name=MLA
-L=2
-W=16
-nf=2
+L=1
+W=6
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -297,9 +351,9 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 -760 0 0 {name=MLB
-L=2
-W=16
-nf=2
+L=1
+W=6
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -366,7 +420,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -1000 0 1 {name=MLP
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 -880 0 1 {name=MLP
 L=1
 W=4
 nf=1
@@ -380,7 +434,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 -1000 0 0 {name=MLC
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 -880 0 0 {name=MLC
 L=1
 W=32
 nf=8
@@ -394,10 +448,52 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2460 -1000 0 0 {name=MHS
-L=4
-W=33
-nf=3
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2460 -900 0 0 {name=MHS
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2460 -1000 0 0 {name=MHF
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2740 -1000 0 0 {name=MHX
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -160 -1000 0 0 {name=MLU
+L=0.5
+W=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -409,8 +505,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2460 -500 0 0 {name=MHR
-L=2
-W=4.8
+L=1
+W=3.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -422,10 +518,24 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1720 -1000 0 0 {name=MHT
-L=4
-W=22
-nf=2
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1720 -900 0 0 {name=MHT
+L=2
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1720 -1000 0 0 {name=MHG
+L=0.5
+W=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -437,9 +547,9 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1540 -760 0 0 {name=MHA
-L=2
-W=16
-nf=2
+L=1
+W=6
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -451,9 +561,9 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1820 -760 0 1 {name=MHB
-L=2
-W=16
-nf=2
+L=1
+W=6
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -465,8 +575,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 -500 0 1 {name=MHD
-L=2
-W=4
+L=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -479,8 +589,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1780 -500 0 0 {name=MHM
-L=2
-W=4
+L=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -506,9 +616,37 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 -500 0 0 {name=MHC
-L=1
-W=20
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 -560 0 0 {name=MHC
+L=0.5
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2740 -500 0 0 {name=MHZ
+L=8
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 -440 0 0 {name=MHY
+L=0.5
+W=10
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -522,8 +660,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3160 -1000 0 0 {name=M7
 L=2
-W=248
-nf=16
+W=232
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -535,9 +673,9 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3160 -500 0 0 {name=M6
-L=2
-W=396
-nf=24
+L=1
+W=185.6
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -548,10 +686,10 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -660 0 0 {name=CC model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -660 0 0 {name=CC model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 3420 -660 0 0 {name=RZ
 W=0.35
-L=7
+L=11
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -566,18 +704,27 @@ m=1
 value=5f}
 C {devices/iopin.sym} -320 -1100 0 1 {name=p114 lab=vdd sim_pinnumber=1}
 C {devices/iopin.sym} -320 -380 0 1 {name=p115 lab=vss sim_pinnumber=2}
-C {devices/ipin.sym} -320 -1000 0 0 {name=p116 lab=vbp sim_pinnumber=3}
+C {devices/ipin.sym} -320 -960 0 0 {name=p116 lab=vbp sim_pinnumber=3}
+C {devices/lab_pin.sym} -60 -1000 0 0 {name=p97 lab=vbp}
+C {devices/lab_pin.sym} -220 -1000 0 0 {name=p98 lab=up_n}
 C {devices/ipin.sym} -320 -900 0 0 {name=p117 lab=vbn sim_pinnumber=4}
 C {devices/iopin.sym} -320 -820 0 1 {name=p118 lab=o1 sim_pinnumber=5}
-C {devices/opin.sym} 4120 -760 0 0 {name=p119 lab=out sim_pinnumber=6}
+C {devices/ipin.sym} -320 -740 0 0 {name=p120 lab=up_n sim_pinnumber=6}
+C {devices/opin.sym} 4120 -760 0 0 {name=p119 lab=out sim_pinnumber=7}
 C {devices/lab_wire.sym} 120 -760 0 0 {name=p81 lab=vrl}
 C {devices/lab_pin.sym} 360 -1000 0 0 {name=p82 lab=vbp}
 C {devices/lab_pin.sym} 460 -760 0 0 {name=p83 lab=o1}
-C {devices/lab_pin.sym} 1200 -880 0 1 {name=p84 lab=o1}
-C {devices/lab_pin.sym} 1660 -1000 0 0 {name=p85 lab=vbp}
+C {devices/lab_pin.sym} 1200 -800 0 1 {name=p84 lab=o1}
+C {devices/lab_pin.sym} 1660 -1000 0 0 {name=p85 lab=up_n}
+C {devices/lab_pin.sym} 1660 -900 0 0 {name=p94 lab=vbp}
 C {devices/lab_pin.sym} 1480 -760 0 0 {name=p86 lab=o1}
 C {devices/lab_pin.sym} 2280 -600 0 1 {name=p87 lab=o1}
-C {devices/lab_pin.sym} 2400 -1000 0 0 {name=p88 lab=vbp}
+C {devices/lab_pin.sym} 2400 -1000 0 0 {name=p88 lab=up_n}
+C {devices/lab_pin.sym} 2400 -900 0 0 {name=p96 lab=vbp}
+C {devices/lab_pin.sym} 2140 -440 0 0 {name=p99 lab=en}
+C {devices/lab_pin.sym} 2680 -1000 0 0 {name=p100 lab=up_n}
+C {devices/lab_pin.sym} 2680 -500 0 0 {name=p101 lab=vbn}
+C {devices/lab_wire.sym} 2760 -760 0 0 {name=p102 lab=en}
 C {devices/lab_wire.sym} 2300 -760 0 0 {name=p89 lab=vrh}
 C {devices/lab_pin.sym} 3100 -1000 0 0 {name=p90 lab=vbp}
 C {devices/lab_pin.sym} 3000 -500 0 0 {name=p91 lab=o1}
