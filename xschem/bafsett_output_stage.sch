@@ -5,40 +5,47 @@ V {}
 S {}
 E {}
 T {low clamp: sources into o1 only when o1 falls below vrl,
-so M6 keeps a tenth to a seventh of its current in the rising handover} 0 -1200 0 0 0.2 0.2 {}
-T {reference source,
-one 1 uA finger} -200 -960 0 0 0.2 0.2 {}
-T {replica at 1 uA, 3/4 of M4's W/L:
-the density of M6 at a seventh of I7,
-below the loop's handover level} -300 -545 0 0 0.2 0.2 {}
-T {comparator tail, 2 uA} 460 -950 0 0 0.2 0.2 {}
+so M6 keeps a seventh to a twelfth of I7 while the rising boost holds o1 down} 0 -1200 0 0 0.2 0.2 {}
+T {MLS 1.2 uA always, MLV 2.5 uA more through MLU
+while up_n is low; no source below W=4, whose
+kit bin adds 2 uA of substrate current at 4 V} -300 -1270 0 0 0.2 0.2 {}
+T {replica of M6 at L=1: an eighth of I7's density
+at 1.2 uA, clear of the loop bench's handover,
+about a third during the rising boost} -300 -560 0 0 0.2 0.2 {}
+T {comparator tail, 1.2 uA} 460 -950 0 0 0.2 0.2 {}
 T {pair compares o1 with vrl} 280 -700 0 0 0.2 0.2 {}
 T {takes the excess of MLA
 over MLB only} 560 -620 0 0 0.2 0.2 {}
 T {x4} 975 -465 0 0 0.2 0.2 {}
-T {x8, up to 64 uA into o1;
-L=1 keeps its leak under 5 nA
+T {x8, up to 37 uA into o1;
+L=1 leaks 1 to 4 nA
 at 4.7 V drain voltage} 1160 -950 0 0 0.2 0.2 {}
 T {high clamp: sinks o1 only when o1 rises past vrh,
-about 20 mV above its settled level at 0.2 V out} 1540 -1200 0 0 0.2 0.2 {}
-T {comparator tail, 2 uA} 1760 -950 0 0 0.2 0.2 {}
+and only while the rising boost is on} 1540 -1200 0 0 0.2 0.2 {}
+T {tail 1.2 uA, cut while up_n is high} 1760 -950 0 0 0.2 0.2 {}
 T {pair compares o1 with vrh} 1570 -700 0 0 0.2 0.2 {}
 T {takes the excess of MHB
 over MHA only} 2060 -640 0 0 0.2 0.2 {}
-T {x20, up to 40 uA from o1} 2240 -580 0 0 0.2 0.2 {}
-T {reference source, 3 uA} 2500 -950 0 0 0.2 0.2 {}
-T {M6's length at twice its settled density;
-any lower and the fall slows to 1 us} 2620 -560 0 0 0.2 0.2 {}
-T {class-A source, 6.2 times the
-bias diode: about 62 uA mid-range} 3330 -1010 0 0 0.2 0.2 {}
-T {W/L 12.4 times M4, so
+T {x20 in W/L, opened by en} 2240 -620 0 0 0.2 0.2 {}
+T {reference 1.2 uA, cut with the tail} 2500 -960 0 0 0.2 0.2 {}
+T {replica of M6 at L=1, 0.9 of its settled density:
+the clamp acts only during the boost,
+so a falling edge leaves M6 free} 2400 -700 0 0 0.2 0.2 {}
+T {en rises once MHX, 1/40 of the pull-up,
+passes the 1.2 uA of MHZ, so an up_n
+resting a little below vdd leaks nothing} 2780 -800 0 0 0.2 0.2 {}
+T {class-A source, 5.8 times the bias diode:
+62 to 70 uA at tt, 60 uA at the handover
+at every corner} 3330 -1010 0 0 0.2 0.2 {}
+T {W/L 11.6 times M4, so
 (W/L)4/(W/L)6 = I_tail/(2 I7);
-L=2 keeps the gate load on o1 small} 2920 -600 0 0 0.2 0.2 {}
-T {about 6.5 kohm nulling resistor, above 1/gm6
-at a fifth of its current; with the 1.5 pF CC
-its zero keeps 60 degrees at every corner} 3350 -830 0 0 0.2 0.2 {}
-T {1.5 pF MIM Miller capacitor, small so that
-the boosted pin lifts o1 little; unity gain 5 to 14 MHz} 3600 -585 0 0 0.2 0.2 {}
+L=1 keeps the gate load on o1 small} 2920 -640 0 0 0.2 0.2 {}
+T {about 10 kohm nulling resistor, above 1/gm6
+at a fifth of its current; 15 kohm lets
+the low clamp ring at 28 MHz} 3350 -850 0 0 0.2 0.2 {}
+T {1.6 pF MIM Miller capacitor: smaller, the input
+edge's tail charge kicks o1 and the pin
+undershoots on a falling edge} 3600 -585 0 0 0.2 0.2 {}
 T {estimated
 wire load} 3075 -410 0 0 0.2 0.2 {}
 T {estimated

@@ -1,0 +1,85 @@
+Design failures of the lean output stage
+========================================
+
+These entries come from the resizing of bafsett_output_stage to a 60 uA to
+70 uA class-A source, with the bias leaf at a 10 uA diode and a 10 uA tail.
+Figures marked with a commit were run with ``signoff sim`` at that commit.
+Figures from a working copy between aaa7d2c and 517d875 name the change
+that was tried, and were run either with ``signoff sim`` or with a
+transistor deck outside the repository on the extracted input pair.
+
+Handover case beyond the new class-A current
+--------------------------------------------
+The loop bench drew a fixed 128 uA at the line's end for its handover case,
+which was 0.8 of the old 160 uA. With M7 at 62 uA that current turned M6
+off, and the measure found no unity-gain crossing (loop bench, tt). The draw
+is now 52 uA, 0.8 of M7's 65 uA with the pin at 2.0 V.
+
+Narrow reference sources carrying substrate current
+---------------------------------------------------
+The first clamp references were W = 2, L = 2 sources on vbp, meant for
+0.5 uA. With 4 V of drain voltage they carried 2.9 uA at tt, of which 2.0 uA
+was the impact-ionization current of that width's model bin. W = 3 does the
+same at the ss corners. From W = 4 at L = 2 upward the current follows the
+diode's density within 2% at all five corners (1.17 uA at W = 4), so no
+source on vbp is narrower than 4 um. The same current made the first
+low-clamp reference sit 28 mV above the settled o1.
+
+Low clamp cut with the boost
+----------------------------
+Both clamps were first enabled from up_n, with switches in their tails. On
+the rising edge of the settle bench (tt) the low clamp let go while the boost
+faded, when the pin was still 80 mV to 100 mV short and the loop still drove
+o1 down. M6 then fell to zero and the rising overshoot reached 125 mV. The
+gated clamp's output mirror also kept leaking up to 5.6 nA for tens of
+microseconds after each rising step, because its diode discharged in weak
+inversion. The low clamp now runs all the time from a 1.2 uA reference at an
+eighth of I7's density, which stays clear of the loop bench's handover point
+at a fifth, and MLV adds 2.5 uA to that reference while up_n is low. M6 keeps
+10.2 uA at the handover (tt, 517d875) and 7.1 uA at ss_cold.
+
+High clamp leaking through a partly open up_n
+---------------------------------------------
+Settled, up_n rests about 0.18 V below vdd at tt. The high clamp's tail
+switch therefore passed a fraction of a nanoampere, which the x20 output
+mirror made 3.2 nA into o1 (idle bench, tt). A small vbn sink on the output
+mirror's diode was tried next. It took much of the clamp's small excess at
+onset, and M6 rose to three times its settled current during the
+rising boost. The clamp's output now goes through MHY, an NMOS switch driven
+by en. MHX, 1/40 of the pull-up, raises en only once it carries more than
+the 1.2 uA of MHZ, so a pull-up current of a few tens of microamperes is
+needed. The idle bench reads 1.4 nA at tt and 3.8 nA at ff_hot, nearly all of it
+the low clamp's L = 1 output device (517d875).
+
+High clamp output too slow at L = 1
+-----------------------------------
+With the output device at W = 20, L = 1 the high clamp engaged late, and
+M6 peaked at twice its settled current (settle
+bench, tt). At W = 10, L = 0.5 it peaks at 1.23 times (tt) and at most
+1.37 times (ss_cold) at 517d875.
+
+Miller capacitor scaled with the pair
+-------------------------------------
+Halving the Miller capacitor with gm1 (0.8 pF) kept unity gain at 8 MHz to 9 MHz,
+but a falling input edge then kicked o1 with the charge of the pair's
+common-source node, and the pin undershot by 84 mV to 96 mV (settle bench,
+tt). With a 1.35 pF capacitor the deck with the schematic input pair read
+27 mV where the extracted pair read 44 mV (tt), because the drawn pair's n-well adds to that node, so such
+runs use the extracted pair. The capacitor is 1.6 pF (28 um square), which
+holds the undershoot to 11 mV to 47 mV over the locked corners. Unity gain
+is then 3.9 MHz to 10.5 MHz, below 5 MHz at ss_hot.
+
+M6 at L = 2
+-----------
+At W = 396, L = 2, M6's gate load on o1 was about 1.4 pF. The falling undershoot
+was 96 mV and the phase margin 61 to 63 degrees (tt). At the same W/L with
+L = 1 the undershoot fell to 84 mV, the margin rose to 68 to 69 degrees and
+the offsets stayed at 0.004 mV and 0.028 mV (tt, both with a 0.8 pF
+capacitor), and the gate area fell by 600 um2.
+
+Nulling resistor above 10 kohm
+------------------------------
+A 15 kohm resistor raised unity gain and cut the falling undershoot, but the
+low clamp rang at 28 MHz during the handover, with M6 swinging between
+6 uA and 21 uA. At 20 kohm the falling undershoot grew to 163 mV. The
+resistor is 10 kohm (L = 11).
