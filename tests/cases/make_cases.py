@@ -269,7 +269,24 @@ def deadzone_cases():
     deadzone_case("deadzone_always_on.txt", 2.5, 80.0, -350.0)
 
 
+# power-up: supply ramps 0 to 5 V over 200 us, pin lifted above the 0.2 V input in bumps
+# given in microseconds and volts
+
+def powerup_case(name, bumps, end=260e-6):
+    time = np.arange(round(end / 0.25e-6) + 1) * 0.25e-6
+    lift = pwl(time, [(0, 0)] + [(at * 1e-6, value) for at, value in bumps] + [(end, bumps[-1][1])])
+    write(name, {"time": time, "v(vdd)": np.minimum(5.0 * time / 200e-6, 5.0),
+                 "v(in)": np.full_like(time, 0.2), "v(out)": 0.2 + lift})
+
+
+def powerup_cases():
+    powerup_case("powerup_big_first.txt", [(40, 0.8), (60, 0), (80, 0), (90, 0.3), (100, 0)])
+    powerup_case("powerup_big_second.txt", [(40, 0.3), (60, 0), (80, 0), (90, 0.8), (100, 0)])
+    powerup_case("powerup_stuck.txt", [(40, 0.8), (60, 0.5)])
+
+
 if __name__ == "__main__":
+    powerup_cases()
     deadzone_cases()
     settle_cases()
     reader_cases()
