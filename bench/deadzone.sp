@@ -18,14 +18,13 @@ set wr_singlescale
 set wr_vecnames
 op
 
-* comparator supply branches, settled at 1.5 V
+* comparator supply branches, settled at 1.5 V: tails, the rising
+* replica, push mirror and standing push, the falling replica feed
 let tail_ua = 1e6*(@m.xdut.xcmp.xmtra.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcmp.xmtrb.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcmp.xmtfa.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcmp.xmtfb.msky130_fd_pr__pfet_g5v0d10v5[id])
-let rise_fold_ua = 1e6*@m.xdut.xcmp.xmrp.msky130_fd_pr__pfet_g5v0d10v5[id]
-let rise_out_ua = 1e6*(@m.xdut.xcmp.xmrq.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcmp.xmrs.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcmp.xmrd.msky130_fd_pr__pfet_g5v0d10v5[id])
-let fall_fold_ua = 1e6*@m.xdut.xcmp.xmfp.msky130_fd_pr__pfet_g5v0d10v5[id]
-let fall_out_ua = 1e6*@m.xdut.xcmp.xmfo.msky130_fd_pr__pfet_g5v0d10v5[id]
-let comparators_ua = tail_ua + rise_fold_ua + rise_out_ua + fall_fold_ua + fall_out_ua
-print tail_ua rise_fold_ua rise_out_ua fall_fold_ua fall_out_ua comparators_ua
+let rise_ua = 1e6*(@m.xdut.xcmp.xmrd.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcmp.xmrq.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcmp.xmrs.msky130_fd_pr__pfet_g5v0d10v5[id])
+let fall_ua = 1e6*@m.xdut.xcmp.xmfr.msky130_fd_pr__pfet_g5v0d10v5[id]
+let comparators_ua = tail_ua + rise_ua + fall_ua
+print tail_ua rise_ua fall_ua comparators_ua
 
 let vtop = v(vdd) - 1.6
 set top = $&vtop

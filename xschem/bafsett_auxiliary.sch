@@ -4,13 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {pull-up, 64 times MRD, sized for the
-line current plus M6's clamped current} 560 165 0 0 0.2 0.2 {}
-T {pull-down, 40 times MFD} 560 445 0 0 0.2 0.2 {}
-T {1.5 pF on each gate: the boost ramps
-over about 0.1 us, so the pin's lift couples
-little into o1 through CC; twice this holds
-the pull-up on too long after the edge} 40 290 0 0 0.2 0.2 {}
+T {pull-up, 3.6 times the replica MRD;
+L=1 keeps its threshold close to the
+replica's at every pin level} 560 165 0 0 0.2 0.2 {}
+T {pull-down, 15 times the replica MFD,
+L=1 for the same reason} 560 445 0 0 0.2 0.2 {}
 T {estimated
 wire load} 840 368 0 0 0.2 0.2 {}
 T {the kit has no metal wire capacitance model,
@@ -21,8 +19,6 @@ N 440 0 540 0 {lab=vdd}
 N 440 0 440 150 {lab=vdd}
 N 440 180 540 180 {lab=vdd}
 N 540 0 540 180 {lab=vdd}
-N 240 0 240 60 {lab=vdd}
-N 240 120 240 180 {lab=up_n}
 N 80 180 240 180 {lab=up_n}
 N 240 180 400 180 {lab=up_n}
 N -40 640 240 640 {lab=vss}
@@ -32,8 +28,6 @@ N 540 640 780 640 {lab=vss}
 N 440 490 440 640 {lab=vss}
 N 440 460 540 460 {lab=vss}
 N 540 460 540 640 {lab=vss}
-N 240 460 240 520 {lab=dn}
-N 240 580 240 640 {lab=vss}
 N 80 460 240 460 {lab=dn}
 N 240 460 400 460 {lab=dn}
 N 440 210 440 320 {lab=out}
@@ -43,9 +37,9 @@ N 780 320 900 320 {lab=out}
 N 780 320 780 350 {lab=out}
 N 780 410 780 640 {lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 180 0 0 {name=MAP
-L=0.5
-W=80
-nf=10
+L=1
+W=130
+nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -57,9 +51,9 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 460 0 0 {name=MAN
-L=0.5
-W=20
-nf=4
+L=1
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -71,10 +65,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/iopin.sym} -40 0 0 1 {name=p11 lab=vdd sim_pinnumber=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 90 0 0 {name=CU model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/ipin.sym} 80 180 0 0 {name=p13 lab=up_n sim_pinnumber=3}
 C {devices/iopin.sym} -40 640 0 1 {name=p12 lab=vss sim_pinnumber=2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 550 0 0 {name=CD model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/ipin.sym} 80 460 0 0 {name=p14 lab=dn sim_pinnumber=4}
 C {devices/capa.sym} 780 380 0 0 {name=CWout
 m=1

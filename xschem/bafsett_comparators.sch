@@ -4,361 +4,244 @@ K {}
 V {}
 S {}
 E {}
-T {24 kohm poly between the
-sources, low so that the offset
-currents stand well clear of
-fold mismatch at the edge} 440 255 0 0 0.2 0.2 {}
-T {split 10 uA tail,
-L=8 fingers} 520 105 0 0 0.2 0.2 {}
-T {comparator pair, PMOS for
-inputs down to 0.2 V, area
-for the edge spread} 520 425 0 0 0.2 0.2 {}
-T {W/L=12 diode, low vgs keeps
-the pair saturated at 0.2 V} 520 745 0 0 0.2 0.2 {}
-T {split 10 uA tail,
-L=8 fingers} 920 105 0 0 0.2 0.2 {}
-T {comparator pair, PMOS for
-inputs down to 0.2 V, area
-for the edge spread} 920 425 0 0 0.2 0.2 {}
-T {W/L=12 diode, low vgs keeps
-the pair saturated at 0.2 V} 920 745 0 0 0.2 0.2 {}
-T {estimated
-wire load} 300 318 0 0 0.2 0.2 {}
-T {estimated
-wire load} 1020 318 0 0 0.2 0.2 {}
-T {estimated
-wire load} 660 608 0 0 0.2 0.2 {}
-T {estimated
-wire load} 1460 568 0 0 0.2 0.2 {}
-T {fold: diode for the push
-mirror, L=16 to match at
-half current} 1220 205 0 0 0.2 0.2 {}
-T {fold: half of the
-in-side current} 1320 745 0 0 0.2 0.2 {}
-T {estimated
-wire load} 1340 378 0 0 0.2 0.2 {}
-T {push 1.2 times the folded
-current, so the dead zone
-scales with the tail} 1720 105 0 0 0.2 0.2 {}
-T {rising pull-down, half of MNrB
-to save supply current} 1720 745 0 0 0.2 0.2 {}
-T {estimated
-wire load} 2800 308 0 0 0.2 0.2 {}
-T {1.5 uA standing push, most of
-the rising offset, holds up_n at
-vdd while the pair is starved} 2160 105 0 0 0.2 0.2 {}
-T {aux gate diode, 1/64 of the
-auxiliary PMOS, boost near 1.4 mS} 2560 105 0 0 0.2 0.2 {}
-T {24 kohm poly between the
-sources, low so that the offset
-currents stand well clear of
-fold mismatch at the edge} 440 1295 0 0 0.2 0.2 {}
-T {split 10 uA tail,
-L=8 fingers} 520 1145 0 0 0.2 0.2 {}
-T {comparator pair, PMOS for
-inputs down to 0.2 V, area
-for the edge spread} 520 1465 0 0 0.2 0.2 {}
-T {W/L=12 diode, low vgs keeps
-the pair saturated at 0.2 V} 520 1785 0 0 0.2 0.2 {}
-T {split 10 uA tail,
-L=8 fingers} 920 1145 0 0 0.2 0.2 {}
-T {comparator pair, PMOS for
-inputs down to 0.2 V, area
-for the edge spread} 920 1465 0 0 0.2 0.2 {}
-T {W/L=12 diode, low vgs keeps
-the pair saturated at 0.2 V} 920 1785 0 0 0.2 0.2 {}
-T {estimated
-wire load} 300 1358 0 0 0.2 0.2 {}
-T {estimated
-wire load} 1020 1358 0 0 0.2 0.2 {}
-T {estimated
-wire load} 660 1648 0 0 0.2 0.2 {}
-T {estimated
-wire load} 1460 1608 0 0 0.2 0.2 {}
-T {fold: diode that mirrors it
-up to dn, L=16 to match at
-half current} 1220 1245 0 0 0.2 0.2 {}
-T {fold: half of the
-in-side current} 1320 1785 0 0 0.2 0.2 {}
-T {estimated
-wire load} 1340 1418 0 0 0.2 0.2 {}
-T {fold: drives the falling
-side's current into dn} 1720 1145 0 0 0.2 0.2 {}
-T {pull 0.65 times the sense-side
-current, 1.3 times the fold, the
-extra 0.1 offsets the fold
-channel-length modulation} 1720 1785 0 0 0.2 0.2 {}
-T {estimated
-wire load} 2800 1708 0 0 0.2 0.2 {}
-T {1.5 uA standing pull, most of
-the falling offset, holds dn at
-vss while the pair is starved} 2160 1785 0 0 0.2 0.2 {}
-T {aux gate diode, 1/40
-of the auxiliary NMOS} 2560 1785 0 0 0.2 0.2 {}
-T {the kit has no metal wire capacitance model,
-so wire loads are plain capacitors to vss} 0 1980 0 0 0.3 0.3 {}
+T {split tails, 1.1 uA each;
+L=11 for matching, and
+the same L as MRS} 440 40 0 0 0.2 0.2 {}
+T {pair, PMOS for inputs
+down to 0.2 V} 440 330 0 0 0.2 0.2 {}
+T {degeneration sets
+most of the edge} 470 170 0 0 0.2 0.2 {}
+T {100 kohm under each mirror
+side: 0.1 V of degeneration
+matches the mirrors} 440 870 0 0 0.2 0.2 {}
+T {folds the in side into
+the replica, x2 (RDM
+is twice as wide)} 1240 780 0 0 0.2 0.2 {}
+T {replica of the pull-up,
+1/3.6 of its W, 30 kohm
+for matching} 1280 40 0 0 0.2 0.2 {}
+T {pulls twice the
+sense-side current} 1640 780 0 0 0.2 0.2 {}
+T {push mirror, equal
+to the replica} 1640 160 0 0 0.2 0.2 {}
+T {standing push, 2 uA: the
+rising offset, and holds
+up_n high while the
+pair is starved} 2060 40 0 0 0.2 0.2 {}
+T {idle: gate 0.3 V above
+the replica} 1300 350 0 0 0.2 0.2 {}
+T {split tails, 1.1 uA each} 440 1080 0 0 0.2 0.2 {}
+T {pair; the in side
+feeds dn directly} 440 1370 0 0 0.2 0.2 {}
+T {degeneration sets
+most of the edge} 470 1210 0 0 0.2 0.2 {}
+T {sense-side diode and its
+mirror, degenerated alike} 840 1910 0 0 0.2 0.2 {}
+T {pulls 1.6 times the sense-side
+current out of dn: the extra 0.6
+is the falling offset and tracks
+the tails; RDFQ is 1/1.6 of RDFB} 1640 1910 0 0 0.2 0.2 {}
+T {standing pull, 0.4 uA:
+holds dn low while the
+pair is starved} 2060 1820 0 0 0.2 0.2 {}
+T {feeds the replica
+1.75 uA from vbp} 2460 1080 0 0 0.2 0.2 {}
+T {replica of the pull-down,
+1/15 of its W, L=1} 2460 1820 0 0 0.2 0.2 {}
+T {idle: gate 0.3 V below
+the replica} 2100 1340 0 0 0.2 0.2 {}
+T {the kit has no metal wire capacitance model,\nso wire loads are plain capacitors to vss} 0 2000 0 0 0.3 0.3 {}
 N 400 0 400 90 {lab=vdd}
-N 400 120 500 120 {lab=vdd}
-N 500 0 500 120 {lab=vdd}
+N 400 120 480 120 {lab=vdd}
+N 480 0 480 120 {lab=vdd}
+N 400 150 400 370 {lab=sra}
+N 400 400 460 400 {lab=sra}
+N 460 330 460 400 {lab=sra}
+N 400 330 460 330 {lab=sra}
 N 800 0 800 90 {lab=vdd}
-N 800 120 900 120 {lab=vdd}
-N 900 0 900 120 {lab=vdd}
-N 400 150 400 230 {lab=#net1}
-N 400 230 400 270 {lab=#net1}
-N 400 270 400 380 {lab=#net1}
-N 400 380 400 410 {lab=#net1}
-N 400 440 500 440 {lab=#net1}
-N 500 380 500 440 {lab=#net1}
-N 400 380 500 380 {lab=#net1}
-N 400 470 400 560 {lab=#net2}
-N 400 560 400 680 {lab=#net2}
-N 400 680 400 730 {lab=#net2}
-N 400 790 400 880 {lab=vss}
-N 400 760 500 760 {lab=vss}
-N 500 760 500 880 {lab=vss}
-N 340 760 360 760 {lab=#net2}
-N 340 680 340 760 {lab=#net2}
-N 340 680 400 680 {lab=#net2}
-N 800 150 800 230 {lab=#net3}
-N 800 230 800 270 {lab=#net3}
-N 800 270 800 380 {lab=#net3}
-N 800 380 800 410 {lab=#net3}
-N 800 440 900 440 {lab=#net3}
-N 900 380 900 440 {lab=#net3}
-N 800 380 900 380 {lab=#net3}
-N 800 470 800 520 {lab=#net4}
-N 800 520 800 680 {lab=#net4}
-N 800 680 800 730 {lab=#net4}
-N 800 790 800 880 {lab=vss}
-N 800 760 900 760 {lab=vss}
-N 900 760 900 880 {lab=vss}
-N 740 760 760 760 {lab=#net4}
-N 740 680 740 760 {lab=#net4}
-N 740 680 800 680 {lab=#net4}
-N 400 230 630 230 {lab=#net1}
-N 690 230 800 230 {lab=#net3}
-N 660 0 660 210 {lab=vdd}
-N 240 270 400 270 {lab=#net1}
-N 240 270 240 300 {lab=#net1}
-N 240 360 240 380 {lab=vss}
-N 800 270 960 270 {lab=#net3}
-N 960 270 960 300 {lab=#net3}
-N 960 360 960 380 {lab=vss}
-N 400 560 600 560 {lab=#net2}
-N 600 560 1140 560 {lab=#net2}
-N 1140 560 1140 760 {lab=#net2}
-N 1140 760 1160 760 {lab=#net2}
-N 800 520 1400 520 {lab=#net4}
-N 1400 520 1540 520 {lab=#net4}
-N 1540 520 1540 760 {lab=#net4}
-N 1540 760 1560 760 {lab=#net4}
-N 600 560 600 590 {lab=#net2}
-N 600 650 600 670 {lab=vss}
-N 1400 520 1400 550 {lab=#net4}
-N 1400 610 1400 630 {lab=vss}
-N 1200 0 1200 90 {lab=vdd}
-N 1100 120 1200 120 {lab=vdd}
-N 1100 0 1100 120 {lab=vdd}
-N 1200 150 1200 190 {lab=#net5}
-N 1200 190 1200 330 {lab=#net5}
-N 1200 330 1200 730 {lab=#net5}
-N 1200 790 1200 880 {lab=vss}
-N 1200 760 1300 760 {lab=vss}
-N 1300 760 1300 880 {lab=vss}
-N 1240 120 1260 120 {lab=#net5}
-N 1260 120 1560 120 {lab=#net5}
-N 1260 120 1260 190 {lab=#net5}
-N 1200 190 1260 190 {lab=#net5}
-N 1200 330 1280 330 {lab=#net5}
-N 1280 330 1280 360 {lab=#net5}
-N 1280 420 1280 440 {lab=vss}
-N 1600 0 1600 90 {lab=vdd}
-N 1600 120 1700 120 {lab=vdd}
-N 1700 0 1700 120 {lab=vdd}
-N 1600 150 1600 260 {lab=up_n}
-N 1600 260 1600 730 {lab=up_n}
-N 1600 790 1600 880 {lab=vss}
-N 1600 760 1700 760 {lab=vss}
-N 1700 760 1700 880 {lab=vss}
-N 2040 0 2040 90 {lab=vdd}
-N 2040 120 2140 120 {lab=vdd}
-N 2140 0 2140 120 {lab=vdd}
-N 2440 0 2440 90 {lab=vdd}
-N 2440 120 2540 120 {lab=vdd}
-N 2540 0 2540 120 {lab=vdd}
-N 1980 120 2000 120 {lab=vbp}
-N 2380 120 2400 120 {lab=up_n}
-N 2380 120 2380 200 {lab=up_n}
-N 2380 200 2440 200 {lab=up_n}
-N 1600 260 2040 260 {lab=up_n}
-N 2040 260 2440 260 {lab=up_n}
-N 2440 260 2740 260 {lab=up_n}
-N 2740 260 2840 260 {lab=up_n}
-N 2040 150 2040 260 {lab=up_n}
-N 2440 150 2440 200 {lab=up_n}
-N 2440 200 2440 260 {lab=up_n}
-N 2740 260 2740 290 {lab=up_n}
-N 2740 350 2740 370 {lab=vss}
-N 400 1040 400 1130 {lab=vdd}
-N 400 1160 500 1160 {lab=vdd}
-N 500 1040 500 1160 {lab=vdd}
-N 800 1040 800 1130 {lab=vdd}
-N 800 1160 900 1160 {lab=vdd}
-N 900 1040 900 1160 {lab=vdd}
-N 400 1190 400 1270 {lab=#net6}
-N 400 1270 400 1310 {lab=#net6}
-N 400 1310 400 1420 {lab=#net6}
-N 400 1420 400 1450 {lab=#net6}
-N 400 1480 500 1480 {lab=#net6}
-N 500 1420 500 1480 {lab=#net6}
-N 400 1420 500 1420 {lab=#net6}
-N 400 1510 400 1600 {lab=#net7}
-N 400 1600 400 1720 {lab=#net7}
-N 400 1720 400 1770 {lab=#net7}
-N 400 1830 400 1920 {lab=vss}
-N 400 1800 500 1800 {lab=vss}
-N 500 1800 500 1920 {lab=vss}
-N 340 1800 360 1800 {lab=#net7}
-N 340 1720 340 1800 {lab=#net7}
-N 340 1720 400 1720 {lab=#net7}
-N 800 1190 800 1270 {lab=#net8}
-N 800 1270 800 1310 {lab=#net8}
-N 800 1310 800 1420 {lab=#net8}
-N 800 1420 800 1450 {lab=#net8}
-N 800 1480 900 1480 {lab=#net8}
-N 900 1420 900 1480 {lab=#net8}
-N 800 1420 900 1420 {lab=#net8}
-N 800 1510 800 1560 {lab=#net9}
-N 800 1560 800 1720 {lab=#net9}
-N 800 1720 800 1770 {lab=#net9}
-N 800 1830 800 1920 {lab=vss}
-N 800 1800 900 1800 {lab=vss}
-N 900 1800 900 1920 {lab=vss}
-N 740 1800 760 1800 {lab=#net9}
-N 740 1720 740 1800 {lab=#net9}
-N 740 1720 800 1720 {lab=#net9}
-N 400 1270 630 1270 {lab=#net6}
-N 690 1270 800 1270 {lab=#net8}
-N 660 1040 660 1250 {lab=vdd}
-N 240 1310 400 1310 {lab=#net6}
-N 240 1310 240 1340 {lab=#net6}
-N 240 1400 240 1420 {lab=vss}
-N 800 1310 960 1310 {lab=#net8}
-N 960 1310 960 1340 {lab=#net8}
-N 960 1400 960 1420 {lab=vss}
-N 400 1600 600 1600 {lab=#net7}
-N 600 1600 1140 1600 {lab=#net7}
-N 1140 1600 1140 1800 {lab=#net7}
-N 1140 1800 1160 1800 {lab=#net7}
-N 800 1560 1400 1560 {lab=#net9}
-N 1400 1560 1540 1560 {lab=#net9}
-N 1540 1560 1540 1800 {lab=#net9}
-N 1540 1800 1560 1800 {lab=#net9}
-N 600 1600 600 1630 {lab=#net7}
-N 600 1690 600 1710 {lab=vss}
-N 1400 1560 1400 1590 {lab=#net9}
-N 1400 1650 1400 1670 {lab=vss}
-N 1200 1040 1200 1130 {lab=vdd}
-N 1100 1160 1200 1160 {lab=vdd}
-N 1100 1040 1100 1160 {lab=vdd}
-N 1200 1190 1200 1230 {lab=#net10}
-N 1200 1230 1200 1370 {lab=#net10}
-N 1200 1370 1200 1770 {lab=#net10}
-N 1200 1830 1200 1920 {lab=vss}
-N 1200 1800 1300 1800 {lab=vss}
-N 1300 1800 1300 1920 {lab=vss}
-N 1240 1160 1260 1160 {lab=#net10}
-N 1260 1160 1560 1160 {lab=#net10}
-N 1260 1160 1260 1230 {lab=#net10}
-N 1200 1230 1260 1230 {lab=#net10}
-N 1200 1370 1280 1370 {lab=#net10}
-N 1280 1370 1280 1400 {lab=#net10}
-N 1280 1460 1280 1480 {lab=vss}
-N 1600 1040 1600 1130 {lab=vdd}
-N 1600 1160 1700 1160 {lab=vdd}
-N 1700 1040 1700 1160 {lab=vdd}
-N 1600 1190 1600 1660 {lab=dn}
-N 1600 1660 1600 1770 {lab=dn}
-N 1600 1830 1600 1920 {lab=vss}
-N 1600 1800 1700 1800 {lab=vss}
-N 1700 1800 1700 1920 {lab=vss}
-N 2040 1830 2040 1920 {lab=vss}
-N 2040 1800 2140 1800 {lab=vss}
-N 2140 1800 2140 1920 {lab=vss}
-N 2440 1830 2440 1920 {lab=vss}
-N 2440 1800 2540 1800 {lab=vss}
-N 2540 1800 2540 1920 {lab=vss}
-N 1980 1800 2000 1800 {lab=vbn}
-N 2380 1800 2400 1800 {lab=dn}
-N 2380 1720 2380 1800 {lab=dn}
-N 2380 1720 2440 1720 {lab=dn}
-N 1600 1660 2040 1660 {lab=dn}
-N 2040 1660 2440 1660 {lab=dn}
-N 2440 1660 2740 1660 {lab=dn}
-N 2740 1660 2840 1660 {lab=dn}
-N 2040 1660 2040 1770 {lab=dn}
-N 2440 1720 2440 1770 {lab=dn}
-N 2440 1660 2440 1720 {lab=dn}
-N 2740 1660 2740 1690 {lab=dn}
-N 2740 1750 2740 1770 {lab=vss}
-N 200 120 360 120 {lab=vbp}
-N 200 440 360 440 {lab=in}
-N 740 440 760 440 {lab=sense}
+N 800 120 880 120 {lab=vdd}
+N 880 0 880 120 {lab=vdd}
+N 800 150 800 370 {lab=srb}
+N 800 400 860 400 {lab=srb}
+N 860 330 860 400 {lab=srb}
+N 800 330 860 330 {lab=srb}
+N 400 230 570 230 {lab=sra}
+N 630 230 800 230 {lab=srb}
+N 600 170 600 210 {lab=vss}
+N 340 120 360 120 {lab=vbp}
 N 740 120 760 120 {lab=vbp}
+N 340 400 360 400 {lab=in}
+N 740 400 760 400 {lab=sense}
+N 240 270 400 270 {lab=sra}
+N 240 270 240 300 {lab=sra}
+N 240 360 240 380 {lab=vss}
+N 960 270 800 270 {lab=srb}
+N 960 270 960 300 {lab=srb}
+N 960 360 960 380 {lab=vss}
+N 400 430 400 710 {lab=dra}
+N 400 770 400 800 {lab=ea}
+N 360 830 380 830 {lab=vss}
+N 400 860 400 900 {lab=vss}
+N 400 740 460 740 {lab=vss}
+N 460 740 460 900 {lab=vss}
+N 340 740 360 740 {lab=dra}
+N 340 640 340 740 {lab=dra}
+N 340 640 400 640 {lab=dra}
+N 800 430 800 710 {lab=drb}
+N 800 770 800 800 {lab=eb}
+N 760 830 780 830 {lab=vss}
+N 800 860 800 900 {lab=vss}
+N 800 740 860 740 {lab=vss}
+N 860 740 860 900 {lab=vss}
+N 740 740 760 740 {lab=drb}
+N 740 640 740 740 {lab=drb}
+N 740 640 800 640 {lab=drb}
+N 400 560 1140 560 {lab=dra}
+N 1140 560 1140 740 {lab=dra}
+N 1140 740 1160 740 {lab=dra}
+N 1200 770 1200 800 {lab=enm}
+N 1160 830 1180 830 {lab=vss}
+N 1200 860 1200 900 {lab=vss}
+N 1200 740 1260 740 {lab=vss}
+N 1260 740 1260 900 {lab=vss}
+N 1200 0 1200 10 {lab=vdd}
+N 1160 40 1180 40 {lab=vss}
+N 1200 70 1200 90 {lab=epd}
+N 1120 120 1200 120 {lab=vdd}
+N 1120 0 1120 120 {lab=vdd}
+N 1200 150 1200 710 {lab=upr}
+N 1240 120 1260 120 {lab=upr}
+N 1260 120 1260 190 {lab=upr}
+N 1200 190 1260 190 {lab=upr}
+N 1260 120 1560 120 {lab=upr}
+N 800 520 1540 520 {lab=drb}
+N 1540 520 1540 740 {lab=drb}
+N 1540 740 1560 740 {lab=drb}
+N 1980 120 2000 120 {lab=vbp}
+N 1600 0 1600 10 {lab=vdd}
+N 1560 40 1580 40 {lab=vss}
+N 1600 70 1600 90 {lab=epq}
+N 1600 120 1680 120 {lab=vdd}
+N 1680 0 1680 120 {lab=vdd}
+N 2040 0 2040 90 {lab=vdd}
+N 2040 120 2120 120 {lab=vdd}
+N 2120 0 2120 120 {lab=vdd}
+N 1600 150 1600 710 {lab=up_n}
+N 1600 770 1600 800 {lab=eno}
+N 1560 830 1580 830 {lab=vss}
+N 1600 860 1600 900 {lab=vss}
+N 1600 740 1660 740 {lab=vss}
+N 1660 740 1660 900 {lab=vss}
+N 2040 150 2040 260 {lab=up_n}
+N 1600 260 2040 260 {lab=up_n}
+N 2040 260 2240 260 {lab=up_n}
+N 1200 330 1370 330 {lab=upr}
+N 1430 330 1600 330 {lab=up_n}
+N 1400 270 1400 310 {lab=vss}
+N 400 580 520 580 {lab=dra}
+N 520 580 520 590 {lab=dra}
+N 520 650 520 670 {lab=vss}
+N 800 580 920 580 {lab=drb}
+N 920 580 920 590 {lab=drb}
+N 920 650 920 670 {lab=vss}
+N 1200 380 1320 380 {lab=upr}
+N 1320 380 1320 390 {lab=upr}
+N 1320 450 1320 470 {lab=vss}
+N 1600 380 1760 380 {lab=up_n}
+N 1760 380 1760 390 {lab=up_n}
+N 1760 450 1760 470 {lab=vss}
+N -40 0 2160 0 {lab=vdd}
+N 400 900 2600 900 {lab=vss}
+N 400 1040 400 1130 {lab=vdd}
+N 400 1160 480 1160 {lab=vdd}
+N 480 1040 480 1160 {lab=vdd}
+N 400 1190 400 1410 {lab=sfa}
+N 400 1440 460 1440 {lab=sfa}
+N 460 1370 460 1440 {lab=sfa}
+N 400 1370 460 1370 {lab=sfa}
+N 800 1040 800 1130 {lab=vdd}
+N 800 1160 880 1160 {lab=vdd}
+N 880 1040 880 1160 {lab=vdd}
+N 800 1190 800 1410 {lab=sfb}
+N 800 1440 860 1440 {lab=sfb}
+N 860 1370 860 1440 {lab=sfb}
+N 800 1370 860 1370 {lab=sfb}
+N 400 1270 570 1270 {lab=sfa}
+N 630 1270 800 1270 {lab=sfb}
+N 600 1210 600 1250 {lab=vss}
 N 340 1160 360 1160 {lab=vbp}
 N 740 1160 760 1160 {lab=vbp}
-N 340 1480 360 1480 {lab=in}
-N 740 1480 760 1480 {lab=sense}
-N -40 0 0 0 {lab=vdd}
-N 0 0 400 0 {lab=vdd}
-N 400 0 500 0 {lab=vdd}
-N 500 0 660 0 {lab=vdd}
-N 660 0 800 0 {lab=vdd}
-N 800 0 900 0 {lab=vdd}
-N 900 0 1100 0 {lab=vdd}
-N 1100 0 1200 0 {lab=vdd}
-N 1200 0 1600 0 {lab=vdd}
-N 1600 0 1700 0 {lab=vdd}
-N 1700 0 2040 0 {lab=vdd}
-N 2040 0 2140 0 {lab=vdd}
-N 2140 0 2440 0 {lab=vdd}
-N 2440 0 2540 0 {lab=vdd}
+N 340 1440 360 1440 {lab=in}
+N 740 1440 760 1440 {lab=sense}
+N 240 1310 400 1310 {lab=sfa}
+N 240 1310 240 1340 {lab=sfa}
+N 240 1400 240 1420 {lab=vss}
+N 960 1310 800 1310 {lab=sfb}
+N 960 1310 960 1340 {lab=sfb}
+N 960 1400 960 1420 {lab=vss}
 N 0 0 0 1040 {lab=vdd}
-N 0 1040 400 1040 {lab=vdd}
-N 400 1040 500 1040 {lab=vdd}
-N 500 1040 660 1040 {lab=vdd}
-N 660 1040 800 1040 {lab=vdd}
-N 800 1040 900 1040 {lab=vdd}
-N 900 1040 1100 1040 {lab=vdd}
-N 1100 1040 1200 1040 {lab=vdd}
-N 1200 1040 1600 1040 {lab=vdd}
-N 1600 1040 1700 1040 {lab=vdd}
-N 400 880 500 880 {lab=vss}
-N 500 880 800 880 {lab=vss}
-N 800 880 900 880 {lab=vss}
-N 900 880 1200 880 {lab=vss}
-N 1200 880 1300 880 {lab=vss}
-N 1300 880 1600 880 {lab=vss}
-N 1600 880 1700 880 {lab=vss}
-N 1700 880 2960 880 {lab=vss}
-N 2960 880 2960 1920 {lab=vss}
-N -40 1920 400 1920 {lab=vss}
-N 400 1920 500 1920 {lab=vss}
-N 500 1920 800 1920 {lab=vss}
-N 800 1920 900 1920 {lab=vss}
-N 900 1920 1200 1920 {lab=vss}
-N 1200 1920 1300 1920 {lab=vss}
-N 1300 1920 1600 1920 {lab=vss}
-N 1600 1920 1700 1920 {lab=vss}
-N 1700 1920 2040 1920 {lab=vss}
-N 2040 1920 2140 1920 {lab=vss}
-N 2140 1920 2440 1920 {lab=vss}
-N 2440 1920 2540 1920 {lab=vss}
-N 2540 1920 2960 1920 {lab=vss}
+N 0 1040 2540 1040 {lab=vdd}
+N 2600 900 2600 1940 {lab=vss}
+N -40 1940 2600 1940 {lab=vss}
+N 400 1470 400 1560 {lab=dn}
+N 400 1560 1600 1560 {lab=dn}
+N 800 1470 800 1750 {lab=dfb}
+N 800 1810 800 1840 {lab=efb}
+N 760 1870 780 1870 {lab=vss}
+N 800 1900 800 1940 {lab=vss}
+N 800 1780 860 1780 {lab=vss}
+N 860 1780 860 1940 {lab=vss}
+N 740 1780 760 1780 {lab=dfb}
+N 740 1680 740 1780 {lab=dfb}
+N 740 1680 800 1680 {lab=dfb}
+N 800 1620 1540 1620 {lab=dfb}
+N 1540 1620 1540 1780 {lab=dfb}
+N 1540 1780 1560 1780 {lab=dfb}
+N 1600 1500 1600 1750 {lab=dn}
+N 1600 1810 1600 1840 {lab=efq}
+N 1560 1870 1580 1870 {lab=vss}
+N 1600 1900 1600 1940 {lab=vss}
+N 1600 1780 1660 1780 {lab=vss}
+N 1660 1780 1660 1940 {lab=vss}
+N 1600 1500 1700 1500 {lab=dn}
+N 1980 1780 2000 1780 {lab=vbn}
+N 2040 1660 2040 1750 {lab=dn}
+N 1600 1660 2040 1660 {lab=dn}
+N 2040 1810 2040 1940 {lab=vss}
+N 2040 1780 2100 1780 {lab=vss}
+N 2100 1780 2100 1940 {lab=vss}
+N 2380 1160 2400 1160 {lab=vbp}
+N 2440 1040 2440 1130 {lab=vdd}
+N 2440 1160 2520 1160 {lab=vdd}
+N 2520 1040 2520 1160 {lab=vdd}
+N 2440 1190 2440 1750 {lab=dnr}
+N 2380 1780 2400 1780 {lab=dnr}
+N 2380 1700 2380 1780 {lab=dnr}
+N 2380 1700 2440 1700 {lab=dnr}
+N 2440 1810 2440 1940 {lab=vss}
+N 2440 1780 2500 1780 {lab=vss}
+N 2500 1780 2500 1940 {lab=vss}
+N 2040 1420 2040 1660 {lab=dn}
+N 2040 1420 2170 1420 {lab=dn}
+N 2230 1420 2440 1420 {lab=dnr}
+N 2200 1360 2200 1400 {lab=vss}
+N 800 1620 920 1620 {lab=dfb}
+N 920 1620 920 1630 {lab=dfb}
+N 920 1690 920 1710 {lab=vss}
+N 2440 1560 2320 1560 {lab=dnr}
+N 2320 1560 2320 1570 {lab=dnr}
+N 2320 1630 2320 1650 {lab=vss}
+N 1600 1700 1760 1700 {lab=dn}
+N 1760 1700 1760 1710 {lab=dn}
+N 1760 1770 1760 1790 {lab=vss}
+N 100 200 140 200 {lab=vbp}
+N 100 260 140 260 {lab=vbn}
+N 100 480 140 480 {lab=in}
+N 100 540 140 540 {lab=sense}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 120 0 0 {name=MTrA
-L=8
-W=200
-nf=10
+L=11
+W=28
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -370,9 +253,9 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 120 0 0 {name=MTrB
-L=8
-W=200
-nf=10
+L=11
+W=28
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -383,10 +266,10 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 440 0 0 {name=MrA
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 400 0 0 {name=MrA
 L=4
-W=64
-nf=4
+W=32
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -397,10 +280,10 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 440 0 0 {name=MrB
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 400 0 0 {name=MrB
 L=4
-W=64
-nf=4
+W=32
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -411,77 +294,30 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 760 0 0 {name=MNrA
-L=8
-W=96
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 760 0 0 {name=MNrB
-L=8
-W=96
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/res_high_po.sym} 660 230 1 0 {name=RSr
+C {sky130_fd_pr/res_high_po.sym} 600 230 1 0 {name=RSr
 W=0.35
-L=24
+L=235
 model=res_high_po
 spiceprefix=X
 mult=1}
+C {devices/lab_pin.sym} 600 170 0 0 {name=l1 lab=vss}
+C {devices/lab_pin.sym} 340 120 0 0 {name=l2 lab=vbp}
+C {devices/lab_pin.sym} 740 120 0 0 {name=l3 lab=vbp}
+C {devices/lab_pin.sym} 340 400 0 0 {name=l4 lab=in}
+C {devices/lab_pin.sym} 740 400 0 0 {name=l5 lab=sense}
 C {devices/capa.sym} 240 330 0 0 {name=CWsra
 m=1
 value=5f
 }
-C {devices/lab_pin.sym} 240 380 0 1 {name=p1 lab=vss}
+C {devices/lab_pin.sym} 240 380 0 0 {name=l6 lab=vss}
 C {devices/capa.sym} 960 330 0 0 {name=CWsrb
 m=1
 value=5f
 }
-C {devices/lab_pin.sym} 960 380 0 1 {name=p2 lab=vss}
-C {devices/capa.sym} 600 620 0 0 {name=CWdra
-m=1
-value=10f
-}
-C {devices/lab_pin.sym} 600 670 0 1 {name=p3 lab=vss}
-C {devices/capa.sym} 1400 580 0 0 {name=CWdrb
-m=1
-value=10f
-}
-C {devices/lab_pin.sym} 1400 630 0 1 {name=p4 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1220 120 0 1 {name=MRP
-L=16
-W=20
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1180 760 0 0 {name=MRM
-L=8
-W=48
+C {devices/lab_pin.sym} 960 380 0 0 {name=l7 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 740 0 0 {name=MNrA
+L=4
+W=8
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -493,23 +329,9 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 120 0 0 {name=MRQ
-L=16
-W=24
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 760 0 0 {name=MRO
-L=8
-W=48
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 740 0 0 {name=MNrB
+L=4
+W=8
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -521,13 +343,43 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/capa.sym} 1280 390 0 0 {name=CWdrm
-m=1
-value=10f
+C {sky130_fd_pr/res_high_po.sym} 400 830 0 0 {name=RDA
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 360 830 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 830 0 0 {name=RDB
+W=0.35
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 760 830 0 0 {name=l9 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1180 740 0 0 {name=MRM
+L=4
+W=16
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 440 0 1 {name=p5 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 120 0 0 {name=MRS
-L=8
+C {sky130_fd_pr/res_high_po.sym} 1200 830 0 0 {name=RDM
+W=0.69
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1160 830 0 0 {name=l10 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1220 120 0 1 {name=MRD
+L=1
 W=36
 nf=2
 mult=1
@@ -540,10 +392,17 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2420 120 0 0 {name=MRD
-L=0.5
-W=1.25
-nf=1
+C {sky130_fd_pr/res_high_po.sym} 1200 40 0 0 {name=RPD
+W=0.35
+L=30
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1160 40 0 0 {name=l11 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 120 0 0 {name=MRQ
+L=1
+W=36
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -554,17 +413,81 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1980 120 0 0 {name=p6 lab=vbp}
-C {devices/capa.sym} 2740 320 0 0 {name=CWup_n
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 740 0 0 {name=MRO
+L=4
+W=16
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 120 0 0 {name=MRS
+L=11
+W=56
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 120 0 0 {name=l12 lab=vbp}
+C {sky130_fd_pr/res_high_po.sym} 1600 40 0 0 {name=RPQ
+W=0.35
+L=30
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1560 40 0 0 {name=l13 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 830 0 0 {name=RDO
+W=0.69
+L=100
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1560 830 0 0 {name=l14 lab=vss}
+C {devices/opin.sym} 2240 260 0 0 {name=p7up_n lab=up_n sim_pinnumber=7}
+C {sky130_fd_pr/res_high_po.sym} 1400 330 1 0 {name=RGr
+W=0.35
+L=350
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1400 270 0 0 {name=l15 lab=vss}
+C {devices/capa.sym} 520 620 0 0 {name=CWdra
+m=1
+value=5f
+}
+C {devices/lab_pin.sym} 520 670 0 0 {name=l16 lab=vss}
+C {devices/capa.sym} 920 620 0 0 {name=CWdrb
+m=1
+value=5f
+}
+C {devices/lab_pin.sym} 920 670 0 0 {name=l17 lab=vss}
+C {devices/capa.sym} 1320 420 0 0 {name=CWupr
+m=1
+value=5f
+}
+C {devices/lab_pin.sym} 1320 470 0 0 {name=l18 lab=vss}
+C {devices/capa.sym} 1760 420 0 0 {name=CWup_n
 m=1
 value=30f
 }
-C {devices/lab_pin.sym} 2740 370 0 1 {name=p7 lab=vss}
-C {devices/opin.sym} 2840 260 0 0 {name=p115 lab=up_n sim_pinnumber=7}
+C {devices/lab_pin.sym} 1760 470 0 0 {name=l19 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 1160 0 0 {name=MTfA
-L=8
-W=200
-nf=10
+L=11
+W=28
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -576,9 +499,9 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 1160 0 0 {name=MTfB
-L=8
-W=200
-nf=10
+L=11
+W=28
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -589,10 +512,10 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 1480 0 0 {name=MfA
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 1440 0 0 {name=MfA
 L=4
-W=64
-nf=4
+W=32
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -603,10 +526,10 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 1480 0 0 {name=MfB
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 1440 0 0 {name=MfB
 L=4
-W=64
-nf=4
+W=32
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -617,77 +540,30 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 1800 0 0 {name=MNfA
-L=8
-W=96
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 1800 0 0 {name=MNfB
-L=8
-W=96
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/res_high_po.sym} 660 1270 1 0 {name=RSf
+C {sky130_fd_pr/res_high_po.sym} 600 1270 1 0 {name=RSf
 W=0.35
-L=24
+L=200
 model=res_high_po
 spiceprefix=X
 mult=1}
+C {devices/lab_pin.sym} 600 1210 0 0 {name=l20 lab=vss}
+C {devices/lab_pin.sym} 340 1160 0 0 {name=l21 lab=vbp}
+C {devices/lab_pin.sym} 740 1160 0 0 {name=l22 lab=vbp}
+C {devices/lab_pin.sym} 340 1440 0 0 {name=l23 lab=in}
+C {devices/lab_pin.sym} 740 1440 0 0 {name=l24 lab=sense}
 C {devices/capa.sym} 240 1370 0 0 {name=CWsfa
 m=1
 value=5f
 }
-C {devices/lab_pin.sym} 240 1420 0 1 {name=p8 lab=vss}
+C {devices/lab_pin.sym} 240 1420 0 0 {name=l25 lab=vss}
 C {devices/capa.sym} 960 1370 0 0 {name=CWsfb
 m=1
 value=5f
 }
-C {devices/lab_pin.sym} 960 1420 0 1 {name=p9 lab=vss}
-C {devices/capa.sym} 600 1660 0 0 {name=CWdfa
-m=1
-value=10f
-}
-C {devices/lab_pin.sym} 600 1710 0 1 {name=p10 lab=vss}
-C {devices/capa.sym} 1400 1620 0 0 {name=CWdfb
-m=1
-value=10f
-}
-C {devices/lab_pin.sym} 1400 1670 0 1 {name=p11 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1220 1160 0 1 {name=MFP
-L=16
-W=20
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1180 1800 0 0 {name=MFM
-L=8
-W=48
+C {devices/lab_pin.sym} 960 1420 0 0 {name=l26 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 1780 0 0 {name=MNfB
+L=4
+W=8
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -699,42 +575,16 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 1160 0 0 {name=MFO
-L=16
-W=20
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
+C {sky130_fd_pr/res_high_po.sym} 800 1870 0 0 {name=RDFB
+W=0.35
+L=100
+model=res_high_po
 spiceprefix=X
-}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 1800 0 0 {name=MFQ
-L=8
-W=62.4
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/capa.sym} 1280 1430 0 0 {name=CWdfm
-m=1
-value=10f
-}
-C {devices/lab_pin.sym} 1280 1480 0 1 {name=p12 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 1800 0 0 {name=MFS
-L=8
-W=2.6
+mult=1}
+C {devices/lab_pin.sym} 760 1870 0 0 {name=l27 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 1780 0 0 {name=MFQ
+L=4
+W=12.8
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -746,9 +596,17 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2420 1800 0 0 {name=MFD
-L=0.5
-W=0.5
+C {sky130_fd_pr/res_high_po.sym} 1600 1870 0 0 {name=RDFQ
+W=0.35
+L=62.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1560 1870 0 0 {name=l28 lab=vss}
+C {devices/opin.sym} 1700 1500 0 0 {name=p8dn lab=dn sim_pinnumber=8}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 1780 0 0 {name=MFS
+L=20
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -760,22 +618,65 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1980 1800 0 0 {name=p13 lab=vbn}
-C {devices/capa.sym} 2740 1720 0 0 {name=CWdn
+C {devices/lab_pin.sym} 1980 1780 0 0 {name=l29 lab=vbn}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2420 1160 0 0 {name=MFR
+L=4
+W=14.4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2380 1160 0 0 {name=l30 lab=vbp}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2420 1780 0 0 {name=MFD
+L=1
+W=5.4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/res_high_po.sym} 2200 1420 1 0 {name=RGf
+W=0.35
+L=400
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2200 1360 0 0 {name=l31 lab=vss}
+C {devices/capa.sym} 920 1660 0 0 {name=CWdfb
+m=1
+value=5f
+}
+C {devices/lab_pin.sym} 920 1710 0 0 {name=l32 lab=vss}
+C {devices/capa.sym} 2320 1600 0 0 {name=CWdnr
+m=1
+value=5f
+}
+C {devices/lab_pin.sym} 2320 1650 0 0 {name=l33 lab=vss}
+C {devices/capa.sym} 1760 1740 0 0 {name=CWdn
 m=1
 value=30f
 }
-C {devices/lab_pin.sym} 2740 1770 0 1 {name=p14 lab=vss}
-C {devices/opin.sym} 2840 1660 0 0 {name=p116 lab=dn sim_pinnumber=8}
-C {devices/ipin.sym} 200 120 0 0 {name=p111 lab=vbp sim_pinnumber=3}
-C {devices/ipin.sym} 200 440 0 0 {name=p113 lab=in sim_pinnumber=5}
-C {devices/lab_pin.sym} 740 440 0 0 {name=p15 lab=sense}
-C {devices/lab_pin.sym} 740 120 0 0 {name=p16 lab=vbp}
-C {devices/ipin.sym} 200 520 0 0 {name=p114 lab=sense sim_pinnumber=6}
-C {devices/ipin.sym} 200 580 0 0 {name=p112 lab=vbn sim_pinnumber=4}
-C {devices/lab_pin.sym} 340 1160 0 0 {name=p17 lab=vbp}
-C {devices/lab_pin.sym} 740 1160 0 0 {name=p18 lab=vbp}
-C {devices/lab_pin.sym} 340 1480 0 0 {name=p19 lab=in}
-C {devices/lab_pin.sym} 740 1480 0 0 {name=p20 lab=sense}
-C {devices/iopin.sym} -40 0 0 1 {name=p109 lab=vdd sim_pinnumber=1}
-C {devices/iopin.sym} -40 1920 0 1 {name=p110 lab=vss sim_pinnumber=2}
+C {devices/lab_pin.sym} 1760 1790 0 0 {name=l34 lab=vss}
+C {devices/iopin.sym} -40 0 0 1 {name=p1vdd lab=vdd sim_pinnumber=1}
+C {devices/iopin.sym} -40 1940 0 1 {name=p2vss lab=vss sim_pinnumber=2}
+C {devices/ipin.sym} 100 200 0 0 {name=p3vbp lab=vbp sim_pinnumber=3}
+C {devices/lab_pin.sym} 140 200 0 1 {name=l35 lab=vbp}
+C {devices/ipin.sym} 100 260 0 0 {name=p4vbn lab=vbn sim_pinnumber=4}
+C {devices/lab_pin.sym} 140 260 0 1 {name=l36 lab=vbn}
+C {devices/ipin.sym} 100 480 0 0 {name=p5in lab=in sim_pinnumber=5}
+C {devices/lab_pin.sym} 140 480 0 1 {name=l37 lab=in}
+C {devices/ipin.sym} 100 540 0 0 {name=p6sense lab=sense sim_pinnumber=6}
+C {devices/lab_pin.sym} 140 540 0 1 {name=l38 lab=sense}

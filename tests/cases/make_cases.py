@@ -255,7 +255,46 @@ def deadzone_cases():
     deadzone_case("deadzone_always_on.txt", 2.5, 80.0, -350.0)
 
 
+# boost block: current against overdrive, and in stepped past each edge and back
+
+def boost_characteristic(folder, name, level, edges, slopes):
+    overdrive = np.arange(-600, 601) * 1e-3
+    sense = level - overdrive
+    currents = {}
+    for side, sign in (("up", 1), ("dn", -1)):
+        past = sign * overdrive - edges[side] * 1e-3
+        below = 1e-6 * np.exp(np.minimum(past, 0) / 8e-3)
+        currents[side] = np.where(past > 0, 1e-6 + slopes[side] * 1e-3 * past, below)
+    (HERE / folder).mkdir(exist_ok=True)
+    write(f"{folder}/{name}", {"v-sweep": sense, "v(in)": np.full_like(sense, level),
+                               "v(sense)": sense, "i_up": currents["up"], "i_dn": currents["dn"]})
+
+
+def boost_step(folder, up_times, down_times):
+    time = np.arange(0, 7001) * 1e-9
+    vin = pwl(time, [(0, 1.5), (1e-6, 1.5), (1.005e-6, 1.8), (2e-6, 1.8), (2.005e-6, 1.5),
+                     (4e-6, 1.5), (4.005e-6, 1.2), (5e-6, 1.2), (5.005e-6, 1.5), (7e-6, 1.5)])
+    up = np.where((time >= up_times[0]) & (time < up_times[1]), 300e-6, 1e-9)
+    down = np.where((time >= down_times[0]) & (time < down_times[1]), 300e-6, 1e-9)
+    write(f"{folder}/boost_step.txt", {"time": time, "v(in)": vin, "v(sense)": np.full_like(time, 1.5),
+                                       "i_up": up, "i_dn": down})
+
+
+def boost_cases():
+    edges_low, edges_high = {"up": 70.0, "dn": 95.0}, {"up": 90.0, "dn": 75.0}
+    slopes_low, slopes_high = {"up": 2.0, "dn": 1.0}, {"up": 1.5, "dn": 1.25}
+    for folder, first, second in (("boost_nominal", "boost_dc_0.5.txt", "boost_dc_2.8.txt"),
+                                  ("boost_swapped", "boost_dc_2.8.txt", "boost_dc_0.5.txt"),
+                                  ("boost_no_onset", "boost_dc_0.5.txt", "boost_dc_2.8.txt")):
+        boost_characteristic(folder, first, 0.5, edges_low, slopes_low)
+        boost_characteristic(folder, second, 2.8, edges_high, slopes_high)
+    boost_step("boost_nominal", (1.040e-6, 2.060e-6), (4.020e-6, 5.090e-6))
+    boost_step("boost_swapped", (1.040e-6, 2.060e-6), (4.020e-6, 5.090e-6))
+    boost_step("boost_no_onset", (1.040e-6, 2.060e-6), (5.200e-6, 5.300e-6))
+
+
 if __name__ == "__main__":
+    boost_cases()
     deadzone_cases()
     settle_cases()
     reader_cases()
