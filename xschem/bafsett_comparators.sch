@@ -37,10 +37,10 @@ T {degeneration sets
 most of the edge} 470 1210 0 0 0.2 0.2 {}
 T {sense-side diode and its
 mirror, degenerated alike} 840 1910 0 0 0.2 0.2 {}
-T {pulls 1.6 times the sense-side
-current out of dn: the extra 0.6
+T {pulls 1.3 times the sense-side
+current out of dn: the extra 0.3
 is the falling offset and tracks
-the tails; RDFQ is 1/1.6 of RDFB} 1640 1910 0 0 0.2 0.2 {}
+the tails; RDFQ is 1/1.3 of RDFB} 1640 1910 0 0 0.2 0.2 {}
 T {standing pull, 0.4 uA:
 holds dn low while the
 pair is starved} 2060 1820 0 0 0.2 0.2 {}
@@ -296,7 +296,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 600 230 1 0 {name=RSr
 W=0.35
-L=235
+L=260
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -542,7 +542,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 600 1270 1 0 {name=RSf
 W=0.35
-L=200
+L=450
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -584,7 +584,7 @@ mult=1}
 C {devices/lab_pin.sym} 760 1870 0 0 {name=l27 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 1780 0 0 {name=MFQ
 L=4
-W=12.8
+W=10.4
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -598,7 +598,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1600 1870 0 0 {name=RDFQ
 W=0.35
-L=62.5
+L=77
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -650,7 +650,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 2200 1420 1 0 {name=RGf
 W=0.35
-L=400
+L=350
 model=res_high_po
 spiceprefix=X
 mult=1}
