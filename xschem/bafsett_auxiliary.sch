@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {pull-up, 3.6 times the replica MRD;
+T {pull-up, 3.25 times the replica MRD;
 L=1 keeps its threshold close to the
 replica's at every pin level} 560 165 0 0 0.2 0.2 {}
-T {pull-down, 15 times the replica MFD,
+T {pull-down, 16 times the replica MFD,
 L=1 for the same reason} 560 445 0 0 0.2 0.2 {}
 T {estimated
 wire load} 840 368 0 0 0.2 0.2 {}
@@ -53,7 +53,7 @@ spiceprefix=X
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 460 0 0 {name=MAN
 L=1
 W=80
-nf=8
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -18,7 +18,8 @@ T {folds the in side into
 the replica, x2 (RDM
 is twice as wide)} 1240 780 0 0 0.2 0.2 {}
 T {replica of the pull-up,
-1/3.6 of its W, 30 kohm
+1/3.25 of its W in the same
+10 um fingers; 30 kohm
 for matching} 1280 40 0 0 0.2 0.2 {}
 T {pulls twice the
 sense-side current} 1640 780 0 0 0.2 0.2 {}
@@ -37,17 +38,17 @@ T {degeneration sets
 most of the edge} 470 1210 0 0 0.2 0.2 {}
 T {sense-side diode and its
 mirror, degenerated alike} 840 1910 0 0 0.2 0.2 {}
-T {pulls 1.3 times the sense-side
-current out of dn: the extra 0.3
+T {pulls 1.4 times the sense-side
+current out of dn: the extra 0.4
 is the falling offset and tracks
-the tails; RDFQ is 1/1.3 of RDFB} 1640 1910 0 0 0.2 0.2 {}
+the tails; RDFQ is 1/1.4 of RDFB} 1640 1910 0 0 0.2 0.2 {}
 T {standing pull, 0.4 uA:
 holds dn low while the
 pair is starved} 2060 1820 0 0 0.2 0.2 {}
 T {feeds the replica
-1.75 uA from vbp} 2460 1080 0 0 0.2 0.2 {}
-T {replica of the pull-down,
-1/15 of its W, L=1} 2460 1820 0 0 0.2 0.2 {}
+1.3 uA from vbp} 2460 1080 0 0 0.2 0.2 {}
+T {replica of the pull-down:
+one of its 16 fingers} 2460 1820 0 0 0.2 0.2 {}
 T {idle: gate 0.3 V below
 the replica} 2100 1340 0 0 0.2 0.2 {}
 T {the kit has no metal wire capacitance model,\nso wire loads are plain capacitors to vss} 0 2000 0 0 0.3 0.3 {}
@@ -380,8 +381,8 @@ mult=1}
 C {devices/lab_pin.sym} 1160 830 0 0 {name=l10 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1220 120 0 1 {name=MRD
 L=1
-W=36
-nf=2
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -401,8 +402,8 @@ mult=1}
 C {devices/lab_pin.sym} 1160 40 0 0 {name=l11 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 120 0 0 {name=MRQ
 L=1
-W=36
-nf=2
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -584,7 +585,7 @@ mult=1}
 C {devices/lab_pin.sym} 760 1870 0 0 {name=l27 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 1780 0 0 {name=MFQ
 L=4
-W=10.4
+W=11.2
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -598,7 +599,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1600 1870 0 0 {name=RDFQ
 W=0.35
-L=77
+L=71.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -621,7 +622,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1980 1780 0 0 {name=l29 lab=vbn}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2420 1160 0 0 {name=MFR
 L=4
-W=14.4
+W=10
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -636,7 +637,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2380 1160 0 0 {name=l30 lab=vbp}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2420 1780 0 0 {name=MFD
 L=1
-W=5.4
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
