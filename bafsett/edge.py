@@ -11,8 +11,8 @@ from bafsett.waveform import ExtractionError
 LEVEL = 2.5
 STEP = 1e-3
 WIDE = 0.3
-WINDOW = 0.02
-RESOLUTION = 0.25e-3
+WINDOW = 0.01
+RESOLUTION = 1e-3
 SIDES = ("rise", "fall")
 SWEPT = ("xcmp", "xaux")
 
@@ -105,7 +105,7 @@ def gains(base, shifted):
 
 def simulate(devices, arguments):
     folder = arguments.folder
-    wide = SWEEP.format(low=LEVEL - WIDE, high=LEVEL + WIDE, step=1e-3, stem="edge_wide")
+    wide = SWEEP.format(low=LEVEL - WIDE, high=LEVEL + WIDE, step=2e-3, stem="edge_wide")
     ngspice(deck(f"bafsett dead-zone edges at {LEVEL} V input", arguments, f"op\n{wide}"),
             folder, "edge_wide")
     nominal = edges_of(Path(folder, "edge_wide.txt"))

@@ -10,8 +10,8 @@ rtail tail 0 100k
 
 * in and sense through the buffer's source impedances; the pin is held at
 * its level through 100 kohm so that the line starts settled. The transient
-* steps in 300 mV, past each edge, and back, with sense at 1.5 V.
-vin src 0 dc 1.5 pwl 0 1.5 1u 1.5 1.005u 1.8 2u 1.8 2.005u 1.5 4u 1.5 4.005u 1.2 5u 1.2 5.005u 1.5
+* steps in 400 mV, past each edge, and back, with sense at 1.5 V.
+vin src 0 dc 1.5 pwl 0 1.5 1u 1.5 1.005u 1.9 2u 1.9 2.005u 1.5 4u 1.5 4.005u 1.1 5u 1.1 5.005u 1.5
 rin src in 1k
 vsense sense_src 0 1.5
 rsense sense_src sense 2k

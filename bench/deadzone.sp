@@ -29,8 +29,8 @@ print tail_ua rise_ua fall_ua comparators_ua
 let vtop = v(vdd) - 1.6
 set top = $&vtop
 foreach level 0.2 2.5 $top
-  let low = $level - 0.15
-  let high = $level + 0.15
+  let low = $level - 0.3
+  let high = $level + 0.3
   alter vin dc=$level
   dc vsense $&low $&high 2m
   let i_up = @m.xdut.xaux.xmap.msky130_fd_pr__pfet_g5v0d10v5[id]

@@ -1,0 +1,154 @@
+Design failures of the lean comparators
+=======================================
+
+Each entry records a failure met while designing the lean comparators and
+auxiliary devices, its cause and its fix. Figures marked "scratch" come from
+copies of the named decks run with trial sizes outside signoff, on top of
+commit aaa7d2c. The others come from ``signoff sim`` at the commit named.
+
+Auxiliary devices too short for their replicas
+----------------------------------------------
+With both auxiliary devices at L = 0.5 and replicas of the same length, the
+edges moved with the pin level (scratch deadzone deck, tt): the rising edge
+was 15.9 mV at 0.2 V, 48.5 mV at 2.5 V and 63.5 mV at 3.4 V, the falling edge
+120.8, 85.1 and 78.7 mV. Drain-induced barrier lowering is the cause. The
+pull-up sees up to 4.8 V from source to drain at 0.2 V, its replica diode
+about 0.9 V, so the pull-up reaches 1 uA with the gate well short of the
+replica's level. Both auxiliary devices and both replicas were lengthened
+to L = 1. The falling edge then stayed within 1 mV over the three levels
+(90.3 to 91.0 mV, scratch, tt). The pull-up still moves by about 15 mV
+between 0.2 V and 2.8 V (boost bench, every corner, e22e28a).
+
+Weak-inversion mirrors set the edge spread
+------------------------------------------
+The first sheet had undegenerated L = 4 mirrors at about 1 uA. The edge
+bench (scratch, tt) predicted 8.6 mV of rising and 5.8 mV of falling edge
+sigma, against the 5 mV that four sigma under 20 mV allows. The push mirror
+MRQ carried 31% of the rising variance, MNrB 22% and MRD 20%, the falling
+mirror MFQ and its diode 28% each. In weak inversion a 1 mV threshold step
+moves a mirror current by about 3%, and that error reaches the input
+multiplied by the edge over the offset current. A 100 kohm resistor under
+every NMOS mirror device (0.1 V of degeneration) and 30 kohm under the push
+mirror and its replica brought the sigma to 4.6 mV and 2.8 mV (scratch, tt
+and ff_cold). The comparator pairs keep at least 110 mV of saturation
+margin at 0.2 V with the degeneration in place (headroom bench, ff_hot,
+17609b6).
+
+Replica node slowed by its degeneration
+---------------------------------------
+Degenerating the replica MRD and the push mirror MRQ with 100 kohm at W = 11
+matched them well, but the boost-loop margin fell to 18.7 degrees, against
+42 degrees for the same sheet with undegenerated devices at W = 44 (scratch
+loop deck, tt). The replica node then has a pole close to the loop's
+crossover. The replica and push mirror are now W = 36 with 30 kohm.
+
+First boost loop near a relay
+-----------------------------
+The first sheet had 240 kohm from each auxiliary gate to its replica and
+about 150 kohm between the comparator sources. Its boost loop crossed at
+15.8 MHz with 15.8 degrees (scratch loop deck, tt). The degeneration was
+raised to about 265 kohm, and the pull-up went from W = 100, L = 0.5 to
+W = 130, L = 1 with 350 kohm at its gate. The margin is 45.1 degrees at tt
+but 30.6 degrees at ss_cold and 28.1 degrees at ff_cold (loop bench,
+e22e28a). A capacitor on up_n does not recover it. With 600 fF the margin
+at ff_cold rose only to 43 degrees while the peak current fell from
+0.82 mA to 0.33 mA (scratch settle and loop decks). The loop gain's phase
+falls by a further 60 degrees between 7 MHz and 20 MHz (scratch, ff_cold),
+so poles above the gate pole set the margin.
+
+Falling standing pull from the NMOS bias line
+---------------------------------------------
+The falling offset first came from a standing pull on vbn against PMOS
+tails on vbp. At W = 1.3 the narrow device carried 0.56 uA at ss_hot and
+0.91 uA at ff_cold, and the falling edge ran from 94 mV to 152 mV
+(scratch deadzone deck). At W = 4 and L = 20 it still went from 0.92 uA at
+tt to 1.05 uA at ff_hot against tails that fell by 7%, and the falling edge
+grew to 123 mV at ff_hot. Most of the falling offset now comes from the pull
+mirror MFQ, which pulls 1.3 times the sense-side current, so the offset
+scales with the tails. The standing pull keeps 0.4 uA for the power-up case.
+
+Pull-down current hidden by the main loop
+-----------------------------------------
+In the deadzone bench the main loop holds the pin, so the current that the
+pull-down can sink is what M7 and the loop source into it. The pull-down
+current stopped at 60 to 115 uA past the edge at every corner, which looked
+like a weak comparator. The boost bench holds the pin with a source, and
+there the pull-down reaches about 1 mA at 200 mV past its edge (tt,
+e22e28a).
+
+Falling undershoot from a slow pull-down gate
+---------------------------------------------
+With 400 kohm at the pull-down gate and about 205 kohm between the falling
+comparator's sources, the pin fell to 0.388 V for a 0.5 V input at ss_cold.
+The settle bench gave fall_overshoot_mv of 112 mV at ss_cold, 94 mV at
+ff_cold and 48 mV at tt (commit 17609b6). The pull-down gate released about
+100 ns after the pin crossed the input, while the pin fell at about 8 mV/ns.
+The falling degeneration was raised to 450 um (about 460 kohm), so that the
+comparator starts to release about 0.5 V before the pin arrives, and the
+gate resistor was cut to 350 kohm. The undershoot is now 5.7 mV at tt, 5.0
+and 4.1 mV at the hot corners, but still 48 mV at ss_cold and 59 mV at
+ff_cold (settle bench, e22e28a).
+
+Rising edge narrow at ff_hot
+----------------------------
+The rising replica sits 55 to 70 mV of gate drive above the pull-up's 1 uA
+point, and that voltage over the gate resistor is part of the rising offset
+current. It grows with temperature while the resistor falls at the ff
+corner, so the rising edge fell to 55.1 mV at ff_hot against 90.5 mV at tt
+(deadzone bench, commit 17609b6). The rising degeneration was raised from
+235 um to 260 um, which brings ff_hot to about 66 mV and widens tt to about
+105 mV.
+
+Longer pull-up
+--------------
+A pull-up at L = 1.5 and W = 195 um, with its replica to match, was tried
+against the level dependence of the rising edge. It moved the rising edge
+at ff_hot by only 2 mV, and it peaked at 0.23 to 0.42 mA with an onset of 39
+to 73 ns (scratch settle deck, tt, ss_hot, ff_hot and ff_cold), so it was
+not kept.
+
+Pull-up source degeneration
+---------------------------
+A 500 ohm resistor under the pull-up lowers its transconductance at the
+0.5 mA point of the boost loop. It also cut the pull-up's peak to 0.42 mA at
+ff_cold and 0.23 mA at ss_hot (scratch settle deck), so it was not kept.
+
+Scratch decks without the start-up file
+---------------------------------------
+Scratch copies of the decks first ran without signoff's ngspice start-up
+file, which selects the HSPICE compatibility mode. For the same netlists
+they gave a falling edge of 70.5 mV at ff_hot where the deadzone bench gave
+34.6 mV (e22e28a), and edges a few millivolts apart elsewhere. The scratch figures
+in the entries above come from that mode, and only the signoff figures
+describe the committed sheets. Scratch runs now read the same start-up
+file.
+
+Falling edge narrow at ff_hot
+-----------------------------
+With 1.75 uA into the falling replica, the replica diode ran at about 1 uA,
+16 times the pull-down's 1 uA density, and the pull-down gate idled only
+about 0.1 V below the pull-down's 1 uA point at ff_hot. The falling edge was
+34.6 mV at 3.9 V and the idle pull-down current 0.47 uA (deadzone bench,
+ff_hot, e22e28a). Matching the replicas' finger width to the auxiliary
+devices (10 um for the pull-up, 5 um for the pull-down) did not change it
+(28.2 mV, scratch). The replica feed was cut to 1.3 uA and the pull mirror
+ratio raised to 1.4, which gives 70.2 mV at ff_hot and 0.16 uA of idle
+current (deadzone and idle benches, ff_hot, e38146b).
+
+Rising edge wider than the deadzone sweep at ss_hot
+---------------------------------------------------
+At ss_hot the rising edge at 0.2 V input exceeds 150 mV, so the deadzone
+bench's sweep of 150 mV each side of the input found no edge, and the boost
+bench's 300 mV step never drove the pull-up past 70 uA (e38146b). The rising
+edge runs from 68 mV at ff_hot to about 160 mV at ss_hot, a spread that no
+single degeneration resistor fits into 60 mV to 150 mV. The deadzone sweep
+was widened to 300 mV each side and the boost bench's step to 400 mV, so
+both benches measure it. The spread itself remains.
+
+Handover case of the loop bench
+-------------------------------
+The loop bench's handover case draws 128 uA at the line's end, which is
+0.8 times the earlier M7. M7 now sources about 62 uA, and the case finds no
+unity-gain crossing at any corner (loop bench, e22e28a). With both
+auxiliary gates tied off it still finds none (scratch loop deck, tt), so
+the case does not depend on the comparators. Its draw has to follow M7.
