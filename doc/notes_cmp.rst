@@ -10,14 +10,14 @@ Auxiliary devices too short for their replicas
 ----------------------------------------------
 With both auxiliary devices at L = 0.5 and replicas of the same length, the
 edges moved with the pin level (scratch deadzone deck, tt): the rising edge
-was 15.9 mV at 0.2 V, 48.5 mV at 2.5 V and 63.5 mV at 3.4 V, the falling edge
-120.8, 85.1 and 78.7 mV. Drain-induced barrier lowering is the cause. The
-pull-up sees up to 4.8 V from source to drain at 0.2 V, its replica diode
-about 0.9 V, so the pull-up reaches 1 uA with the gate well short of the
-replica's level. Both auxiliary devices and both replicas were lengthened
-to L = 1. The falling edge then stayed within 1 mV over the three levels
-(90.3 to 91.0 mV, scratch, tt). The pull-up still moves by about 15 mV
-between 0.2 V and 2.8 V (boost bench, every corner, e22e28a).
+was 15.9 mV at 0.2 V, 48.5 mV at 2.5 V and 63.5 mV at 3.4 V, the falling
+edge 120.8, 85.1 and 78.7 mV. Drain-induced barrier lowering is the cause.
+The pull-up sees up to 4.8 V from source to drain at 0.2 V, its replica
+diode about 0.9 V, so the pull-up reaches 1 uA with the gate well short of
+the replica's level. Both auxiliary devices and both replicas were
+lengthened to L = 1. The falling edge then stayed within 1 mV over the three
+levels (90.3 to 91.0 mV, scratch, tt). The pull-up's edge still moves by 13
+mV to 15 mV between 0.2 V and 2.8 V (boost bench, every corner, e38146b).
 
 Weak-inversion mirrors set the edge spread
 ------------------------------------------
@@ -30,9 +30,13 @@ moves a mirror current by about 3%, and that error reaches the input
 multiplied by the edge over the offset current. A 100 kohm resistor under
 every NMOS mirror device (0.1 V of degeneration) and 30 kohm under the push
 mirror and its replica brought the sigma to 4.6 mV and 2.8 mV (scratch, tt
-and ff_cold). The comparator pairs keep at least 110 mV of saturation
-margin at 0.2 V with the degeneration in place (headroom bench, ff_hot,
-17609b6).
+and ff_cold). At e38146b, with the stronger falling offset, the edge bench
+gives 4.8 mV and 5.0 mV at tt and 4.9 mV and 5.1 mV at ff_cold, and the 30
+samples of the crossed dead-zone row at ff_cold spread by 5.2 mV and 6.3 mV.
+The falling side is over the 5 mV that the plan allows, led by the falling
+tail MTfB (20%), the diode MNfB (20%) and the replica MFD (18%). The
+comparator pairs keep at least 110 mV of saturation margin at 0.2 V with the
+degeneration in place (headroom bench, ff_hot, 17609b6).
 
 Replica node slowed by its degeneration
 ---------------------------------------
@@ -40,32 +44,33 @@ Degenerating the replica MRD and the push mirror MRQ with 100 kohm at W = 11
 matched them well, but the boost-loop margin fell to 18.7 degrees, against
 42 degrees for the same sheet with undegenerated devices at W = 44 (scratch
 loop deck, tt). The replica node then has a pole close to the loop's
-crossover. The replica and push mirror are now W = 36 with 30 kohm.
+crossover. The replica and push mirror are now W = 40 with 30 kohm.
 
 First boost loop near a relay
 -----------------------------
 The first sheet had 240 kohm from each auxiliary gate to its replica and
 about 150 kohm between the comparator sources. Its boost loop crossed at
 15.8 MHz with 15.8 degrees (scratch loop deck, tt). The degeneration was
-raised to about 265 kohm, and the pull-up went from W = 100, L = 0.5 to
-W = 130, L = 1 with 350 kohm at its gate. The margin is 45.1 degrees at tt
-but 30.6 degrees at ss_cold and 28.1 degrees at ff_cold (loop bench,
-e22e28a). A capacitor on up_n does not recover it. With 600 fF the margin
-at ff_cold rose only to 43 degrees while the peak current fell from
-0.82 mA to 0.33 mA (scratch settle and loop decks). The loop gain's phase
-falls by a further 60 degrees between 7 MHz and 20 MHz (scratch, ff_cold),
-so poles above the gate pole set the margin.
+raised to about 265 kohm, and the pull-up went from W = 100, L = 0.5 to W =
+130, L = 1 with 350 kohm at its gate. The margin is 46.1 degrees at tt but
+32.9 degrees at ss_cold and 30.8 degrees at ff_cold (loop bench, e38146b).
+At ff_hot the pull-up cannot carry the 0.5 mA at all, so the case has no
+valid crossing there. A capacitor on up_n does not recover it. With 600 fF
+the margin at ff_cold rose only to 43 degrees while the peak current fell
+from 0.82 mA to 0.33 mA (scratch settle and loop decks). The loop gain's
+phase falls by a further 60 degrees between 7 MHz and 20 MHz (scratch,
+ff_cold), so poles above the gate pole set the margin.
 
 Falling standing pull from the NMOS bias line
 ---------------------------------------------
-The falling offset first came from a standing pull on vbn against PMOS
-tails on vbp. At W = 1.3 the narrow device carried 0.56 uA at ss_hot and
-0.91 uA at ff_cold, and the falling edge ran from 94 mV to 152 mV
-(scratch deadzone deck). At W = 4 and L = 20 it still went from 0.92 uA at
-tt to 1.05 uA at ff_hot against tails that fell by 7%, and the falling edge
-grew to 123 mV at ff_hot. Most of the falling offset now comes from the pull
-mirror MFQ, which pulls 1.3 times the sense-side current, so the offset
-scales with the tails. The standing pull keeps 0.4 uA for the power-up case.
+The falling offset first came from a standing pull on vbn against PMOS tails
+on vbp. At W = 1.3 the narrow device carried 0.56 uA at ss_hot and 0.91 uA
+at ff_cold, and the falling edge ran from 94 mV to 152 mV (scratch deadzone
+deck). At W = 4 and L = 20 it still went from 0.92 uA at tt to 1.05 uA at
+ff_hot against tails that fell by 7%, and the falling edge grew to 123 mV at
+ff_hot. Most of the falling offset now comes from the pull mirror MFQ, which
+pulls 1.4 times the sense-side current, so the offset scales with the tails.
+The standing pull keeps 0.4 uA for the power-up case.
 
 Pull-down current hidden by the main loop
 -----------------------------------------
@@ -73,8 +78,8 @@ In the deadzone bench the main loop holds the pin, so the current that the
 pull-down can sink is what M7 and the loop source into it. The pull-down
 current stopped at 60 to 115 uA past the edge at every corner, which looked
 like a weak comparator. The boost bench holds the pin with a source, and
-there the pull-down reaches about 1 mA at 200 mV past its edge (tt,
-e22e28a).
+there the pull-down reaches 170 uA at 200 mV past its edge at tt and 336 uA
+at ss_cold (boost bench, e38146b).
 
 Falling undershoot from a slow pull-down gate
 ---------------------------------------------
@@ -85,9 +90,9 @@ ff_cold and 48 mV at tt (commit 17609b6). The pull-down gate released about
 100 ns after the pin crossed the input, while the pin fell at about 8 mV/ns.
 The falling degeneration was raised to 450 um (about 460 kohm), so that the
 comparator starts to release about 0.5 V before the pin arrives, and the
-gate resistor was cut to 350 kohm. The undershoot is now 5.7 mV at tt, 5.0
-and 4.1 mV at the hot corners, but still 48 mV at ss_cold and 59 mV at
-ff_cold (settle bench, e22e28a).
+gate resistor was cut to 350 kohm. The undershoot is now 6.3 mV at tt, 4.2
+and 4.1 mV at the hot corners, but still 44 mV at ss_cold and 46 mV at
+ff_cold (settle bench, e38146b).
 
 Rising edge narrow at ff_hot
 ----------------------------
@@ -102,15 +107,15 @@ corner, so the rising edge fell to 55.1 mV at ff_hot against 90.5 mV at tt
 Longer pull-up
 --------------
 A pull-up at L = 1.5 and W = 195 um, with its replica to match, was tried
-against the level dependence of the rising edge. It moved the rising edge
-at ff_hot by only 2 mV, and it peaked at 0.23 to 0.42 mA with an onset of 39
-to 73 ns (scratch settle deck, tt, ss_hot, ff_hot and ff_cold), so it was
-not kept.
+against the level dependence of the rising edge. It moved the rising edge at
+ff_hot by only 2 mV, and it peaked at 0.23 to 0.42 mA with an onset of 39 to
+73 ns (scratch settle deck, tt, ss_hot, ff_hot and ff_cold), so it was not
+kept.
 
 Pull-up source degeneration
 ---------------------------
-A 500 ohm resistor under the pull-up lowers its transconductance at the
-0.5 mA point of the boost loop. It also cut the pull-up's peak to 0.42 mA at
+A 500 ohm resistor under the pull-up lowers its transconductance at the 0.5
+mA point of the boost loop. It also cut the pull-up's peak to 0.42 mA at
 ff_cold and 0.23 mA at ss_hot (scratch settle deck), so it was not kept.
 
 Scratch decks without the start-up file
@@ -118,10 +123,10 @@ Scratch decks without the start-up file
 Scratch copies of the decks first ran without signoff's ngspice start-up
 file, which selects the HSPICE compatibility mode. For the same netlists
 they gave a falling edge of 70.5 mV at ff_hot where the deadzone bench gave
-34.6 mV (e22e28a), and edges a few millivolts apart elsewhere. The scratch figures
-in the entries above come from that mode, and only the signoff figures
-describe the committed sheets. Scratch runs now read the same start-up
-file.
+34.6 mV (e22e28a), and edges a few millivolts apart elsewhere. The scratch
+figures in the entries above come from that mode, and only the signoff
+figures describe the committed sheets. Scratch runs now read the same start-
+up file.
 
 Falling edge narrow at ff_hot
 -----------------------------
@@ -147,8 +152,8 @@ both benches measure it. The spread itself remains.
 
 Handover case of the loop bench
 -------------------------------
-The loop bench's handover case draws 128 uA at the line's end, which is
-0.8 times the earlier M7. M7 now sources about 62 uA, and the case finds no
-unity-gain crossing at any corner (loop bench, e22e28a). With both
-auxiliary gates tied off it still finds none (scratch loop deck, tt), so
-the case does not depend on the comparators. Its draw has to follow M7.
+The loop bench's handover case draws 128 uA at the line's end, which is 0.8
+times the earlier M7. M7 now sources about 62 uA, and the case finds no
+unity-gain crossing at any corner (loop bench, e22e28a). With both auxiliary
+gates tied off it still finds none (scratch loop deck, tt), so the case does
+not depend on the comparators. Its draw has to follow M7.
