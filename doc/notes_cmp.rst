@@ -4,7 +4,9 @@ Design failures of the lean comparators
 Each entry records a failure met while designing the lean comparators and
 auxiliary devices, its cause and its fix. Figures marked "scratch" come from
 copies of the named decks run with trial sizes outside signoff, on top of
-commit aaa7d2c. The others come from ``signoff sim`` at the commit named.
+commit aaa7d2c. The others come from ``signoff sim`` at the commit named,
+except the edge bench at e38146b, which was run as its command with the
+header and cells that signoff wrote for it.
 
 Auxiliary devices too short for their replicas
 ----------------------------------------------
