@@ -22,13 +22,13 @@ L=1 leaks 1 to 4 nA
 at 4.7 V drain voltage} 1160 -950 0 0 0.2 0.2 {}
 T {high clamp: sinks o1 only when o1 rises past vrh,
 and only while the rising boost is on} 1540 -1200 0 0 0.2 0.2 {}
-T {tail 1.2 uA, cut while up_n is high} 1760 -950 0 0 0.2 0.2 {}
+T {tail 7.2 uA, cut while up_n is high} 1760 -950 0 0 0.2 0.2 {}
 T {pair compares o1 with vrh} 1570 -700 0 0 0.2 0.2 {}
 T {takes the excess of MHB
 over MHA only} 2060 -640 0 0 0.2 0.2 {}
-T {x20 in W/L, opened by en} 2240 -620 0 0 0.2 0.2 {}
+T {x40 in W/L, opened by en} 2240 -620 0 0 0.2 0.2 {}
 T {reference 1.2 uA, cut with the tail} 2500 -960 0 0 0.2 0.2 {}
-T {replica of M6 at L=1, 0.9 of its settled density:
+T {replica of M6 at L=1, 0.6 of its settled density:
 the clamp acts only during the boost,
 so a falling edge leaves M6 free} 2400 -700 0 0 0.2 0.2 {}
 T {en rises once MHX, 1/40 of the pull-up,
@@ -54,7 +54,20 @@ T {estimated
 wire load} 3995 -660 0 0 0.2 0.2 {}
 T {the kit has no metal wire capacitance model,
 so wire loads are plain capacitors to vss} 3460 -340 0 0 0.2 0.2 {}
+T {2.4 uA held in the output
+diode during the boost, so
+MHC conducts before o1
+reaches vrh} 1880 -870 0 0 0.2 0.2 {}
 N 20 -1100 20 -1030 {lab=vdd}
+N 2200 -1100 2200 -1030 {lab=vdd}
+N 2200 -1000 2280 -1000 {lab=vdd}
+N 2280 -1100 2280 -1000 {lab=vdd}
+N 2280 -1000 2280 -900 {lab=vdd}
+N 2200 -900 2280 -900 {lab=vdd}
+N 2200 -970 2200 -930 {lab=#net14}
+N 2200 -870 2200 -820 {lab=#net7}
+N 2150 -820 2200 -820 {lab=#net7}
+N 2150 -820 2150 -560 {lab=#net7}
 N 20 -1000 140 -1000 {lab=vdd}
 N 140 -1100 140 -1000 {lab=vdd}
 N 20 -470 20 -380 {lab=vss}
@@ -176,7 +189,8 @@ N 2040 -560 2040 -530 {lab=#net7}
 N 2040 -560 2120 -560 {lab=#net7}
 N 2120 -560 2120 -500 {lab=#net7}
 N 2080 -500 2120 -500 {lab=#net7}
-N 2120 -560 2180 -560 {lab=#net7}
+N 2120 -560 2150 -560 {lab=#net7}
+N 2150 -560 2180 -560 {lab=#net7}
 N 2220 -600 2220 -590 {lab=o1}
 N 2220 -530 2220 -470 {lab=#net13}
 N 2220 -410 2220 -380 {lab=vss}
@@ -256,7 +270,9 @@ N 960 -1100 1140 -1100 {lab=vdd}
 N 1140 -1100 1260 -1100 {lab=vdd}
 N 1260 -1100 1740 -1100 {lab=vdd}
 N 1740 -1100 1860 -1100 {lab=vdd}
-N 1860 -1100 2480 -1100 {lab=vdd}
+N 1860 -1100 2200 -1100 {lab=vdd}
+N 2200 -1100 2280 -1100 {lab=vdd}
+N 2280 -1100 2480 -1100 {lab=vdd}
 N 2480 -1100 2600 -1100 {lab=vdd}
 N 2600 -1100 2760 -1100 {lab=vdd}
 N 2760 -1100 2860 -1100 {lab=vdd}
@@ -513,7 +529,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2460 -500 0 0 {name=MHR
 L=1
-W=3.6
+W=5.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -527,8 +543,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1720 -900 0 0 {name=MHT
 L=2
-W=4
-nf=1
+W=24
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -625,8 +641,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 -560 0 0 {name=MHC
 L=0.5
-W=10
-nf=2
+W=20
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -653,8 +669,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 -440 0 0 {name=MHY
 L=0.5
-W=10
-nf=2
+W=20
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -663,6 +679,34 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2180 -1000 0 0 {name=MHW
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2180 -900 0 0 {name=MHK
+L=2
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3160 -1000 0 0 {name=M7
@@ -729,6 +773,8 @@ C {devices/lab_pin.sym} 2280 -600 0 1 {name=p87 lab=o1}
 C {devices/lab_pin.sym} 2400 -1000 0 0 {name=p88 lab=up_n}
 C {devices/lab_pin.sym} 2400 -900 0 0 {name=p96 lab=vbp}
 C {devices/lab_pin.sym} 2140 -440 0 0 {name=p99 lab=en}
+C {devices/lab_pin.sym} 2160 -1000 0 0 {name=p103 lab=up_n}
+C {devices/lab_pin.sym} 2160 -900 0 0 {name=p104 lab=vbp}
 C {devices/lab_pin.sym} 2680 -1000 0 0 {name=p100 lab=up_n}
 C {devices/lab_pin.sym} 2680 -500 0 0 {name=p101 lab=vbn}
 C {devices/lab_wire.sym} 2760 -760 0 0 {name=p102 lab=en}
