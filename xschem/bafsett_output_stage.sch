@@ -6,12 +6,12 @@ S {}
 E {}
 T {low clamp: sources into o1 only when o1 falls below vrl,
 so M6 keeps a seventh to a twelfth of I7 while the rising boost holds o1 down} 0 -1200 0 0 0.2 0.2 {}
-T {MLS 1.2 uA always, MLV 2.5 uA more through MLU
+T {MLS 1.2 uA always, MLV 1.2 uA more through MLU
 while up_n is low; no source below W=4, whose
 kit bin adds 2 uA of substrate current at 4 V} -300 -1270 0 0 0.2 0.2 {}
-T {replica of M6 at L=1: an eighth of I7's density
+T {replica of M6 at L=1: a twelfth of I7's density
 at 1.2 uA, clear of the loop bench's handover,
-about a third during the rising boost} -300 -560 0 0 0.2 0.2 {}
+a sixth during the rising boost} -300 -560 0 0 0.2 0.2 {}
 T {comparator tail, 1.2 uA} 460 -950 0 0 0.2 0.2 {}
 T {pair compares o1 with vrl} 280 -700 0 0 0.2 0.2 {}
 T {takes the excess of MLA
@@ -34,10 +34,10 @@ so a falling edge leaves M6 free} 2400 -700 0 0 0.2 0.2 {}
 T {en rises once MHX, 1/40 of the pull-up,
 passes the 1.2 uA of MHZ, so an up_n
 resting a little below vdd leaks nothing} 2780 -800 0 0 0.2 0.2 {}
-T {class-A source, 5.8 times the bias diode:
-62 to 70 uA at tt, 60 uA at the handover
+T {class-A source, 6 times the bias diode:
+64 to 72 uA at tt, 60 uA at the handover
 at every corner} 3330 -1010 0 0 0.2 0.2 {}
-T {W/L 11.6 times M4, so
+T {W/L 12 times M4, so
 (W/L)4/(W/L)6 = I_tail/(2 I7);
 L=1 keeps the gate load on o1 small} 2920 -640 0 0 0.2 0.2 {}
 T {about 10 kohm nulling resistor, above 1/gm6
@@ -319,7 +319,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -160 -900 0 0 {name=MLV
 L=2
-W=10
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -333,7 +333,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -500 0 0 {name=MR6
 L=1
-W=25.5
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -711,7 +711,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3160 -1000 0 0 {name=M7
 L=2
-W=232
+W=240
 nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -725,7 +725,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3160 -500 0 0 {name=M6
 L=1
-W=185.6
+W=192
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
