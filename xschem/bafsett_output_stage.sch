@@ -5,13 +5,14 @@ V {}
 S {}
 E {}
 T {low clamp: sources into o1 only when o1 falls below vrl,
-so M6 keeps a seventh to a twelfth of I7 while the rising boost holds o1 down} 0 -1200 0 0 0.2 0.2 {}
+so M6 keeps 2 to 5 uA while the rising boost holds o1 down} 0 -1200 0 0 0.2 0.2 {}
 T {MLS 1.2 uA always, MLV 1.2 uA more through MLU
 while up_n is low; no source below W=4, whose
 kit bin adds 2 uA of substrate current at 4 V} -300 -1270 0 0 0.2 0.2 {}
-T {replica of M6 at L=1: a twelfth of I7's density
+T {replica of M6 at L=1: a fifteenth of I7's density
 at 1.2 uA, clear of the loop bench's handover,
-a sixth during the rising boost} -300 -560 0 0 0.2 0.2 {}
+an eighth during the rising boost; lower, the
+rising edge overshoots past 10 mV at ss_hot} -300 -560 0 0 0.2 0.2 {}
 T {comparator tail, 1.2 uA} 460 -950 0 0 0.2 0.2 {}
 T {pair compares o1 with vrl} 280 -700 0 0 0.2 0.2 {}
 T {takes the excess of MLA
@@ -333,7 +334,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -500 0 0 {name=MR6
 L=1
-W=40
+W=50
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
