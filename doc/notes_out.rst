@@ -83,3 +83,77 @@ A 15 kohm resistor raised unity gain and cut the falling undershoot, but the
 low clamp rang at 28 MHz during the handover, with M6 swinging between
 6 uA and 21 uA. At 20 kohm the falling undershoot grew to 163 mV. The
 resistor is 10 kohm (L = 11).
+
+High clamp overrun by the faster boost
+--------------------------------------
+With the comparators of bef3577 the pull-up reaches 550 uA within 80 ns,
+and the pin rises fast enough for the Miller capacitor to carry about
+30 uA into o1. The high clamp could sink at most 24 uA (its 1.2 uA tail
+times 20), so o1 rose 70 mV above its settled level and M6 reached 200 uA,
+2.9 times its settled current (settle bench, tt, bef3577). A 7.2 uA tail, a
+x40 output and a reference at 0.6 of M6's density brought tt to 1.27 times
+but left ff_cold at 4.25 times (scratch deck with signoff's start-up file).
+At ff_cold the clamp began to sink 10 ns after o1 crossed vrh, because MHM
+still held the full tail from the time o1 was low, and the output diode
+had to charge from zero. MHK now holds 2.4 uA in the output diode while up_n
+is low, so MHC already conducts when o1 reaches vrh. The peak is 0.37 to
+0.65 times the settled current at the five corners (settle bench,
+cf80dbe). With 1.2 uA in MHK, ff_cold still read 1.71 times (scratch).
+
+Note that the two clamps now oppose each other for most of the boost. At
+ss_hot the high clamp sinks 17 uA to 20 uA and the low clamp sources 24 uA
+to 27 uA until en falls (scratch, cf80dbe). Both are cut or idle once the
+boost ends, so the supply current of a settled buffer does not change.
+
+Weaker low clamp against the boost peak
+---------------------------------------
+Halving the low clamp's output (MLC at W = 16) was tried first to curb o1's
+rise at the end of the low phase. M6 then peaked higher (2.69 times at tt
+and 4.76 times at ff_cold, scratch), because with M6 held off the pin rose
+faster and the Miller current into o1 grew.
+
+Slow class-A approach at ss_hot
+-------------------------------
+The line holds about 345 pC at the end of a 2.3 V step, and after the
+pull-up's peak most of it comes from M7 less M6. At cf80dbe the rising
+edge settled in 2.56 us at ss_hot with M6 at 7.7 uA in the handover
+(settle bench). M7 was raised to W = 240 with M6 at W = 192 to keep their
+ratio, and the low-clamp replica MR6 was widened from 25.5 um to 40 um with
+MLV at W = 4, which lowers M6's floor during and after the boost. The
+rising edge then settled in 2.20 us to 2.40 us (settle bench, efeed82), and
+with MR6 at 50 um in 1.95 us to 2.37 us (6d51966). Supply current at tt is
+110.2 uA (idle bench, 6d51966).
+
+Low-clamp replica too wide
+--------------------------
+MR6 at 60 um left M6 at 3.5 uA after the boost at ss_hot. The rising edge
+then overshot by 10.8 mV, just outside the 10 mV band, and settled in
+2.51 us (settle bench, ss_hot, working copy of 6d51966 with MR6 at 60 um).
+With MLV at L = 8 as well, M6 fell to 1.65 uA and the edge took 2.50 us.
+MR6 is 50 um.
+
+Falling undershoot at ss_cold
+-----------------------------
+The falling undershoot stays near 26 mV at ss_cold. At that corner the
+pull-down still carries about 680 uA when the pin reaches its final value,
+and the Miller capacitor pulls o1 below vrl on the way down, so the low
+clamp pulses up to 32 uA into o1 at about 150 ns (scratch, efeed82). In the
+scratch deck, removing the low clamp's output cut the undershoot from
+22 mV to 10 mV, so roughly half of it is the low clamp and the rest is the
+pull-down's release. The attempts, all with the settle bench:
+
+============================================  =========  =========  ===================
+change                                        ss_cold    ff_cold    rising edge, ss_hot
+============================================  =========  =========  ===================
+high clamp of cf80dbe                         26.8 mV    25.7 mV    2.56 us
+MR6 at 40 um, MLV at W = 4 (efeed82)          26.3 mV    14.8 mV    2.40 us
+MR6 at 60 um (working copy)                   25.6 mV    3.7 mV     2.51 us
+MR6 at 50 um (6d51966)                        26.0 mV    5.0 mV     2.37 us
+MLC at W = 16, MR6 at 40 um (working copy)    22.5 mV    4.8 mV     2.53 us
+MLC at W = 16, MR6 at 50 um (working copy)    21.8 mV    3.5 mV     2.54 us
+============================================  =========  =========  ===================
+
+A halved low-clamp output lets the rising edge overshoot past the 10 mV
+band at ss_hot (10.1 mV and 12.6 mV), so MLC stays at W = 32. The 10 mV
+target at ss_cold is not met. The best figure with every other target met
+is 26.0 mV (6d51966).

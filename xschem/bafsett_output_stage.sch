@@ -26,7 +26,7 @@ and only while the rising boost is on} 1540 -1200 0 0 0.2 0.2 {}
 T {tail 7.2 uA, cut while up_n is high} 1760 -950 0 0 0.2 0.2 {}
 T {pair compares o1 with vrh} 1570 -700 0 0 0.2 0.2 {}
 T {takes the excess of MHB
-over MHA only} 2060 -640 0 0 0.2 0.2 {}
+over MHA only} 1865 -640 0 0 0.2 0.2 {}
 T {x40 in W/L, opened by en} 2240 -620 0 0 0.2 0.2 {}
 T {reference 1.2 uA, cut with the tail} 2500 -960 0 0 0.2 0.2 {}
 T {replica of M6 at L=1, 0.6 of its settled density:
