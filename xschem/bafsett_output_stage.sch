@@ -56,7 +56,7 @@ wire load} 3995 -660 0 0 0.2 0.2 {}
 T {the kit has no metal wire capacitance model,
 so wire loads are plain capacitors to vss} 3460 -340 0 0 0.2 0.2 {}
 T {2.4 uA held in the output
-diode during the boost, so
+diode once en rises, so
 MHC conducts before o1
 reaches vrh} 1880 -870 0 0 0.2 0.2 {}
 N 20 -1100 20 -1030 {lab=vdd}
@@ -66,9 +66,11 @@ N 2280 -1100 2280 -1000 {lab=vdd}
 N 2280 -1000 2280 -900 {lab=vdd}
 N 2200 -900 2280 -900 {lab=vdd}
 N 2200 -970 2200 -930 {lab=#net14}
-N 2200 -870 2200 -820 {lab=#net7}
-N 2150 -820 2200 -820 {lab=#net7}
-N 2150 -820 2150 -560 {lab=#net7}
+N 2200 -870 2200 -830 {lab=#net15}
+N 2200 -770 2200 -720 {lab=#net7}
+N 2150 -720 2200 -720 {lab=#net7}
+N 2150 -720 2150 -560 {lab=#net7}
+N 2200 -800 2240 -800 {lab=vss}
 N 20 -1000 140 -1000 {lab=vdd}
 N 140 -1100 140 -1000 {lab=vdd}
 N 20 -470 20 -380 {lab=vss}
@@ -682,6 +684,20 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2180 -800 0 0 {name=MHN
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2180 -1000 0 0 {name=MHW
 L=0.5
 W=2
@@ -776,6 +792,8 @@ C {devices/lab_pin.sym} 2400 -900 0 0 {name=p96 lab=vbp}
 C {devices/lab_pin.sym} 2140 -440 0 0 {name=p99 lab=en}
 C {devices/lab_pin.sym} 2160 -1000 0 0 {name=p103 lab=up_n}
 C {devices/lab_pin.sym} 2160 -900 0 0 {name=p104 lab=vbp}
+C {devices/lab_pin.sym} 2160 -800 0 0 {name=p105 lab=en}
+C {devices/lab_pin.sym} 2240 -800 0 1 {name=p106 lab=vss}
 C {devices/lab_pin.sym} 2680 -1000 0 0 {name=p100 lab=up_n}
 C {devices/lab_pin.sym} 2680 -500 0 0 {name=p101 lab=vbn}
 C {devices/lab_wire.sym} 2760 -760 0 0 {name=p102 lab=en}
