@@ -95,8 +95,8 @@ x40 output and a reference at 0.6 of M6's density brought tt to 1.27 times
 but left ff_cold at 4.25 times (scratch deck with signoff's start-up file).
 At ff_cold the clamp began to sink 10 ns after o1 crossed vrh, because MHM
 still held the full tail from the time o1 was low, and the output diode
-had to charge from zero. MHK now holds 2.4 uA in the output diode while up_n
-is low, so MHC already conducts when o1 reaches vrh. The peak is 0.37 to
+had to charge from zero. MHK now holds 2.4 uA in the output diode during
+the boost, so MHC already conducts when o1 reaches vrh. The peak is 0.37 to
 0.65 times the settled current at the five corners (settle bench,
 cf80dbe). With 1.2 uA in MHK, ff_cold still read 1.71 times (scratch).
 
@@ -157,3 +157,19 @@ A halved low-clamp output lets the rising edge overshoot past the 10 mV
 band at ss_hot (10.1 mV and 12.6 mV), so MLC stays at W = 32. The 10 mV
 target at ss_cold is not met. The best figure with every other target met
 is 26.0 mV (6d51966).
+
+Model bench with MHK fed from up_n alone
+----------------------------------------
+At 6d51966 MHK was switched by up_n only. The model bench then found no
+unity-gain crossing of the loop at 0.5 V at ff_cold and ff_hot, while tt
+and the ss corners passed (model bench, model_agreement 4.9% at tt). The
+settled up_n rests 0.7 V to 0.8 V below vdd, where MHW already conducts,
+and the model's static tables of the stage over up_n depth carry that
+current into the clamp. With MHK's gate tied to vdd the same bench passed
+at ff_cold. MHK's current now also passes MHN, an NMOS switch opened by
+en, so nothing reaches the output diode until the pull-up carries current.
+The M6 peak is then 0.34 to 0.52 times its settled current, the rising
+edge settles in 1.96 us to 2.37 us and the idle clamp current is 1.0 nA
+to 3.6 nA (settle and idle benches, a92756b). The model bench still finds
+no crossing at ff_hot with MHN in place (a92756b), so the model's handling
+of the high clamp over up_n depth remains open.
