@@ -171,5 +171,5 @@ en, so nothing reaches the output diode until the pull-up carries current.
 The M6 peak is then 0.34 to 0.52 times its settled current, the rising
 edge settles in 1.96 us to 2.37 us and the idle clamp current is 1.0 nA
 to 3.6 nA (settle and idle benches, a92756b). The model bench still finds
-no crossing at ff_hot with MHN in place (a92756b), so the model's handling
+no crossing at ff_cold and ff_hot with MHN in place (a92756b), so MHN is not the fix and the model's handling
 of the high clamp over up_n depth remains open.
