@@ -159,3 +159,66 @@ times the earlier M7. M7 now sources about 62 uA, and the case finds no
 unity-gain crossing at any corner (loop bench, e22e28a). With both auxiliary
 gates tied off it still finds none (scratch loop deck, tt), so the case does
 not depend on the comparators. Its draw has to follow M7.
+
+Rising mirror poles at the boost crossover
+------------------------------------------
+The boost loop crossed at 7.4 MHz with 33.1 degrees at ff_cold (loop bench,
+bef3577). The rising comparator's NMOS mirrors (MNrA, MNrB, MRM, MRO) were
+L = 4 at about 1 uA behind 100 kohm, and their gate nodes had poles close
+to that crossover. At L = 2 with the same widths the margin rose to 45.0
+degrees, and at L = 2 with half the widths (W = 4 for the diodes, W = 8 for
+MRM and MRO) to 51.4 degrees at 9.3 MHz (scratch loop deck, ff_cold). The
+onset of the pull-up fell from 40 ns to 31 ns at tt (scratch settle deck).
+The second set is kept. The shorter mirrors carry about twice the threshold
+sigma, which their 100 kohm of degeneration partly absorbs.
+
+Pull-up current limited by the replica loop
+-------------------------------------------
+The push mirror MRQ copies the replica MRD, and the replica also takes the
+current of the gate resistor. Solving the three branches gives a gate
+resistor current of (I_M - I_O + I_S) / 2, where I_M is the current of MRM,
+I_O that of MRO and I_S the standing push. At full steering I_M is zero and
+I_O is 4.4 uA, so up_n settles only about 0.42 V below the replica, and the
+pull-up falls back to about 200 uA once the gate transient is over. The
+following attempts to raise that level were simulated with scratch copies
+of the settle and loop decks (tt and ff_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - up_peak_ma (tt)
+     - rise_us (tt)
+     - boost_pm_deg (ff_cold)
+   * - as built (bef3577)
+     - 0.549
+     - 2.39
+     - 33.1
+   * - replica MRD and MRQ at W = 20 (ratio 6.5)
+     - 0.604
+     - 2.32
+     - 26.1
+   * - same, with RSr at 420 um and MRS at W = 40
+     - 0.576
+     - 2.24
+     - 23.4
+   * - replica at W = 20 and short mirrors
+     - not run
+     - not run
+     - 43.7
+   * - short mirrors and RGr at 500 um
+     - 0.578
+     - 2.31
+     - 32.0
+   * - RGr at 250 um, long mirrors
+     - 0.515
+     - 2.52
+     - 48.2
+
+None of them reached 0.7 mA. The smaller replica and the larger gate
+resistor raise the gain at the 0.5 mA point of the boost loop and cost
+margin. The wider degeneration lowers the small-signal gain but still lost
+margin, so the phase at the crossover is set by poles inside the comparator
+rather than by its gain. A branch that conducts only when the comparator is
+steered would raise I_O at full steering without changing the idle point or
+the small-signal gain, and has not been tried.

@@ -13,7 +13,9 @@ T {degeneration sets
 most of the edge} 470 170 0 0 0.2 0.2 {}
 T {100 kohm under each mirror
 side: 0.1 V of degeneration
-matches the mirrors} 440 870 0 0 0.2 0.2 {}
+matches the mirrors; L=2
+keeps the mirror pole above
+the boost loop crossover} 440 870 0 0 0.2 0.2 {}
 T {folds the in side into
 the replica, x2 (RDM
 is twice as wide)} 1240 780 0 0 0.2 0.2 {}
@@ -317,8 +319,8 @@ value=5f
 }
 C {devices/lab_pin.sym} 960 380 0 0 {name=l7 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 740 0 0 {name=MNrA
-L=4
-W=8
+L=2
+W=4
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -331,8 +333,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 740 0 0 {name=MNrB
-L=4
-W=8
+L=2
+W=4
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -359,8 +361,8 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 760 830 0 0 {name=l9 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1180 740 0 0 {name=MRM
-L=4
-W=16
+L=2
+W=8
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -415,8 +417,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 740 0 0 {name=MRO
-L=4
-W=16
+L=2
+W=8
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
