@@ -170,7 +170,12 @@ degrees, and at L = 2 with half the widths (W = 4 for the diodes, W = 8 for
 MRM and MRO) to 51.4 degrees at 9.3 MHz (scratch loop deck, ff_cold). The
 onset of the pull-up fell from 40 ns to 31 ns at tt (scratch settle deck).
 The second set is kept. The shorter mirrors carry about twice the threshold
-sigma, which their 100 kohm of degeneration partly absorbs.
+sigma, which their 100 kohm of degeneration partly absorbs. The loop bench
+then gives a boost margin of 65.0 degrees at tt, 66.2 at ss_hot, 52.9 at
+ss_cold, 51.4 at ff_cold and 51.1 at ff_hot, where the pull-up now carries
+the 0.5 mA and the crossing is valid (60c201c). The dead-zone edges moved by
+less than 1 mV, and the pull-up onset is 22 ns to 41 ns at the five corners
+(deadzone and settle benches, 60c201c).
 
 Pull-up current limited by the replica loop
 -------------------------------------------
@@ -219,6 +224,92 @@ None of them reached 0.7 mA. The smaller replica and the larger gate
 resistor raise the gain at the 0.5 mA point of the boost loop and cost
 margin. The wider degeneration lowers the small-signal gain but still lost
 margin, so the phase at the crossover is set by poles inside the comparator
-rather than by its gain. A branch that conducts only when the comparator is
-steered would raise I_O at full steering without changing the idle point or
-the small-signal gain, and has not been tried.
+rather than by its gain alone.
+
+Tail current lost while the pair slews
+--------------------------------------
+A probe of the rising edge (scratch settle deck, tt, 60c201c) shows MrA off
+and MrB at only 1.7 uA of the 2.2 uA of tail while the pin slews at about 2
+V/us. Both source nodes must follow the pin, and the part of each tail that
+charges them does not reach MrB. MRO then pulls about 3.6 uA, up_n sits
+only 0.27 V below the replica and the pull-up gives about 200 uA, against
+about 450 uA to 640 uA for a held pin at full steering (scratch DC sweep of
+the comparators and auxiliary devices, tt, input at 0.5 V and 1.9 V). A
+pair at L = 2 and W = 16 did not restore the tail current and removed most
+of the first peak, which appears to come from the input step coupling
+through the pair (up_peak_ma 0.26, scratch settle deck, tt), so it was not kept.
+
+Steered current without a loss of margin
+----------------------------------------
+The following attempts add current at full steering on top of 60c201c
+(scratch settle and loop decks). The pull-up peak and the rising settling
+are at tt, the margin at ff_cold, where 60c201c gives 51.4 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - up_peak_ma
+     - up_charge_nc
+     - rise_us
+     - boost_pm_deg
+   * - steered branch: MRY (2 times MNrB) against 3 uA from vbp,
+       blocked by the diode MRP until steered
+     - 1.22
+     - 0.119
+     - 2.15
+     - 1.9
+   * - same, 3.8 uA from vbp
+     - 1.11
+     - 0.103
+     - 2.29
+     - 6.5
+   * - same, 4 times MNrB against 7.6 uA
+     - 1.67
+     - 0.137
+     - 2.23
+     - -12.8
+   * - MRO at 3 times MNrB, MRS at W = 84, RSr at 290 um
+     - 0.42
+     - 0.050
+     - 2.82
+     - 55.6
+   * - rising tails at W = 42 (1.65 uA each)
+     - 0.77
+     - 0.122
+     - 2.12
+     - 26.2
+   * - tails at W = 42 and RGr at 250 um
+     - 0.69
+     - 0.111
+     - 2.16
+     - 34.7
+   * - tails at W = 42, RSr at 360 um and MRS at W = 45
+     - not run
+     - not run
+     - not run
+     - 35.3
+   * - tails at W = 42, RGr at 250 um, RSr at 360 um, MRS at W = 45
+     - 0.60
+     - 0.112
+     - 2.43
+     - 43.3
+   * - same with RGr at 200 um
+     - pin held high
+     - pin held high
+     - pin held high
+     - 50.4
+
+The steered branch is active at the 0.5 mA point of the loop bench, which is
+close to full steering, so it adds its whole gain to the loop. The wider
+tails raise the peak to 0.77 mA at tt and 0.63 mA at ss_hot (0.110 nC, 2.26
+us at ss_hot), but they cross the boost loop at 12.5 MHz and narrow the
+rising edge to 65.7 mV at tt and 19.7 mV at ff_hot (scratch deadzone deck).
+The likely cause of the narrow edge is the replica, which then runs at about
+2.3 uA, so the pull-up's 1 uA point lies further from it and uses up more of
+the offset that MRS provides. Each step that brings the margin back lowers
+the idle offset of the rising comparator as well. With RGr at 250 um the
+falling edge slowed to 0.60 us with 14.5 mV of undershoot, and with RGr at
+200 um and MRS at W = 45 the pull-up stayed on and held the pin 67 mV above
+the input. None of them was kept. The wider tails will need a pole inside
+the comparator moved, not only a lower gain, before they can be used.
