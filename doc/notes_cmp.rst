@@ -299,6 +299,16 @@ are at tt, the margin at ff_cold, where 60c201c gives 51.4 degrees.
      - pin held high
      - pin held high
      - 50.4
+   * - tails at W = 42, mirrors at L = 1 (W = 2 and 4)
+     - not run
+     - not run
+     - not run
+     - 36.2
+   * - same with RGr at 250 um
+     - not run
+     - not run
+     - not run
+     - 43.9
 
 The steered branch is active at the 0.5 mA point of the loop bench, which is
 close to full steering, so it adds its whole gain to the loop. The wider
@@ -313,3 +323,17 @@ falling edge slowed to 0.60 us with 14.5 mV of undershoot, and with RGr at
 200 um and MRS at W = 45 the pull-up stayed on and held the pin 67 mV above
 the input. None of them was kept. The wider tails will need a pole inside
 the comparator moved, not only a lower gain, before they can be used.
+Mirrors at L = 1 alone give 54.3 degrees at ff_cold and 56.1 degrees at
+ss_cold (scratch loop deck), a smaller step than from L = 4 to L = 2, so
+most of the remaining phase probably comes from the replica node and the
+pull-up gate.
+
+Short mirrors with a smaller replica
+------------------------------------
+Mirrors at L = 1 combined with the replica MRD and MRQ at W = 20 keep the
+boost margin at 48.0 degrees at ff_cold, 51.9 at ss_cold and 68.0 at ff_hot,
+and bring the rising settling to 2.28 us at tt and 2.49 us at ss_hot with
+pull-up peaks of 0.59 mA and 0.49 mA (scratch loop and settle decks). The
+rising edge falls to 36.2 mV at ff_hot (scratch deadzone deck), because the
+pull-up's 1 uA point lies further from the smaller replica, so it was not
+kept. It would need about 25 mV more of rising offset at ff_hot.
