@@ -175,7 +175,9 @@ then gives a boost margin of 65.0 degrees at tt, 66.2 at ss_hot, 52.9 at
 ss_cold, 51.4 at ff_cold and 51.1 at ff_hot, where the pull-up now carries
 the 0.5 mA and the crossing is valid (60c201c). The dead-zone edges moved by
 less than 1 mV, and the pull-up onset is 22 ns to 41 ns at the five corners
-(deadzone and settle benches, 60c201c).
+(deadzone and settle benches, 60c201c). Over 30 samples at ff_cold the
+rising edge spreads by 7.8 mV and the falling edge by 6.6 mV, and the
+smallest edge is 75.6 mV (deadzone bench, 60c201c).
 
 Pull-up current limited by the replica loop
 -------------------------------------------
