@@ -159,3 +159,183 @@ times the earlier M7. M7 now sources about 62 uA, and the case finds no
 unity-gain crossing at any corner (loop bench, e22e28a). With both auxiliary
 gates tied off it still finds none (scratch loop deck, tt), so the case does
 not depend on the comparators. Its draw has to follow M7.
+
+Rising mirror poles at the boost crossover
+------------------------------------------
+The boost loop crossed at 7.4 MHz with 33.1 degrees at ff_cold (loop bench,
+bef3577). The rising comparator's NMOS mirrors (MNrA, MNrB, MRM, MRO) were
+L = 4 at about 1 uA behind 100 kohm, and their gate nodes had poles close
+to that crossover. At L = 2 with the same widths the margin rose to 45.0
+degrees, and at L = 2 with half the widths (W = 4 for the diodes, W = 8 for
+MRM and MRO) to 51.4 degrees at 9.3 MHz (scratch loop deck, ff_cold). The
+onset of the pull-up fell from 40 ns to 31 ns at tt (scratch settle deck).
+The second set is kept. The shorter mirrors carry about twice the threshold
+sigma, which their 100 kohm of degeneration partly absorbs. The loop bench
+then gives a boost margin of 65.0 degrees at tt, 66.2 at ss_hot, 52.9 at
+ss_cold, 51.4 at ff_cold and 51.1 at ff_hot, where the pull-up now carries
+the 0.5 mA and the crossing is valid (60c201c). The dead-zone edges moved by
+less than 1 mV, and the pull-up onset is 22 ns to 41 ns at the five corners
+(deadzone and settle benches, 60c201c). Over 30 samples at ff_cold the
+rising edge spreads by 7.8 mV and the falling edge by 6.6 mV, and the
+smallest edge is 75.6 mV (deadzone bench, 60c201c).
+
+Pull-up current limited by the replica loop
+-------------------------------------------
+The push mirror MRQ copies the replica MRD, and the replica also takes the
+current of the gate resistor. Solving the three branches gives a gate
+resistor current of (I_M - I_O + I_S) / 2, where I_M is the current of MRM,
+I_O that of MRO and I_S the standing push. At full steering I_M is zero and
+I_O is 4.4 uA, so up_n settles only about 0.42 V below the replica, and the
+pull-up falls back to about 200 uA once the gate transient is over. The
+following attempts to raise that level were simulated with scratch copies
+of the settle and loop decks (tt and ff_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - up_peak_ma (tt)
+     - rise_us (tt)
+     - boost_pm_deg (ff_cold)
+   * - as built (bef3577)
+     - 0.549
+     - 2.39
+     - 33.1
+   * - replica MRD and MRQ at W = 20 (ratio 6.5)
+     - 0.604
+     - 2.32
+     - 26.1
+   * - same, with RSr at 420 um and MRS at W = 40
+     - 0.576
+     - 2.24
+     - 23.4
+   * - replica at W = 20 and short mirrors
+     - not run
+     - not run
+     - 43.7
+   * - short mirrors and RGr at 500 um
+     - 0.578
+     - 2.31
+     - 32.0
+   * - RGr at 250 um, long mirrors
+     - 0.515
+     - 2.52
+     - 48.2
+
+None of them reached 0.7 mA. The smaller replica and the larger gate
+resistor raise the gain at the 0.5 mA point of the boost loop and cost
+margin. The wider degeneration lowers the small-signal gain but still lost
+margin, so the phase at the crossover is set by poles inside the comparator
+rather than by its gain alone.
+
+Tail current lost while the pair slews
+--------------------------------------
+A probe of the rising edge (scratch settle deck, tt, 60c201c) shows MrA off
+and MrB at only 1.7 uA of the 2.2 uA of tail while the pin slews at about 2
+V/us. Both source nodes must follow the pin, and the part of each tail that
+charges them does not reach MrB. MRO then pulls about 3.6 uA, up_n sits
+only 0.27 V below the replica and the pull-up gives about 200 uA, against
+about 450 uA to 640 uA for a held pin at full steering (scratch DC sweep of
+the comparators and auxiliary devices, tt, input at 0.5 V and 1.9 V). A
+pair at L = 2 and W = 16 did not restore the tail current and removed most
+of the first peak, which appears to come from the input step coupling
+through the pair (up_peak_ma 0.26, scratch settle deck, tt), so it was not kept.
+
+Steered current without a loss of margin
+----------------------------------------
+The following attempts add current at full steering on top of 60c201c
+(scratch settle and loop decks). The pull-up peak and the rising settling
+are at tt, the margin at ff_cold, where 60c201c gives 51.4 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - up_peak_ma
+     - up_charge_nc
+     - rise_us
+     - boost_pm_deg
+   * - steered branch: MRY (2 times MNrB) against 3 uA from vbp,
+       blocked by the diode MRP until steered
+     - 1.22
+     - 0.119
+     - 2.15
+     - 1.9
+   * - same, 3.8 uA from vbp
+     - 1.11
+     - 0.103
+     - 2.29
+     - 6.5
+   * - same, 4 times MNrB against 7.6 uA
+     - 1.67
+     - 0.137
+     - 2.23
+     - -12.8
+   * - MRO at 3 times MNrB, MRS at W = 84, RSr at 290 um
+     - 0.42
+     - 0.050
+     - 2.82
+     - 55.6
+   * - rising tails at W = 42 (1.65 uA each)
+     - 0.77
+     - 0.122
+     - 2.12
+     - 26.2
+   * - tails at W = 42 and RGr at 250 um
+     - 0.69
+     - 0.111
+     - 2.16
+     - 34.7
+   * - tails at W = 42, RSr at 360 um and MRS at W = 45
+     - not run
+     - not run
+     - not run
+     - 35.3
+   * - tails at W = 42, RGr at 250 um, RSr at 360 um, MRS at W = 45
+     - 0.60
+     - 0.112
+     - 2.43
+     - 43.3
+   * - same with RGr at 200 um
+     - pin held high
+     - pin held high
+     - pin held high
+     - 50.4
+   * - tails at W = 42, mirrors at L = 1 (W = 2 and 4)
+     - not run
+     - not run
+     - not run
+     - 36.2
+   * - same with RGr at 250 um
+     - not run
+     - not run
+     - not run
+     - 43.9
+
+The steered branch is active at the 0.5 mA point of the loop bench, which is
+close to full steering, so it adds its whole gain to the loop. The wider
+tails raise the peak to 0.77 mA at tt and 0.63 mA at ss_hot (0.110 nC, 2.26
+us at ss_hot), but they cross the boost loop at 12.5 MHz and narrow the
+rising edge to 65.7 mV at tt and 19.7 mV at ff_hot (scratch deadzone deck).
+The likely cause of the narrow edge is the replica, which then runs at about
+2.3 uA, so the pull-up's 1 uA point lies further from it and uses up more of
+the offset that MRS provides. Each step that brings the margin back lowers
+the idle offset of the rising comparator as well. With RGr at 250 um the
+falling edge slowed to 0.60 us with 14.5 mV of undershoot, and with RGr at
+200 um and MRS at W = 45 the pull-up stayed on and held the pin 67 mV above
+the input. None of them was kept. The wider tails will need a pole inside
+the comparator moved, not only a lower gain, before they can be used.
+Mirrors at L = 1 alone give 54.3 degrees at ff_cold and 56.1 degrees at
+ss_cold (scratch loop deck), a smaller step than from L = 4 to L = 2, so
+most of the remaining phase probably comes from the replica node and the
+pull-up gate.
+
+Short mirrors with a smaller replica
+------------------------------------
+Mirrors at L = 1 combined with the replica MRD and MRQ at W = 20 keep the
+boost margin at 48.0 degrees at ff_cold, 51.9 at ss_cold and 68.0 at ff_hot,
+and bring the rising settling to 2.28 us at tt and 2.49 us at ss_hot with
+pull-up peaks of 0.59 mA and 0.49 mA (scratch loop and settle decks). The
+rising edge falls to 36.2 mV at ff_hot (scratch deadzone deck), because the
+pull-up's 1 uA point lies further from the smaller replica, so it was not
+kept. It would need about 25 mV more of rising offset at ff_hot.
