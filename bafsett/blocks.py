@@ -31,7 +31,7 @@ vinn inn 0 {{vdd}}
 vo1 o1 0 0.9
 """
 
-# stage: o1 and the pin held; the stage's current into the pin and the clamps' into o1
+# stage: o1, the pin and up_n held; the stage's current into the pin and the clamps' into o1
 STAGE_TABLE = """{stage}
 vo1 o1 0 0.8
 vout out 0 1.5
@@ -263,29 +263,30 @@ class Runner:
         return tails, source, (tail - gates)[::-1], device[::-1]
 
     def enable_depths(self):
-        """up_n depths for the stage tables: one layer when the stage has no enable."""
-        return grid(0.0, 3.0, 0.25) if self.has_enable else np.array([0.0])
+        """up_n depths for the clamp table: one layer when the stage has no enable."""
+        return grid(0.0, 3.0, 0.1) if self.has_enable else np.array([0.0])
 
     def stage_table(self):
-        """The stage's current into the pin and the clamps' into o1, over o1 and the pin,
-        one layer for each depth of up_n below vdd."""
+        """The stage's current into the pin over o1 and the pin, and the clamps' current
+        into o1 over o1 and the depth of up_n below vdd."""
         o1 = grid(0.2, 1.8, 0.01)
         out = grid(0.1, self.vdd - 1.3, 0.2)
         depths = self.enable_depths()
-        body = ""
-        for index, depth in enumerate(depths):
-            if self.has_enable:
-                body += f"alter venable dc={depth:.6g}\n"
-            body += (f"dc {sweep_text('vo1', o1)} {sweep_text('vout', out)}\n"
-                     f"wrdata stage_{index}.txt i(vout) i(vo1)\n")
+        body = (f"dc {sweep_text('vo1', o1)} {sweep_text('vout', out)}\n"
+                f"wrdata stage_pin.txt i(vout)\n")
+
+        # the clamps reach o1 only, so the pin stays at its deck level while up_n moves
+        if self.has_enable:
+            body += (f"dc {sweep_text('vo1', o1)} {sweep_text('venable', depths)}\n"
+                     f"wrdata stage_clamps.txt i(vo1)\n")
+        else:
+            body += f"dc {sweep_text('vo1', o1)}\nwrdata stage_clamps.txt i(vo1)\n"
         self.run("stage", "bafsett output stage currents over o1, the pin and up_n",
                  STAGE_TABLE.format(stage=self.stage(), enable=self.enable(0.0)), body)
-        pins, clamps = [], []
-        for index in range(len(depths)):
-            path = self.path(f"stage_{index}.txt")
-            pins.append(Table(o1, out, read_sweep(path, "i(vout)", o1, out)))
-            clamps.append(Table(o1, out, read_sweep(path, "i(vo1)", o1, out)))
-        return depths, pins, clamps
+        pins = Table(o1, out, read_sweep(self.path("stage_pin.txt"), "i(vout)", o1, out))
+        clamps = Table(o1, depths, read_sweep(self.path("stage_clamps.txt"), "i(vo1)", o1,
+                                              depths))
+        return pins, clamps
 
     def comparator_tables(self, level):
         sense = grid(level - 0.5, level + 0.5, 0.005)

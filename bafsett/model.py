@@ -94,27 +94,27 @@ class Blend:
         return (1 - self.weight) * self.below(x, y) + self.weight * self.above(x, y)
 
 
-class Layered:
-    """Surfaces over (o1, pin), one for each depth of up_n below vdd, linear between them."""
+class Clamps:
+    """The o1 clamps' current into o1 over o1 and the depth of up_n below vdd. They draw
+    nothing from the pin, which is taken only to match the stage's arguments."""
 
-    def __init__(self, depths, surfaces):
-        depths = np.asarray(depths, float)
-        if len(surfaces) == 0 or len(depths) != len(surfaces):
-            raise ModelError(f"{len(surfaces)} surfaces for {len(depths)} depths")
-        if len(depths) > 1 and not np.all(np.diff(depths) > 0):
-            raise ModelError("up_n depths of the stage tables do not increase")
-        self.depths, self.surfaces = depths, list(surfaces)
-        self.x_range, self.y_range = surfaces[0].x_range, surfaces[0].y_range
+    def __init__(self, o1, depths, values):
+        depths, values = np.asarray(depths, float), np.asarray(values, float)
+        if values.ndim != 2 or len(depths) == 0 or values.shape[0] != len(depths):
+            raise ModelError(f"clamp table of {values.shape} for {len(depths)} depths")
+        if len(depths) == 1:
+            self.curve, self.surface = Curve(o1, values[0]), None
+            self.x_range = self.curve.range
+        else:
+            if not np.all(np.diff(depths) > 0):
+                raise ModelError("up_n depths of the clamp table do not increase")
+            self.curve, self.surface = None, Surface(o1, depths, values)
+            self.x_range = self.surface.x_range
 
-    def __call__(self, x, y, depth=0.0):
-        if len(self.surfaces) == 1:
-            return self.surfaces[0](x, y)
-        depth = min(max(depth, self.depths[0]), self.depths[-1])
-        upper = min(int(np.searchsorted(self.depths, depth, side="right")), len(self.depths) - 1)
-        lower = upper - 1
-        weight = (depth - self.depths[lower]) / (self.depths[upper] - self.depths[lower])
-        return ((1 - weight) * self.surfaces[lower](x, y)
-                + weight * self.surfaces[upper](x, y))
+    def __call__(self, o1, out, depth=0.0):
+        if self.surface is None:
+            return self.curve(o1)
+        return self.surface(o1, depth)
 
 
 class Gate:
@@ -200,8 +200,8 @@ class Buffer:
         self.vdd = vdd
         self.first = first
         self.levels = levels          # {input level: Level}
-        self.stage = layered(stage)   # M7 less M6 into the pin, over (o1, out, up_n depth)
-        self.clamps = layered(clamps) # o1 clamps into o1, over (o1, out, up_n depth)
+        self.stage = stage            # M7 less M6 into the pin, over (o1, out)
+        self.clamps = clamps          # o1 clamps into o1, over (o1, out, up_n depth)
         self.pull_up = pull_up        # into the pin, over (vdd - up_n, out)
         self.pull_down = pull_down    # into the pin, over (dn, out)
         self.up_gate = gates["up"]
@@ -262,7 +262,7 @@ class Buffer:
         # currents into o1, the pin and the tail
         i_pair, i_tail = self.first.currents(tail, vin, inn, o1)
         i_clamp = self.clamps(o1, out, up)
-        i_stage = self.stage(o1, out, up)
+        i_stage = self.stage(o1, out)
         i_up = self.pull_up(up, out)
         i_down = self.pull_down(down, out)
         i_miller = (o1 - cc - out) / self.rz
@@ -283,13 +283,12 @@ class Buffer:
 
     # settled state
 
-    def needed_o1(self, out, up=None):
+    def needed_o1(self, out):
         """o1 at which M6 sinks exactly what M7 sources, at this pin level."""
-        depth = self.rest_up if up is None else up
         low, high = self.stage.x_range
-        if self.stage(low, out, depth) * self.stage(high, out, depth) > 0:
+        if self.stage(low, out) * self.stage(high, out) > 0:
             raise ModelError(f"M6 cannot balance M7 with the pin at {out:.3f} V")
-        return brentq(lambda o1: self.stage(o1, out, depth), low, high, xtol=1e-7)
+        return brentq(lambda o1: self.stage(o1, out), low, high, xtol=1e-7)
 
     def idle(self, surface, sense_error):
         """Gate depth at which a comparator's output current is zero."""
@@ -303,7 +302,7 @@ class Buffer:
         side = self.level(level)
         up = self.idle(side.rising, 0.0)
         down = self.idle(side.falling, 0.0)
-        o1 = self.needed_o1(level, up)
+        o1 = self.needed_o1(level)
         tail = self.first.resting_tail(level)
         guess = np.array([o1, level, up, down, tail])
 
@@ -438,10 +437,6 @@ def seen_error(early, late, delays, sign):
     onset, release = delays
     pick = max if release >= onset else min
     return sign * pick(sign * early, sign * late)
-
-
-def layered(table):
-    return table if isinstance(table, Layered) else Layered([0.0], [table])
 
 
 def settling_time(start, target, time, pin):

@@ -7,7 +7,7 @@ from scipy.optimize import brentq
 
 from bafsett import blocks, settle, waveform
 from bafsett.model import (COEFFICIENT, HIGH, LOW, MID_RANGE, RAMP, SIGMA_LEVEL, Buffer, Curve,
-                           FirstStage, Gate, Layered, Level, ModelError, Surface, edges,
+                           Clamps, FirstStage, Gate, Level, ModelError, Surface, edges,
                            fit_coupling, onset, onset_delay, output_noise, peak, random_sigma,
                            settling_time, systematic)
 from bafsett.netlist import NetlistError, command
@@ -125,9 +125,8 @@ def first_stage_of(runner, devices, levels):
 
 
 def stage_tables(runner):
-    depths, pins, clamps = runner.stage_table()
-    return (Layered(depths, [Surface(table.x, table.y, table.values) for table in pins]),
-            Layered(depths, [Surface(table.x, table.y, table.values) for table in clamps]))
+    pins, clamps = runner.stage_table()
+    return (Surface(pins.x, pins.y, pins.values), Clamps(clamps.x, clamps.y, clamps.values))
 
 
 def build(runner, edge_levels, devices, levels):

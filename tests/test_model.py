@@ -434,31 +434,34 @@ def test_negative_delay_fails():
 
 # high clamp's enable from up_n
 
-def flat_surface(value):
+def clamp_table(values):
     o1 = np.linspace(0.2, 1.8, 17)
-    out = np.linspace(0.1, 3.7, 19)
-    return model.Surface(o1, out, np.full((19, 17), value))
+    return np.array([np.full(len(o1), value) for value in values]), o1
 
 
-def test_clamp_enable_interpolates_between_depths():
-    clamps = model.Layered([0.0, 1.0, 2.0], [flat_surface(0.0), flat_surface(-10e-6),
-                                             flat_surface(-30e-6)])
-    assert clamps(1.0, 1.5, 0.5) == pytest.approx(-5e-6)
-    assert clamps(1.0, 1.5, 1.5) == pytest.approx(-20e-6)
-    assert clamps(1.0, 1.5, 3.0) == pytest.approx(-30e-6)
-    assert clamps(1.0, 1.5, -1.0) == pytest.approx(0.0)
+def test_clamp_enable_follows_the_depth_and_not_the_pin():
+    depths = [0.0, 0.5, 1.0, 1.5, 2.0]
+    values, o1 = clamp_table([0.0, -5e-6, -10e-6, -20e-6, -30e-6])
+    clamps = model.Clamps(o1, depths, values)
+    assert clamps(1.0, 1.5, 1.0) == pytest.approx(-10e-6, abs=1e-9)
+    assert clamps(1.0, 0.5, 1.0) == clamps(1.0, 3.0, 1.0)
+    assert clamps(1.0, 1.5, 2.0) < clamps(1.0, 1.5, 0.5) < 0
+    assert clamps(1.0, 1.5, 3.0) == pytest.approx(-30e-6, abs=1e-9)
+    assert clamps(1.0, 1.5, -1.0) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_stage_without_an_enable_ignores_up_n():
-    clamps = model.Layered([0.0], [flat_surface(-7e-6)])
+    values, o1 = clamp_table([-7e-6])
+    clamps = model.Clamps(o1, [0.0], values)
     assert clamps(1.0, 1.5, 0.0) == clamps(1.0, 1.5, 2.0) == pytest.approx(-7e-6)
 
 
 def test_clamp_tables_that_do_not_match_their_depths_fail():
+    values, o1 = clamp_table([0.0, 1.0, 2.0, 3.0])
     with pytest.raises(ModelError):
-        model.Layered([0.0, 1.0], [flat_surface(0.0)])
+        model.Clamps(o1, [0.0, 1.0], values)
     with pytest.raises(ModelError):
-        model.Layered([1.0, 0.0], [flat_surface(0.0), flat_surface(1.0)])
+        model.Clamps(o1, [3.0, 2.0, 1.0, 0.0], values)
 
 
 # boost peaks of the transistor run
