@@ -105,6 +105,13 @@ vload load 0 {level}
 {enable}"""
 
 FREQUENCIES = "dec 10 1k 1g"
+
+# the clamps' enable: the deepest up_n tabled, the layers placed where it moves, the least
+# current change that counts as an enable, and one layer this far ahead of its start
+ENABLE_DEEPEST = 3.0
+ENABLE_LAYERS = 9
+ENABLE_CURRENT = 1e-6
+ENABLE_MARGIN = 0.2
 GATE_FREQUENCY = 1e6
 
 # ports every leaf must have, and those a leaf may have
@@ -124,6 +131,30 @@ SUBCKT = re.compile(r"^(?:\*\*)?\.subckt[ \t]+(\S+)([^\n]*(?:\n(?:\*\*)?\+[^\n]*
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                      r"no such command|no such device|could not find a valid modelname",
                      re.I | re.M)
+
+
+def enable_layers(depths, current, inside=ENABLE_LAYERS):
+    """Clamp-table depths: the two ends of the sweep, and the depths at which the clamp
+    current has covered equal parts of its change, from 1% to 99%, so that the layers
+    crowd where the enable moves fastest."""
+    depths, current = np.asarray(depths, float), np.asarray(current, float)
+    if len(depths) < 10 or len(depths) != len(current) or not np.all(np.diff(depths) > 0):
+        raise NetlistError("enable sweep: ten or more increasing depths needed")
+    if not np.all(np.isfinite(current)):
+        raise NetlistError("enable sweep: clamp current is not finite")
+    change = np.maximum.accumulate(np.abs(current - current[0]))
+    total = float(change[-1])
+    if total < ENABLE_CURRENT:
+        raise NetlistError(f"enable sweep: the clamp current moves by only {total * 1e6:.3f} uA")
+    found = [depths[0], depths[-1]]
+    for part in np.linspace(0.01, 0.99, inside):
+        found.append(depths[int(np.argmax(change >= part * total))])
+    found.append(max(found[2] - ENABLE_MARGIN, depths[0]))
+    layers = [depths[0]]
+    for depth in sorted(found)[1:]:
+        if depth - layers[-1] > (depths[1] - depths[0]) / 2:
+            layers.append(depth)
+    return np.array(layers)
 
 
 class Table:
@@ -262,35 +293,45 @@ class Runner:
         device = held[-1] - held
         return tails, source, (tail - gates)[::-1], device[::-1]
 
-    def enable_depths(self):
-        """up_n depths for the clamp table: one layer when the stage has no enable."""
-        return grid(0.0, 3.0, 0.1) if self.has_enable else np.array([0.0])
+    def enable_depths(self, o1):
+        """up_n depths for the clamp table, placed where the clamps' enable moves: a sweep
+        of up_n with o1 held high finds the span over which the clamp current changes, and
+        the layers crowd into it. One layer when the stage has no enable."""
+        if not self.has_enable:
+            return np.array([0.0])
+        depths = grid(0.0, ENABLE_DEEPEST, 0.01)
+        body = f"alter vo1 dc={o1:.6g}\ndc {sweep_text('venable', depths)}\nwrdata enable.txt i(vo1)\n"
+        self.run("enable", "bafsett clamp current against the depth of up_n",
+                 STAGE_TABLE.format(stage=self.stage(), enable=self.enable(0.0)), body)
+        current = read_sweep(self.path("enable.txt"), "i(vo1)", depths, [0])[0]
+        return enable_layers(depths, current)
 
     def stage_table(self):
         """The stage's current into the pin over o1 and the pin, and the clamps' current
         into o1 over o1 and the depth of up_n below vdd."""
         o1 = grid(0.2, 1.8, 0.01)
         out = grid(0.1, self.vdd - 1.3, 0.2)
-        depths = self.enable_depths()
+        depths = self.enable_depths(o1[-1])
         body = (f"dc {sweep_text('vo1', o1)} {sweep_text('vout', out)}\n"
                 f"wrdata stage_pin.txt i(vout)\n")
 
         # the clamps reach o1 only, so the pin stays at its deck level while up_n moves
-        if self.has_enable:
-            body += (f"dc {sweep_text('vo1', o1)} {sweep_text('venable', depths)}\n"
-                     f"wrdata stage_clamps.txt i(vo1)\n")
-        else:
-            body += f"dc {sweep_text('vo1', o1)}\nwrdata stage_clamps.txt i(vo1)\n"
+        for index, depth in enumerate(depths):
+            if self.has_enable:
+                body += f"alter venable dc={depth:.6g}\n"
+            body += f"dc {sweep_text('vo1', o1)}\nwrdata stage_clamps_{index}.txt i(vo1)\n"
         self.run("stage", "bafsett output stage currents over o1, the pin and up_n",
                  STAGE_TABLE.format(stage=self.stage(), enable=self.enable(0.0)), body)
         pins = Table(o1, out, read_sweep(self.path("stage_pin.txt"), "i(vout)", o1, out))
-        clamps = Table(o1, depths, read_sweep(self.path("stage_clamps.txt"), "i(vo1)", o1,
-                                              depths))
-        return pins, clamps
+        clamps = [read_sweep(self.path(f"stage_clamps_{index}.txt"), "i(vo1)", o1, [0])[0]
+                  for index in range(len(depths))]
+        return pins, Table(o1, depths, clamps)
 
     def comparator_tables(self, level):
         sense = grid(level - 0.5, level + 0.5, 0.005)
-        depth = grid(0.0, 2.5, 0.1)
+
+        # at 2.5 V of depth every point needs gmin stepping, which costs a third of the run
+        depth = grid(0.0, 2.4, 0.1)
         stem = f"comparators_{level:.3f}"
         body = ""
         for index, value in enumerate(depth):

@@ -11,6 +11,9 @@ from bafsett.waveform import MeasurementError
 
 # data line: five sections of 2 kohm and 30 pF
 SECTIONS = 5
+
+# o1, out, the Cc node, both gates, the tail and both comparators' lags, ahead of the line
+STATES = 8
 LINE_R = 2e3
 LINE_C = 30e-12
 
@@ -29,6 +32,9 @@ BOOST_CURRENT = 1e-6
 # the time its current takes to bring an auxiliary gate from rest to conduction. Its slow
 # fold branches keep moving for microseconds, and a longer window would count that tail.
 ONSET_WINDOW = 200e-9
+
+# A comparator's overshoot is fitted over this window, which holds its decay at every corner.
+LEAD_WINDOW = 1e-6
 
 # kit mismatch coefficients, V um, one threshold draw per instance
 COEFFICIENT = {
@@ -95,26 +101,28 @@ class Blend:
 
 
 class Clamps:
-    """The o1 clamps' current into o1 over o1 and the depth of up_n below vdd. They draw
-    nothing from the pin, which is taken only to match the stage's arguments."""
+    """The o1 clamps' current into o1: a curve over o1 for each depth of up_n below vdd,
+    linear between depths. They draw nothing from the pin, which is taken only to match
+    the stage's arguments."""
 
     def __init__(self, o1, depths, values):
         depths, values = np.asarray(depths, float), np.asarray(values, float)
         if values.ndim != 2 or len(depths) == 0 or values.shape[0] != len(depths):
             raise ModelError(f"clamp table of {values.shape} for {len(depths)} depths")
-        if len(depths) == 1:
-            self.curve, self.surface = Curve(o1, values[0]), None
-            self.x_range = self.curve.range
-        else:
-            if not np.all(np.diff(depths) > 0):
-                raise ModelError("up_n depths of the clamp table do not increase")
-            self.curve, self.surface = None, Surface(o1, depths, values)
-            self.x_range = self.surface.x_range
+        if not np.all(np.diff(depths) > 0):
+            raise ModelError("up_n depths of the clamp table do not increase")
+        self.depths = depths
+        self.curves = [Curve(o1, row) for row in values]
+        self.x_range = self.curves[0].range
 
     def __call__(self, o1, out, depth=0.0):
-        if self.surface is None:
-            return self.curve(o1)
-        return self.surface(o1, depth)
+        if len(self.curves) == 1:
+            return self.curves[0](o1)
+        depth = min(max(depth, self.depths[0]), self.depths[-1])
+        upper = min(int(np.searchsorted(self.depths, depth, side="right")), len(self.depths) - 1)
+        lower = upper - 1
+        weight = (depth - self.depths[lower]) / (self.depths[upper] - self.depths[lower])
+        return (1 - weight) * self.curves[lower](o1) + weight * self.curves[upper](o1)
 
 
 class Gate:
@@ -196,7 +204,7 @@ class Buffer:
     """Bafsett as its node equations, with currents from the block runs of one corner."""
 
     def __init__(self, vdd, first, levels, stage, clamps, pull_up, pull_down, capacitance,
-                 gates, delays):
+                 gates, delays, leads=None):
         self.vdd = vdd
         self.first = first
         self.levels = levels          # {input level: Level}
@@ -219,6 +227,14 @@ class Buffer:
             if len(pair) != 2 or not all(value >= 0 and math.isfinite(value) for value in pair):
                 raise ModelError(f"{name} comparator: {pair} are not an onset and a release delay")
 
+        # (gain, time constant) of each comparator's overshoot
+        leads = leads or {"up": (0.0, 0.0), "down": (0.0, 0.0)}
+        for name, pair in leads.items():
+            if len(pair) != 2 or not all(value >= 0 and math.isfinite(value) for value in pair):
+                raise ModelError(f"{name} comparator: {pair} are not a gain and a time constant")
+        self.up_lead = leads["up"] if leads["up"][1] > 0 else (0.0, 0.0)
+        self.down_lead = leads["down"] if leads["down"][1] > 0 else (0.0, 0.0)
+
         # (onset, release); a delay under one sample cannot show in the edge and would
         # only shorten the steps
         self.up_delays = tuple(value if value >= SAMPLE else 0.0 for value in delays["up"])
@@ -229,11 +245,12 @@ class Buffer:
                            [-self.c_direct, self.c_pin + self.c_direct]])
         self.inverse = np.linalg.inv(matrix)
 
-        # the rising gate's settled depth, at which the settled stage is read
-        self.rest_up = 0.0
+        # both gates' settled depths at mid range, at which the overshoot is read
+        self.rest_up = self.rest_down = 0.0
         if levels:
             known = sorted(levels)
             self.rest_up = self.idle(levels[known[len(known) // 2]].rising, 0.0)
+            self.rest_down = self.idle(levels[known[len(known) // 2]].falling, 0.0)
 
     def level(self, value):
         """Comparators at an input level, blended between the two nearest block runs."""
@@ -254,8 +271,8 @@ class Buffer:
     def derivatives(self, x, vin, side, feedback=None, seen=None):
         """Slopes of every state. seen holds the input error each comparator acts on,
         which lags the present one by its onset delay; by default it is vin - out."""
-        o1, out, cc, up, down, tail = x[:6]
-        line = x[6:]
+        o1, out, cc, up, down, tail, lag_up, lag_down = x[:STATES]
+        line = x[STATES:]
         inn = out if feedback is None else feedback
         seen_up, seen_down = (vin - out, vin - out) if seen is None else seen
 
@@ -273,12 +290,19 @@ class Buffer:
             i_stage + i_up + i_down + i_miller - i_line])
         d_cc = i_miller / self.cc
 
+        # comparators: table current plus the overshoot of their slow internal nodes
+        into_up, d_lag_up = overshoot(side.rising(seen_up, up),
+                                      side.rising(seen_up, self.rest_up), lag_up, self.up_lead)
+        into_down, d_lag_down = overshoot(side.falling(seen_down, down),
+                                          side.falling(seen_down, self.rest_down), lag_down,
+                                          self.down_lead)
+
         # gates: depth below vdd for up_n, above vss for dn
-        d_up = -self.up_gate.slope(side.rising(seen_up, up), d_out, up)
-        d_down = self.down_gate.slope(side.falling(seen_down, down), d_out, down)
+        d_up = -self.up_gate.slope(into_up, d_out, up)
+        d_down = self.down_gate.slope(into_down, d_out, down)
         d_tail = i_tail / self.c_tail
 
-        return np.concatenate(([d_o1, d_out, d_cc, d_up, d_down, d_tail],
+        return np.concatenate(([d_o1, d_out, d_cc, d_up, d_down, d_tail, d_lag_up, d_lag_down],
                                line_derivatives(out, line)))
 
     # settled state
@@ -308,7 +332,10 @@ class Buffer:
 
         def state(values):
             o1, out, up, down, tail = values
-            return np.concatenate(([o1, out, o1 - out, up, down, tail], np.full(SECTIONS, out)))
+            lag_up = side.rising(level - out, self.rest_up)
+            lag_down = side.falling(level - out, self.rest_down)
+            return np.concatenate(([o1, out, o1 - out, up, down, tail, lag_up, lag_down],
+                                   np.full(SECTIONS, out)))
 
         def residual(values):
             d = self.derivatives(state(values), level, side)
@@ -428,6 +455,20 @@ class Buffer:
         return errors, np.array(up), np.array(down)
 
 
+def overshoot(table, reference, lag, lead):
+    """A comparator's current, and the slope of its lag. The reference is the table current
+    with the gate at rest, and its lead over its lag, as a fraction of itself, raises the
+    table current by up to gain times. Only the input error then drives the overshoot, not
+    the gate's own motion. The fraction is limited to one either way, because near the
+    edge the reference is close to zero."""
+    gain, constant = lead
+    if constant <= 0:
+        return table, 0.0
+    scale = math.copysign(max(abs(reference), BOOST_CURRENT), reference)
+    fraction = min(max((reference - lag) / scale, -1.0), 1.0)
+    return table * (1 + gain * fraction), (reference - lag) / constant
+
+
 def seen_error(early, late, delays, sign):
     """The error a comparator acts on, from the error one onset delay ago (early) and one
     release delay ago (late). sign is +1 for the rising comparator, which turns on with a
@@ -473,6 +514,68 @@ def onset(time, current, window=ONSET_WINDOW):
     grid = np.concatenate(([0.0], time[inside], [window]))
     shortfall = 1.0 - (np.interp(grid, time, current) - initial) / change
     return float(trapezoid(shortfall, grid))
+
+
+def fit_lead(time, current, window=LEAD_WINDOW):
+    """Delay, overshoot gain and time constant of a current stepped at time 0, from
+    r(t) = 1 + gain exp(-(t - delay) / constant) after the delay and 0 before it, where r
+    is the current's change over its final change."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if len(time) < 10 or len(time) != len(current) or not np.all(np.diff(time) > 0):
+        raise ModelError("lead: the waveform needs ten or more samples in increasing time")
+    if not np.all(np.isfinite(current)):
+        raise ModelError("lead: the current is not finite")
+    if not (time[0] <= 0.0 and time[-1] >= window):
+        raise ModelError("lead: the waveform does not span the step and the window")
+    initial = float(np.interp(0.0, time, current))
+    tail = time >= time[-1] - 0.1 * (time[-1] - max(time[0], 0.0))
+    change = float(np.mean(current[tail])) - initial
+    if abs(change) < BOOST_CURRENT:
+        raise ModelError(f"lead: the current moves by only {change * 1e6:.3f} uA after the step")
+    if np.ptp(current[tail]) > 0.1 * abs(change):
+        raise ModelError("lead: the current is still moving at the end of the waveform")
+
+    # uniform samples, so that the fast first nanoseconds do not outweigh the decay
+    t = np.arange(0.0, window + SAMPLE / 2, SAMPLE)
+    response = (np.interp(t, time, current) - initial) / change
+
+    def shape(values):
+        delay, gain, constant = values
+        after = np.clip(t - delay, 0.0, None)
+        rise = np.clip((t - delay) / SAMPLE + 1.0, 0.0, 1.0)
+        return rise * (1.0 + gain * np.exp(-after / constant))
+
+    start = [float(t[np.argmax(response > 0.5)]), max(float(np.max(response)) - 1.0, 0.0),
+             window / 4]
+    result = least_squares(lambda values: shape(values) - response, start,
+                           bounds=([0.0, 0.0, SAMPLE], [window / 2, 20.0, window]))
+    delay, gain, constant = result.x
+    if float(np.sqrt(np.mean(result.fun ** 2))) > 0.5:
+        raise ModelError("lead: the stepped current does not follow a delayed overshoot")
+    return float(delay), float(gain), float(constant)
+
+
+def half_time(time, current):
+    """Time after 0 at which a stepped current has first covered half of its change."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if len(time) < 10 or len(time) != len(current) or not np.all(np.diff(time) > 0):
+        raise ModelError("half time: the waveform needs ten or more samples in increasing time")
+    if not np.all(np.isfinite(current)) or not time[0] <= 0.0 < time[-1]:
+        raise ModelError("half time: the current is not finite or does not span the step")
+    initial = float(np.interp(0.0, time, current))
+    tail = time >= time[-1] - 0.1 * (time[-1] - max(time[0], 0.0))
+    change = float(np.mean(current[tail])) - initial
+    if abs(change) < BOOST_CURRENT:
+        raise ModelError(f"half time: the current moves by only {change * 1e6:.3f} uA")
+    after = time > 0.0
+    covered = (current[after] - initial) / change
+    index = int(np.argmax(covered >= 0.5))
+    if covered[index] < 0.5:
+        raise ModelError("half time: the current never covers half of its change")
+    if index == 0:
+        return float(time[after][0])
+    before = time[after][index - 1], covered[index - 1]
+    return float(np.interp(0.5, [before[1], covered[index]], [before[0], time[after][index]]))
 
 
 def onset_delay(measured, static):

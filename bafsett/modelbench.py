@@ -6,10 +6,10 @@ import numpy as np
 from scipy.optimize import brentq
 
 from bafsett import blocks, settle, waveform
-from bafsett.model import (COEFFICIENT, HIGH, LOW, MID_RANGE, RAMP, SIGMA_LEVEL, Buffer, Curve,
-                           Clamps, FirstStage, Gate, Level, ModelError, Surface, edges,
-                           fit_coupling, onset, onset_delay, output_noise, peak, random_sigma,
-                           settling_time, systematic)
+from bafsett.model import (COEFFICIENT, HIGH, LOW, MID_RANGE, RAMP, SIGMA_LEVEL, Buffer, Clamps,
+                           Curve, FirstStage, Gate, Level, ModelError, Surface, edges,
+                           fit_coupling, fit_lead, half_time, onset, onset_delay, output_noise,
+                           peak, random_sigma, settling_time, systematic)
 from bafsett.netlist import NetlistError, command
 from bafsett.waveform import ExtractionError
 
@@ -53,10 +53,18 @@ def table_onset(time, surface, start, target, sense, depth):
     return onset(time, current)
 
 
+def table_release(time, surface, start, target, sense, depth):
+    vin = start + (target - start) * np.clip(time / RAMP, 0.0, 1.0)
+    current = np.array([surface(value - sense, depth) for value in vin])
+    return half_time(time, current)
+
+
 def delays_of(runner, probe):
-    """Each comparator's onset and release delays: in stepped past the edge and back,
-    gates and pin held at their settled levels, the transistors' times less the table's."""
-    found = {}
+    """Each comparator's onset and release delays and its overshoot: in stepped past the
+    edge and back, gates and pin held at their settled levels. The onset delay is the
+    fitted delay less the table's onset, the release delay the transistors' release time
+    less the table's."""
+    found, leads = {}, {}
     for kind, start, target in (("rising", LOW, HIGH), ("falling", HIGH, LOW)):
         before = probe.level(start)
         up = probe.idle(before.rising, 0.0)
@@ -68,14 +76,19 @@ def delays_of(runner, probe):
         current = into_up if kind == "rising" else into_down
         first = time < back
         second = time >= back - RAMP
-        times = []
-        for part, shift, begin, end in ((first, 0.0, start, target),
-                                        (second, back, target, start)):
-            measured = onset(time[part] - shift, current[part])
-            static = table_onset(time[part] - shift, surface, begin, end, start, depth)
-            times.append((measured, static, onset_delay(measured, static)))
+
+        delay, gain, constant = fit_lead(time[first], current[first])
+        static = table_onset(time[first], surface, start, target, start, depth)
+        times = [(delay, static, onset_delay(delay, static))]
+        leads[kind] = (gain, constant)
+
+        # release at half the current: a sixth of it lingers for a few hundred
+        # nanoseconds, and a charge measure would count that as a delay of the whole
+        measured = half_time(time[second] - back, current[second])
+        static = table_release(time[second] - back, surface, target, start, start, depth)
+        times.append((measured, static, onset_delay(measured, static)))
         found[kind] = times
-    return found
+    return found, leads
 
 
 def pair_devices(found):
@@ -146,11 +159,11 @@ def build(runner, edge_levels, devices, levels):
     o1 = probe.needed_o1(NODE_LEVEL)
     capacitance = capacitances(runner.nodes(NODE_LEVEL, o1))
     gates = gates_of(runner.gate_capacitance(NODE_LEVEL, o1, GATE_DEPTHS))
-    onsets = delays_of(runner, probe)
+    onsets, leads = delays_of(runner, probe)
     delays = {"up": (onsets["rising"][0][2], onsets["rising"][1][2]),
               "down": (onsets["falling"][0][2], onsets["falling"][1][2])}
     buffer = Buffer(runner.vdd, first, comparators, stage, clamps, up_surface, down_surface,
-                    capacitance, gates, delays)
+                    capacitance, gates, delays, {"up": leads["rising"], "down": leads["falling"]})
     return buffer, o1, points, onsets
 
 
@@ -198,6 +211,9 @@ def figures_of(buffer, runner, devices, o1, points, levels, root, onsets):
             figures[f"{step}_{name}_ns"] = transistors * 1e9
             figures[f"table_{step}_{name}_ns"] = table * 1e9
             figures[f"{step}_delay_{name}_ns"] = delay * 1e9
+    for name, (gain, constant) in (("up", buffer.up_lead), ("down", buffer.down_lead)):
+        figures[f"overshoot_{name}"] = gain
+        figures[f"overshoot_{name}_ns"] = constant * 1e9
     rest_up = buffer.rest_up
     rest_down = buffer.idle(buffer.level(NODE_LEVEL).falling, 0.0)
     figures["c_up_pf"] = buffer.up_gate.capacitance(rest_up) * 1e12

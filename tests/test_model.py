@@ -432,6 +432,101 @@ def test_negative_delay_fails():
         buffer_with(stage_surface(0.9), {"up": (1e-9,), "down": (0.0, 0.0)})
 
 
+# comparator overshoot
+
+def overshooting_step(delay=20e-9, gain=1.8, constant=170e-9, final=-2.7e-6):
+    time = np.arange(-10e-9, 1.5e-6, 0.2e-9)
+    after = np.clip(time - delay, 0.0, None)
+    current = np.where(time >= delay, final * (1 + gain * np.exp(-after / constant)), 0.0)
+    return time, current
+
+
+def test_fit_recovers_delay_gain_and_time_constant():
+    time, current = overshooting_step()
+    delay, gain, constant = model.fit_lead(time, current)
+    assert delay == pytest.approx(20e-9, abs=1.5e-9)
+    assert gain == pytest.approx(1.8, rel=0.05)
+    assert constant == pytest.approx(170e-9, rel=0.05)
+
+
+def test_fit_follows_a_doubled_gain_of_a_rising_current():
+    time, current = overshooting_step(delay=3e-9, gain=3.6, constant=60e-9, final=2.5e-6)
+    delay, gain, constant = model.fit_lead(time, current)
+    assert delay == pytest.approx(3e-9, abs=1.5e-9)
+    assert gain == pytest.approx(3.6, rel=0.05)
+    assert constant == pytest.approx(60e-9, rel=0.05)
+
+
+def test_fit_of_a_plain_step_has_no_gain():
+    time, current = overshooting_step(gain=0.0)
+    assert model.fit_lead(time, current)[1] < 0.05
+
+
+def test_fit_of_noise_or_a_garbled_step_fails():
+    time, current = overshooting_step()
+    noisy = current + np.random.default_rng(1).normal(0.0, 10e-6, len(time))
+    with pytest.raises(ModelError):
+        model.fit_lead(time, noisy)
+    with pytest.raises(ModelError):
+        model.fit_lead(time, np.zeros(len(time)))
+    with pytest.raises(ModelError):
+        model.fit_lead(time[:100], current[:100])
+    current[50] = np.nan
+    with pytest.raises(ModelError):
+        model.fit_lead(time, current)
+
+
+def test_overshoot_raises_the_table_by_the_gain_and_decays():
+    table, reference, gain, constant = -2e-6, -3e-6, 1.5, 100e-9
+    current, slope = model.overshoot(table, reference, 0.0, (gain, constant))
+    assert current == pytest.approx(2.5 * table)
+    assert slope == pytest.approx(reference / constant)
+    assert model.overshoot(table, reference, reference, (gain, constant)) == (
+        pytest.approx(table), 0.0)
+    assert model.overshoot(table, reference, 0.5 * reference, (gain, constant))[0] == \
+        pytest.approx(1.75 * table)
+    assert model.overshoot(table, reference, 0.0, (gain, 0.0)) == (table, 0.0)
+
+
+def test_overshoot_near_the_edge_is_limited():
+    current, _ = model.overshoot(1e-7, 1e-8, 5e-6, (2.0, 100e-9))
+    assert current == pytest.approx(-1e-7)
+
+
+def test_half_time_of_a_release_with_a_lingering_sixth():
+    time = np.arange(-10e-9, 1.5e-6, 0.2e-9)
+    current = np.where(time < 8e-9, 3e-6, np.where(time < 300e-9, 0.5e-6, 0.0))
+    assert model.half_time(time, current) == pytest.approx(8e-9, abs=0.3e-9)
+    assert model.half_time(time, -current) == pytest.approx(8e-9, abs=0.3e-9)
+
+
+def test_half_time_follows_a_later_step_in_either_direction():
+    time = np.arange(-10e-9, 1.5e-6, 0.2e-9)
+    assert model.half_time(time, np.where(time < 30e-9, 0.0, 4e-6)) == pytest.approx(
+        30e-9, abs=0.3e-9)
+    assert model.half_time(time, np.where(time < 15e-9, 4e-6, 0.0)) == pytest.approx(
+        15e-9, abs=0.3e-9)
+
+
+def test_half_time_of_a_flat_or_garbled_current_fails():
+    time = np.arange(-10e-9, 1.5e-6, 0.2e-9)
+    with pytest.raises(ModelError):
+        model.half_time(time, np.full(len(time), 2e-6))
+    current = np.where(time < 8e-9, 3e-6, 0.0)
+    current[100] = np.nan
+    with pytest.raises(ModelError):
+        model.half_time(time, current)
+    with pytest.raises(ModelError):
+        model.half_time(time[60:], current[60:])
+
+
+def test_lead_must_be_a_gain_and_a_time_constant():
+    with pytest.raises(ModelError):
+        model.Buffer(5.0, None, {}, stage_surface(0.9), stage_surface(0.9), None, None,
+                     CAPACITANCE, {"up": gate(), "down": gate()}, NO_DELAYS,
+                     {"up": (-1.0, 1e-7), "down": (0.0, 0.0)})
+
+
 # high clamp's enable from up_n
 
 def clamp_table(values):
@@ -462,6 +557,37 @@ def test_clamp_tables_that_do_not_match_their_depths_fail():
         model.Clamps(o1, [0.0, 1.0], values)
     with pytest.raises(ModelError):
         model.Clamps(o1, [3.0, 2.0, 1.0, 0.0], values)
+
+
+def enable_sweep(centre=1.05, width=0.08, size=-45e-6):
+    depths = blocks.grid(0.0, 3.0, 0.01)
+    return depths, size / (1 + np.exp(-(depths - centre) / width))
+
+
+def test_enable_layers_crowd_where_the_clamp_moves():
+    depths, current = enable_sweep()
+    layers = blocks.enable_layers(depths, current)
+    assert layers[0] == 0.0 and layers[-1] == 3.0
+    inside = layers[(layers > 0.7) & (layers < 1.4)]
+    assert len(inside) >= 7
+    assert len(layers[(layers > 1.6) & (layers < 3.0)]) == 0
+
+
+def test_enable_layers_follow_a_shifted_enable_of_either_sign():
+    depths, current = enable_sweep(centre=2.0, size=30e-6)
+    layers = blocks.enable_layers(depths, current)
+    assert len(layers[(layers > 1.7) & (layers < 2.4)]) >= 7
+    assert len(layers[(layers > 0.0) & (layers < 1.4)]) == 0
+
+
+def test_clamp_that_never_moves_fails():
+    depths, _ = enable_sweep()
+    with pytest.raises(NetlistError):
+        blocks.enable_layers(depths, np.full(len(depths), 5e-6))
+    with pytest.raises(NetlistError):
+        blocks.enable_layers(depths, np.full(len(depths), np.nan))
+    with pytest.raises(NetlistError):
+        blocks.enable_layers(depths[:5], np.zeros(5))
 
 
 # boost peaks of the transistor run
