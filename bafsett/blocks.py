@@ -329,9 +329,7 @@ class Runner:
 
     def comparator_tables(self, level):
         sense = grid(level - 0.5, level + 0.5, 0.005)
-
-        # at 2.5 V of depth every point needs gmin stepping, which costs a third of the run
-        depth = grid(0.0, 2.4, 0.1)
+        depth = grid(0.0, 2.5, 0.1)
         stem = f"comparators_{level:.3f}"
         body = ""
         for index, value in enumerate(depth):

@@ -235,10 +235,10 @@ class Buffer:
         self.up_lead = leads["up"] if leads["up"][1] > 0 else (0.0, 0.0)
         self.down_lead = leads["down"] if leads["down"][1] > 0 else (0.0, 0.0)
 
-        # (onset, release); a delay under one sample cannot show in the edge and would
-        # only shorten the steps
-        self.up_delays = tuple(value if value >= SAMPLE else 0.0 for value in delays["up"])
-        self.down_delays = tuple(value if value >= SAMPLE else 0.0 for value in delays["down"])
+        # (onset, release); a delay shorter than the input's ramp cannot show in the edge,
+        # and would hold every solver step below it
+        self.up_delays = tuple(value if value >= RAMP else 0.0 for value in delays["up"])
+        self.down_delays = tuple(value if value >= RAMP else 0.0 for value in delays["down"])
 
         # nodal capacitance of o1 and the pin, coupled by the direct o1-pin part
         matrix = np.array([[self.c_o1 + self.c_direct, -self.c_direct],

@@ -1,77 +1,100 @@
 Model design notes
 ==================
 
-The model bench now reads the comparators' dynamics from block runs at the
-corner. Each auxiliary gate integrates its comparator's table current into a
+The model bench reads the comparators' dynamics from block runs at the
+corner. Each auxiliary gate integrates its comparator's current into a
 capacitance that depends on the gate's depth below its idle rail, plus the
-share that the pin couples in. Each comparator acts on the input error as it
-stood one delay earlier, its onset delay while it turns on and its release
-delay while it turns off. The o1 clamps are tabled over up_n as well as o1 and
-the pin, so an output stage whose high clamp is enabled from up_n is modelled
-by the same equations. The figures below are from ``signoff sim -j 2
-signoff/bafsett.toml model`` on the schematic leaves and the drawn input pair.
+share that the pin couples in. The comparator's current is its table value
+raised by a decaying overshoot. The overshoot's gain and time constant, and
+the onset delay, are fitted to the comparator's current when the input is
+stepped past the edge with the gates held. The release delay is the time in
+which that current falls by half, less the table's. The stage's current into
+the pin is tabled over o1 and the pin alone. The o1 clamps are tabled apart,
+over o1 and the depth of up_n, as one curve over o1 per depth, linear
+between depths. Their layers are placed where a sweep of up_n with o1 held
+at 1.8 V shows the clamp current moving (1% to 99% of its change, in equal
+steps of current). The figures below are from ``signoff sim -j 5
+signoff/bafsett.toml model`` at commit COMMIT on the schematic leaves and
+the drawn input pair.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_cold
-   * - rise_error_pct
-     - 1.98
-     - 1.61
-     - 3.27
-   * - fall_error_pct
-     - 55.9
-     - 36.6
-     - 46.0
-   * - rise_peak_aux_ua, model / transistors
-     - 539 / 448
-     - 550 / 483
-     - 659 / 536
-   * - peak_error_pct
-     - 20.5
-     - 13.9
-     - 22.9
-   * - fall_peak_aux_ua, model / transistors
-     - 253 / 264
-     - 274 / 272
-     - 247 / 267
-   * - onset_delay_up_ns / release_delay_up_ns
-     - 42.4 / 69.3
-     - 38.7 / 62.7
-     - 34.8 / 61.6
-   * - onset_delay_down_ns / release_delay_down_ns
-     - 0 / 90.9
-     - 0 / 75.0
-     - 0 / 73.5
-   * - c_up_pf at rest / at 2 V of depth
-     - 2.13 / 1.66
-     - 2.33 / 1.84
-     - 1.94 / 1.49
-   * - edge_mv
-     - 99.0
-     - 105.1
-     - 85.4
-
-The tt column is from commit bde73e3, and the ss_cold and ff_cold columns
-from the commit that adds this file, whose model differs from bde73e3 only
-in the check on the gate-to-pin capacitance. The output stage on this
-branch has no up_n port, so its clamps are read as one layer and
-high_clamp_idle_ua equals high_clamp_boost_ua.
+TABLE
 
 Design failures
 ---------------
 
+Stage tabled over thirteen up_n depths
+   The stage and clamp table was one (o1, pin) sweep at each of 13 up_n
+   depths, 4 min 44 s of a 6 min run at tt (3166295). M6 and M7 do not see
+   up_n, and the clamps draw nothing from the pin, so the stage is now one
+   (o1, pin) sweep and the clamps one o1 sweep per depth. On a machine
+   loaded to about 10 the stage table took 47 s at tt with 31 depths on a
+   0.1 V grid (12507b6).
+
+Clamp layers splined across uneven depths
+   With the layers crowded where the enable moves (0, 0.65, 0.85, 0.87 V
+   and so on at tt), a bicubic surface over (o1, depth) rang between them.
+   At o1 = 0.85 V it gave -7.5 uA at 0.6 V of depth and +5 uA at 0.75 V,
+   where every layer reads about zero, and the settled pin stood 57 mV below
+   the input at 2.8 V. The depths are now interpolated linearly.
+
+Gmin stepping pinned on the last sweep
+   The comparator logs place every "dynamic gmin stepping" note after their
+   last sweep, so the 1,846 notes at 1.5 V first pointed at the 2.5 V depth
+   alone, and the tables were cut to 2.4 V. The notes then sat after the
+   2.4 V sweep. ngspice writes them to stderr, which the bench appends after
+   stdout, so their place in the log says nothing about the sweep. The cut
+   was undone. The comparator table at 1.5 V still takes 81 s of the bench
+   at tt on a loaded machine (9d24dbd).
+
+Delays shorter than a solver step
+   With the fitted onsets, the falling comparator's delays came out at 2.1
+   ns and 0.5 ns, and the solver's steps were held below the shorter
+   nonzero one. The two model edges then took 38 s at tt against about 3 s
+   before. Delays shorter than the 5 ns input ramp are now taken as zero,
+   which moved the fall error at tt from 3.44% to 3.24% (scratch).
+
+Onset read as a shortfall of charge
+   The onset of the lean comparators read -209 ns rising and -86 ns falling
+   at tt (12507b6), so their delays were clipped to zero. With its gate held
+   at rest, the rising comparator's current peaks at 7.6 uA within 50 ns and
+   settles to 2.8 uA after about 400 ns, and the falling one peaks at 11.7
+   uA within 6 ns and settles to 2.6 uA (ss_cold). The model's rising peak
+   read 430 uA against 549 uA at tt, and its falling peak 307 uA against 574
+   uA. A delay, a gain and a time constant are now fitted to that step
+   (1.82 and 175 ns rising, 1.12 and 123 ns falling at tt).
+
+Overshoot applied to the table current
+   Three forms of the overshoot were tried (scratch, tt). A lead on the
+   table current itself lowered the rising peak to 398 uA, because the gate
+   moving deeper lowers the table current and the lead sped that fall. An
+   overshoot added from the table at the resting gate raised it to 1,160
+   uA, because the real overshoot shrinks as the gate leaves rest. The form
+   kept scales the table at the gate's own depth by the fraction by which
+   the resting-gate table leads its lag, which gave 470 uA.
+
+Release read as a shortfall of charge
+   The falling comparator drops from 2.8 uA to 0.43 uA within 20 ns of the
+   input's return, but the last 0.45 uA lingers for about 200 ns. Read as a
+   charge, that tail was a 41 ns release delay on the whole current. With
+   the overshoot in place, the model's pull-down still carried 337 uA at
+   300 ns on the falling edge at tt, against 10 uA in the transistors, and
+   the fall error was 41% at tt, 48% at ss_cold and 104% at ff_cold
+   (scratch). The release is now read at half the current, which gives 0.5
+   ns falling and 13 ns rising, and the fall error fell to 3.4%, 33% and
+   8.8%.
+
+Scratch model runs without the start-up file
+   The model was rerun outside signoff on the block results of a signoff
+   run. Its transistor run without signoff's ngspice start-up file gave a
+   rising peak of 502 uA at tt, against 549 uA from signoff. Scratch runs
+   now set SPICE_USERINIT_DIR to the spice folder of the signoff run.
+
 Gate capacitance read at one depth
    The first model read each auxiliary gate's capacitance once, at its
-   settled depth (2.13 pF at tt). The gate run over depth shows 2.26 pF at the
-   rail falling to 1.66 pF beyond 0.5 V, because the comparator's L = 16
-   output device leaves triode as the gate moves. With the settled value the
-   gate charged too slowly once it was under way. The model now takes the
-   capacitance at the gate's own depth from an ac run at 1 MHz over 0 V to
-   2.5 V of depth.
+   settled depth (2.13 pF at tt, before the lean comparators). The gate run
+   over depth showed 2.26 pF at the rail falling to 1.66 pF beyond 0.5 V,
+   so the capacitance is now read at the gate's own depth from an ac run at
+   1 MHz over 0 V to 2.5 V of depth.
 
 Onset read at half the final current
    The first onset reader took the time at which a comparator's current,
@@ -95,22 +118,22 @@ Pull-down released at the edge
 Gate-to-pin capacitance checked for sign
    The gate run also reads the part of each gate's capacitance to the pin.
    The first reader required it to be positive, and the bench failed at
-   ss_cold and ff_cold, where the falling gate reads -4.9 fF at the rail.
+   ss_cold and ff_cold, where the falling gate read -4.9 fF at the rail.
    That value is a transcapacitance of the device charge model with the
-   pull-down off, not a fault, so only its magnitude is now held below the
-   gate's own capacitance.
+   pull-down off, so only its magnitude is held below the gate's own
+   capacitance.
 
 Clamp lag does not explain the fall
    A first-order lag on both o1 clamps was tried with time constants of 30,
-   60 and 100 ns at tt. The fall error moved from 56% to 55%, 49% and 58%, so
-   the lag is not the cause, and it was removed because no block run stood
-   behind its constant.
+   60 and 100 ns at tt (bde73e3). The fall error moved from 56% to 55%, 49%
+   and 58%, so the lag was removed because no block run stood behind its
+   constant.
 
 Model bench without scipy
    signoff runs the bench with the system Python, which had numpy but not
-   scipy, so the first run at tt stopped on the import. The machine's
-   python3-scipy package was installed. A fresh machine needs scipy for the
-   interpreter that signoff starts, not only for the one on the user's path.
+   scipy, so the first run at tt stopped on the import. A fresh machine
+   needs scipy for the interpreter that signoff starts, not only for the
+   one on the user's path.
 
 Open items
 ----------
