@@ -14,10 +14,80 @@ over o1 and the depth of up_n, as one curve over o1 per depth, linear
 between depths. Their layers are placed where a sweep of up_n with o1 held
 at 1.8 V shows the clamp current moving (1% to 99% of its change, in equal
 steps of current). The figures below are from ``signoff sim -j 5
-signoff/bafsett.toml model`` at commit COMMIT on the schematic leaves and
+signoff/bafsett.toml model`` at commit 864c7a6 on the schematic leaves and
 the drawn input pair.
 
-TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - rise_error_pct
+     - 4.50
+     - 3.98
+     - 3.36
+     - 3.54
+     - 5.16
+   * - fall_error_pct
+     - 3.2
+     - 12.7
+     - 32.6
+     - 9.1
+     - 18.4
+   * - rise_peak_aux_ua, model / transistors
+     - 471 / 549
+     - 308 / 421
+     - 662 / 606
+     - 645 / 723
+     - 314 / 516
+   * - peak_error_pct
+     - 14.2
+     - 26.9
+     - 9.3
+     - 10.8
+     - 39.2
+   * - fall_peak_aux_ua, model / transistors
+     - 422 / 574
+     - 202 / 463
+     - 551 / 691
+     - 573 / 657
+     - 219 / 376
+   * - overshoot_up / overshoot_up_ns
+     - 1.82 / 175
+     - 1.75 / 179
+     - 1.77 / 176
+     - 2.26 / 111
+     - 1.86 / 173
+   * - overshoot_down / overshoot_down_ns
+     - 1.12 / 123
+     - 1.10 / 122
+     - 1.08 / 120
+     - 1.13 / 121
+     - 1.39 / 108
+   * - onset_delay_up_ns / release_delay_up_ns
+     - 20.5 / 13.3
+     - 24.9 / 16.2
+     - 19.9 / 10.9
+     - 20.9 / 10.2
+     - 21.3 / 14.0
+   * - edge_mv
+     - 99.4
+     - 119.4
+     - 132.5
+     - 84.5
+     - 65.7
+
+The bench used 13 min 9 s of CPU for the five corners, about 2.6 min a
+corner, on a machine loaded to about 11 (864c7a6). ss_cold alone, on a
+less loaded machine, used 2 min 3 s (9d24dbd). With the falling
+comparator's pull mirror drawn at its diode side's size
+(tests/faults/falling_mirror_even.patch), edge_mv reads 35.1 mV at
+ss_cold, with the falling edge the smaller (9d24dbd, whose edge figures
+equal 864c7a6's).
 
 Design failures
 ---------------
@@ -138,10 +208,22 @@ Model bench without scipy
 Open items
 ----------
 
-The fall still reads 56% slow at tt. Once the pull-down releases, the
-model's o1 falls to 0.92 V while the transistors hold it near 0.97 V, so M6
-sinks about 210 uA rather than 366 uA and the pin rebounds by 25 mV before
-the linear tail. The clamps, the pair and the Miller branch remain static
-there. The rising peak is 20% high, because the model's pull-up gate reaches
-1.225 V of depth against 1.19 V in the transistors, and a few tens of
-millivolts there move the auxiliary current by a fifth.
+The fall error stays above 15% at ss_cold and ff_hot. At ss_cold the
+transistors' pull-down reaches 566 uA 100 ns after the edge, the model's
+375 uA, and the transistors' o1 drops to 0.76 V while the model's stays near
+0.98 V, so M6 keeps sinking in the model. The falling comparator's step
+holds a spike of about four times its final current within the first 6 ns,
+which a single fitted time constant of 120 ns does not carry. The
+attempts on the fall error at ss_cold read 30.5% at 12507b6 (no overshoot,
+release read as a charge), 24.3% with a lead on the table current, 48.5%
+with the scaled overshoot and the release read as a charge, and 32.8% with
+the scaled overshoot and the release read at half the current (the last
+three scratch). At ff_hot the same model reads 18.4% (864c7a6), against
+8.3% at 12507b6.
+
+The rising peak reads low at the hot corners (27% at ss_hot and 39% at
+ff_hot). At ff_hot the transistors' pull-up carries 68 uA 40 ns after the
+edge and 515 uA at 80 ns, the model's 15 uA and 201 uA. In the same first
+tens of nanoseconds the transistors' o1 falls to about 0.1 V, while the
+model's stays near 0.67 V, because the model's low clamp acts at once. The
+clamps' own delay has not been read from a block run.
