@@ -146,10 +146,9 @@ def enable_layers(depths, current, inside=ENABLE_LAYERS):
     total = float(change[-1])
     if total < ENABLE_CURRENT:
         raise NetlistError(f"enable sweep: the clamp current moves by only {total * 1e6:.3f} uA")
-    found = [depths[0], depths[-1]]
-    for part in np.linspace(0.01, 0.99, inside):
-        found.append(depths[int(np.argmax(change >= part * total))])
-    found.append(max(found[2] - ENABLE_MARGIN, depths[0]))
+    parts = [depths[int(np.argmax(change >= part * total))]
+             for part in np.linspace(0.01, 0.99, inside)]
+    found = [depths[0], depths[-1], max(parts[0] - ENABLE_MARGIN, depths[0])] + parts
     layers = [depths[0]]
     for depth in sorted(found)[1:]:
         if depth - layers[-1] > (depths[1] - depths[0]) / 2:
@@ -158,7 +157,7 @@ def enable_layers(depths, current, inside=ENABLE_LAYERS):
 
 
 class Table:
-    """A current over a regular grid of two node voltages, x inner, y outer."""
+    """A current over a grid of two node voltages, x inner, y outer."""
 
     def __init__(self, x, y, values):
         self.x, self.y, self.values = np.asarray(x), np.asarray(y), np.asarray(values)

@@ -62,8 +62,8 @@ def table_release(time, surface, start, target, sense, depth):
 def delays_of(runner, probe):
     """Each comparator's onset and release delays and its overshoot: in stepped past the
     edge and back, gates and pin held at their settled levels. The onset delay is the
-    fitted delay less the table's onset, the release delay the transistors' release time
-    less the table's."""
+    fitted delay less the table's onset, and the release delay the time in which the
+    transistors' current falls by half, less the table's."""
     found, leads = {}, {}
     for kind, start, target in (("rising", LOW, HIGH), ("falling", HIGH, LOW)):
         before = probe.level(start)

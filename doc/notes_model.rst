@@ -225,5 +225,5 @@ The rising peak reads low at the hot corners (27% at ss_hot and 39% at
 ff_hot). At ff_hot the transistors' pull-up carries 68 uA 40 ns after the
 edge and 515 uA at 80 ns, the model's 15 uA and 201 uA. In the same first
 tens of nanoseconds the transistors' o1 falls to about 0.1 V, while the
-model's stays near 0.67 V, because the model's low clamp acts at once. The
-clamps' own delay has not been read from a block run.
+model's stays near 0.67 V. The model's low clamp acts at once, which may
+be the cause, and the clamps' own delay has not been read from a block run.
