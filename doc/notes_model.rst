@@ -87,7 +87,9 @@ less loaded machine, used 2 min 3 s (9d24dbd). With the falling
 comparator's pull mirror drawn at its diode side's size
 (tests/faults/falling_mirror_even.patch), edge_mv reads 35.1 mV at
 ss_cold, with the falling edge the smaller (9d24dbd, whose edge figures
-equal 864c7a6's).
+equal 864c7a6's). At tt the faulty copy stops the bench before the edge
+is read, because its node run gives the pin a capacitance of -0.71 pF
+(864c7a6). The row then fails as not measured.
 
 Design failures
 ---------------
