@@ -11,6 +11,9 @@ from bafsett.waveform import MeasurementError
 
 # data line: five sections of 2 kohm and 30 pF
 SECTIONS = 5
+
+# o1, out, the Cc node, both gates, the tail and both comparators' lags, ahead of the line
+STATES = 8
 LINE_R = 2e3
 LINE_C = 30e-12
 
@@ -29,6 +32,9 @@ BOOST_CURRENT = 1e-6
 # the time its current takes to bring an auxiliary gate from rest to conduction. Its slow
 # fold branches keep moving for microseconds, and a longer window would count that tail.
 ONSET_WINDOW = 200e-9
+
+# A comparator's overshoot is fitted over this window, which holds its decay at every corner.
+LEAD_WINDOW = 1e-6
 
 # kit mismatch coefficients, V um, one threshold draw per instance
 COEFFICIENT = {
@@ -94,27 +100,29 @@ class Blend:
         return (1 - self.weight) * self.below(x, y) + self.weight * self.above(x, y)
 
 
-class Layered:
-    """Surfaces over (o1, pin), one for each depth of up_n below vdd, linear between them."""
+class Clamps:
+    """The o1 clamps' current into o1: a curve over o1 for each depth of up_n below vdd,
+    linear between depths. They draw nothing from the pin, which is taken only to match
+    the stage's arguments."""
 
-    def __init__(self, depths, surfaces):
-        depths = np.asarray(depths, float)
-        if len(surfaces) == 0 or len(depths) != len(surfaces):
-            raise ModelError(f"{len(surfaces)} surfaces for {len(depths)} depths")
-        if len(depths) > 1 and not np.all(np.diff(depths) > 0):
-            raise ModelError("up_n depths of the stage tables do not increase")
-        self.depths, self.surfaces = depths, list(surfaces)
-        self.x_range, self.y_range = surfaces[0].x_range, surfaces[0].y_range
+    def __init__(self, o1, depths, values):
+        depths, values = np.asarray(depths, float), np.asarray(values, float)
+        if values.ndim != 2 or len(depths) == 0 or values.shape[0] != len(depths):
+            raise ModelError(f"clamp table of {values.shape} for {len(depths)} depths")
+        if not np.all(np.diff(depths) > 0):
+            raise ModelError("up_n depths of the clamp table do not increase")
+        self.depths = depths
+        self.curves = [Curve(o1, row) for row in values]
+        self.x_range = self.curves[0].range
 
-    def __call__(self, x, y, depth=0.0):
-        if len(self.surfaces) == 1:
-            return self.surfaces[0](x, y)
+    def __call__(self, o1, out, depth=0.0):
+        if len(self.curves) == 1:
+            return self.curves[0](o1)
         depth = min(max(depth, self.depths[0]), self.depths[-1])
         upper = min(int(np.searchsorted(self.depths, depth, side="right")), len(self.depths) - 1)
         lower = upper - 1
         weight = (depth - self.depths[lower]) / (self.depths[upper] - self.depths[lower])
-        return ((1 - weight) * self.surfaces[lower](x, y)
-                + weight * self.surfaces[upper](x, y))
+        return (1 - weight) * self.curves[lower](o1) + weight * self.curves[upper](o1)
 
 
 class Gate:
@@ -196,12 +204,12 @@ class Buffer:
     """Bafsett as its node equations, with currents from the block runs of one corner."""
 
     def __init__(self, vdd, first, levels, stage, clamps, pull_up, pull_down, capacitance,
-                 gates, delays):
+                 gates, delays, leads=None):
         self.vdd = vdd
         self.first = first
         self.levels = levels          # {input level: Level}
-        self.stage = layered(stage)   # M7 less M6 into the pin, over (o1, out, up_n depth)
-        self.clamps = layered(clamps) # o1 clamps into o1, over (o1, out, up_n depth)
+        self.stage = stage            # M7 less M6 into the pin, over (o1, out)
+        self.clamps = clamps          # o1 clamps into o1, over (o1, out, up_n depth)
         self.pull_up = pull_up        # into the pin, over (vdd - up_n, out)
         self.pull_down = pull_down    # into the pin, over (dn, out)
         self.up_gate = gates["up"]
@@ -219,21 +227,30 @@ class Buffer:
             if len(pair) != 2 or not all(value >= 0 and math.isfinite(value) for value in pair):
                 raise ModelError(f"{name} comparator: {pair} are not an onset and a release delay")
 
-        # (onset, release); a delay under one sample cannot show in the edge and would
-        # only shorten the steps
-        self.up_delays = tuple(value if value >= SAMPLE else 0.0 for value in delays["up"])
-        self.down_delays = tuple(value if value >= SAMPLE else 0.0 for value in delays["down"])
+        # (gain, time constant) of each comparator's overshoot
+        leads = leads or {"up": (0.0, 0.0), "down": (0.0, 0.0)}
+        for name, pair in leads.items():
+            if len(pair) != 2 or not all(value >= 0 and math.isfinite(value) for value in pair):
+                raise ModelError(f"{name} comparator: {pair} are not a gain and a time constant")
+        self.up_lead = leads["up"] if leads["up"][1] > 0 else (0.0, 0.0)
+        self.down_lead = leads["down"] if leads["down"][1] > 0 else (0.0, 0.0)
+
+        # (onset, release); a delay shorter than the input's ramp cannot show in the edge,
+        # and would hold every solver step below it
+        self.up_delays = tuple(value if value >= RAMP else 0.0 for value in delays["up"])
+        self.down_delays = tuple(value if value >= RAMP else 0.0 for value in delays["down"])
 
         # nodal capacitance of o1 and the pin, coupled by the direct o1-pin part
         matrix = np.array([[self.c_o1 + self.c_direct, -self.c_direct],
                            [-self.c_direct, self.c_pin + self.c_direct]])
         self.inverse = np.linalg.inv(matrix)
 
-        # the rising gate's settled depth, at which the settled stage is read
-        self.rest_up = 0.0
+        # both gates' settled depths at mid range, at which the overshoot is read
+        self.rest_up = self.rest_down = 0.0
         if levels:
             known = sorted(levels)
             self.rest_up = self.idle(levels[known[len(known) // 2]].rising, 0.0)
+            self.rest_down = self.idle(levels[known[len(known) // 2]].falling, 0.0)
 
     def level(self, value):
         """Comparators at an input level, blended between the two nearest block runs."""
@@ -254,15 +271,15 @@ class Buffer:
     def derivatives(self, x, vin, side, feedback=None, seen=None):
         """Slopes of every state. seen holds the input error each comparator acts on,
         which lags the present one by its onset delay; by default it is vin - out."""
-        o1, out, cc, up, down, tail = x[:6]
-        line = x[6:]
+        o1, out, cc, up, down, tail, lag_up, lag_down = x[:STATES]
+        line = x[STATES:]
         inn = out if feedback is None else feedback
         seen_up, seen_down = (vin - out, vin - out) if seen is None else seen
 
         # currents into o1, the pin and the tail
         i_pair, i_tail = self.first.currents(tail, vin, inn, o1)
         i_clamp = self.clamps(o1, out, up)
-        i_stage = self.stage(o1, out, up)
+        i_stage = self.stage(o1, out)
         i_up = self.pull_up(up, out)
         i_down = self.pull_down(down, out)
         i_miller = (o1 - cc - out) / self.rz
@@ -273,23 +290,29 @@ class Buffer:
             i_stage + i_up + i_down + i_miller - i_line])
         d_cc = i_miller / self.cc
 
+        # comparators: table current plus the overshoot of their slow internal nodes
+        into_up, d_lag_up = overshoot(side.rising(seen_up, up),
+                                      side.rising(seen_up, self.rest_up), lag_up, self.up_lead)
+        into_down, d_lag_down = overshoot(side.falling(seen_down, down),
+                                          side.falling(seen_down, self.rest_down), lag_down,
+                                          self.down_lead)
+
         # gates: depth below vdd for up_n, above vss for dn
-        d_up = -self.up_gate.slope(side.rising(seen_up, up), d_out, up)
-        d_down = self.down_gate.slope(side.falling(seen_down, down), d_out, down)
+        d_up = -self.up_gate.slope(into_up, d_out, up)
+        d_down = self.down_gate.slope(into_down, d_out, down)
         d_tail = i_tail / self.c_tail
 
-        return np.concatenate(([d_o1, d_out, d_cc, d_up, d_down, d_tail],
+        return np.concatenate(([d_o1, d_out, d_cc, d_up, d_down, d_tail, d_lag_up, d_lag_down],
                                line_derivatives(out, line)))
 
     # settled state
 
-    def needed_o1(self, out, up=None):
+    def needed_o1(self, out):
         """o1 at which M6 sinks exactly what M7 sources, at this pin level."""
-        depth = self.rest_up if up is None else up
         low, high = self.stage.x_range
-        if self.stage(low, out, depth) * self.stage(high, out, depth) > 0:
+        if self.stage(low, out) * self.stage(high, out) > 0:
             raise ModelError(f"M6 cannot balance M7 with the pin at {out:.3f} V")
-        return brentq(lambda o1: self.stage(o1, out, depth), low, high, xtol=1e-7)
+        return brentq(lambda o1: self.stage(o1, out), low, high, xtol=1e-7)
 
     def idle(self, surface, sense_error):
         """Gate depth at which a comparator's output current is zero."""
@@ -303,13 +326,16 @@ class Buffer:
         side = self.level(level)
         up = self.idle(side.rising, 0.0)
         down = self.idle(side.falling, 0.0)
-        o1 = self.needed_o1(level, up)
+        o1 = self.needed_o1(level)
         tail = self.first.resting_tail(level)
         guess = np.array([o1, level, up, down, tail])
 
         def state(values):
             o1, out, up, down, tail = values
-            return np.concatenate(([o1, out, o1 - out, up, down, tail], np.full(SECTIONS, out)))
+            lag_up = side.rising(level - out, self.rest_up)
+            lag_down = side.falling(level - out, self.rest_down)
+            return np.concatenate(([o1, out, o1 - out, up, down, tail, lag_up, lag_down],
+                                   np.full(SECTIONS, out)))
 
         def residual(values):
             d = self.derivatives(state(values), level, side)
@@ -429,6 +455,20 @@ class Buffer:
         return errors, np.array(up), np.array(down)
 
 
+def overshoot(table, reference, lag, lead):
+    """A comparator's current, and the slope of its lag. The reference is the table current
+    with the gate at rest, and its lead over its lag, as a fraction of itself, raises the
+    table current by up to gain times. Only the input error then drives the overshoot, not
+    the gate's own motion. The fraction is limited to one either way, because near the
+    edge the reference is close to zero."""
+    gain, constant = lead
+    if constant <= 0:
+        return table, 0.0
+    scale = math.copysign(max(abs(reference), BOOST_CURRENT), reference)
+    fraction = min(max((reference - lag) / scale, -1.0), 1.0)
+    return table * (1 + gain * fraction), (reference - lag) / constant
+
+
 def seen_error(early, late, delays, sign):
     """The error a comparator acts on, from the error one onset delay ago (early) and one
     release delay ago (late). sign is +1 for the rising comparator, which turns on with a
@@ -438,10 +478,6 @@ def seen_error(early, late, delays, sign):
     onset, release = delays
     pick = max if release >= onset else min
     return sign * pick(sign * early, sign * late)
-
-
-def layered(table):
-    return table if isinstance(table, Layered) else Layered([0.0], [table])
 
 
 def settling_time(start, target, time, pin):
@@ -478,6 +514,68 @@ def onset(time, current, window=ONSET_WINDOW):
     grid = np.concatenate(([0.0], time[inside], [window]))
     shortfall = 1.0 - (np.interp(grid, time, current) - initial) / change
     return float(trapezoid(shortfall, grid))
+
+
+def fit_lead(time, current, window=LEAD_WINDOW):
+    """Delay, overshoot gain and time constant of a current stepped at time 0, from
+    r(t) = 1 + gain exp(-(t - delay) / constant) after the delay and 0 before it, where r
+    is the current's change over its final change."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if len(time) < 10 or len(time) != len(current) or not np.all(np.diff(time) > 0):
+        raise ModelError("lead: the waveform needs ten or more samples in increasing time")
+    if not np.all(np.isfinite(current)):
+        raise ModelError("lead: the current is not finite")
+    if not (time[0] <= 0.0 and time[-1] >= window):
+        raise ModelError("lead: the waveform does not span the step and the window")
+    initial = float(np.interp(0.0, time, current))
+    tail = time >= time[-1] - 0.1 * (time[-1] - max(time[0], 0.0))
+    change = float(np.mean(current[tail])) - initial
+    if abs(change) < BOOST_CURRENT:
+        raise ModelError(f"lead: the current moves by only {change * 1e6:.3f} uA after the step")
+    if np.ptp(current[tail]) > 0.1 * abs(change):
+        raise ModelError("lead: the current is still moving at the end of the waveform")
+
+    # uniform samples, so that the fast first nanoseconds do not outweigh the decay
+    t = np.arange(0.0, window + SAMPLE / 2, SAMPLE)
+    response = (np.interp(t, time, current) - initial) / change
+
+    def shape(values):
+        delay, gain, constant = values
+        after = np.clip(t - delay, 0.0, None)
+        rise = np.clip((t - delay) / SAMPLE + 1.0, 0.0, 1.0)
+        return rise * (1.0 + gain * np.exp(-after / constant))
+
+    start = [float(t[np.argmax(response > 0.5)]), max(float(np.max(response)) - 1.0, 0.0),
+             window / 4]
+    result = least_squares(lambda values: shape(values) - response, start,
+                           bounds=([0.0, 0.0, SAMPLE], [window / 2, 20.0, window]))
+    delay, gain, constant = result.x
+    if float(np.sqrt(np.mean(result.fun ** 2))) > 0.5:
+        raise ModelError("lead: the stepped current does not follow a delayed overshoot")
+    return float(delay), float(gain), float(constant)
+
+
+def half_time(time, current):
+    """Time after 0 at which a stepped current has first covered half of its change."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if len(time) < 10 or len(time) != len(current) or not np.all(np.diff(time) > 0):
+        raise ModelError("half time: the waveform needs ten or more samples in increasing time")
+    if not np.all(np.isfinite(current)) or not time[0] <= 0.0 < time[-1]:
+        raise ModelError("half time: the current is not finite or does not span the step")
+    initial = float(np.interp(0.0, time, current))
+    tail = time >= time[-1] - 0.1 * (time[-1] - max(time[0], 0.0))
+    change = float(np.mean(current[tail])) - initial
+    if abs(change) < BOOST_CURRENT:
+        raise ModelError(f"half time: the current moves by only {change * 1e6:.3f} uA")
+    after = time > 0.0
+    covered = (current[after] - initial) / change
+    index = int(np.argmax(covered >= 0.5))
+    if covered[index] < 0.5:
+        raise ModelError("half time: the current never covers half of its change")
+    if index == 0:
+        return float(time[after][0])
+    before = time[after][index - 1], covered[index - 1]
+    return float(np.interp(0.5, [before[1], covered[index]], [before[0], time[after][index]]))
 
 
 def onset_delay(measured, static):
