@@ -6,7 +6,7 @@ CONFIGS := signoff/bafsett.toml signoff/bafsett_crossed.toml signoff/bafsett_inp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/bafsett_input_pair.gds
 
-.PHONY: all netlists layout picture plots characteristics sweep drive branches test unit signoff pair crossed pending clean
+.PHONY: all netlists layout picture plots characteristics sweep drive branches blocks test unit signoff pair crossed pending clean
 
 all: drive
 
@@ -53,6 +53,13 @@ drive: netlists
 branches: netlists layout
 	signoff sim -j 2 $(CONFIG) branches --corner tt
 	signoff sim -j 2 $(CONFIG) sensitivity --corner tt --schematic
+
+# comparator block bench, comparator edge sensitivities and the slow supply
+# ramp at every corner, for doc/corners.rst and the datasheet; no row judges them
+blocks: netlists layout
+	signoff sim -j 4 $(CONFIG) boost
+	signoff sim -j 4 $(CONFIG) edge
+	signoff sim -j 4 $(CONFIG) powerup
 
 unit:
 	python3 -m pytest -q -p no:cacheprovider tests
