@@ -59,7 +59,9 @@ vinn inn 0 {level}
 
 # o1 and the pin held at their settled levels, loaded by every block that
 # reaches them; a second pair puts its inn gate on the pin, so that its gm
-# current goes to a node of its own
+# current goes to a node of its own; both auxiliary gates are held at ac by
+# 1 F, so the pin reads its own capacitance and not the boost loop, which turns
+# inductive wherever an auxiliary device conducts
 NODES = """itail 0 tail dc 0 ac 0
 {stage}
 vo1 o1 0 dc {o1} ac 0
@@ -75,6 +77,8 @@ vo1x o1x 0 {o1}
 {auxiliary}
 iup 0 up_n dc 0 ac 0
 idn 0 dn dc 0 ac 0
+cgup up_n vdd 1
+cgdn dn 0 1
 """
 
 # both auxiliary gates held, with every block that reaches them: the

@@ -597,19 +597,19 @@ def peak(time, current, start, end):
 
 
 def edges(errors, up, down):
-    """Dead-zone edges: |in - sense| at which each auxiliary device carries 1 uA."""
+    """Dead-zone edges: the overdrive (in - sense for the pull-up, sense - in for the
+    pull-down) at which each auxiliary device first carries 1 uA, below zero where it
+    conducts with no overdrive at all."""
     found = []
     for current, sign in ((up, 1), (down, -1)):
-        side = errors * sign > 0
-        magnitude, conducting = np.abs(errors[side]), current[side]
-        order = np.argsort(magnitude)
-        magnitude, conducting = magnitude[order], conducting[order]
+        order = np.argsort(errors * sign)
+        overdrive, conducting = (errors * sign)[order], current[order]
         above = np.flatnonzero(conducting >= BOOST_CURRENT)
         if above.size == 0 or above[0] == 0:
             raise ModelError("an auxiliary device never crosses 1 uA inside the table")
         index = above[0]
         found.append(float(np.interp(BOOST_CURRENT, conducting[index - 1:index + 1],
-                                     magnitude[index - 1:index + 1])))
+                                     overdrive[index - 1:index + 1])))
     return found
 
 

@@ -180,6 +180,16 @@ def test_dead_zone_edges_in_both_orders():
     assert (rising, falling) == (pytest.approx(0.080, abs=1e-4), pytest.approx(0.095, abs=1e-4))
 
 
+def test_collapsed_edge_reads_below_zero():
+    # the pull-down already carries 1 uA with the pin 20 mV above the input's other side
+    errors = np.linspace(-0.5, 0.5, 1001)
+    up = 1e-3 * np.maximum(errors - 0.079, 0.0)
+    down = 1e-3 * np.maximum(-errors + 0.021, 0.0)
+    rising, falling = model.edges(errors, up, down)
+    assert rising == pytest.approx(0.080, abs=1e-4)
+    assert falling == pytest.approx(-0.020, abs=1e-4)
+
+
 def test_device_that_never_conducts_has_no_edge():
     errors = np.linspace(-0.5, 0.5, 101)
     with pytest.raises(ModelError):
