@@ -140,63 +140,194 @@ The kit applies mismatch as one threshold shift per instance, 12.0 mV um over
 the square root of W L for pfet_g5v0d10v5 and 8.2 mV um for nfet_g5v0d10v5.
 The sensitivity bench shifts each threshold in turn by 1 mV and reads the
 offset at 2.5 V input, so the predicted sigma is the root sum of each gain
-times its threshold sigma. The table is from
-``signoff sim -j 2 signoff/bafsett.toml sensitivity --corner tt --schematic``
-(``make branches``) at da93f68, which keeps the schematic's device names.
-The extracted pair gives the same 1.096 mV.
+times its threshold sigma. The table is from ``make signoff`` at commit
+8704f67 at tt, on the extracted pair, with each device's units added up.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
      - W / L (um)
-     - Threshold sigma (mV)
-     - Offset per threshold
      - Offset sigma (mV)
      - Share of variance
-   * - M4, mirror output
-     - 64 / 4
-     - 0.513
-     - -1.080
-     - 0.553
-     - 25.5%
-   * - M3, mirror diode
-     - 64 / 4
-     - 0.513
-     - 1.077
-     - 0.552
-     - 25.4%
-   * - M2, pair (inp)
+   * - M1 and M2, pair, 8 units of 16 / 4 each
      - 128 / 4
-     - 0.530
-     - -1.025
-     - 0.543
-     - 24.6%
-   * - M1, pair (inn)
-     - 128 / 4
-     - 0.530
-     - 1.025
-     - 0.543
-     - 24.6%
-   * - all 55 others
+     - 0.545 each
+     - 25.1% each
+   * - M3, mirror diode, 4 units
+     - 64 / 4
+     - 0.542
+     - 24.9%
+   * - M4, mirror output, 4 units
+     - 64 / 4
+     - 0.544
+     - 25.0%
+   * - all 58 others
      -
-     -
-     - under 0.003
-     - 0.001
+     - 0.003
      - under 0.01%
 
-The predicted sigma is 1.096 mV at tt and 1.068 to 1.140 mV over the locked
-corners (row offset_sigma_predicted, 1.2 mV). The 30 fixed-seed samples of
-the mismatch bench give 1.094 mV at tt. Both clamps are off when settled, so
-their comparators no longer add to the offset.
+The predicted sigma is 1.087 mV at tt and 1.065 to 1.126 mV over the locked
+corners (row offset_sigma_predicted, 1.2 mV). The 30 fixed-seed samples of the
+mismatch bench give 1.083 mV at tt. Halving the tail to 10 uA left the pair's
+share unchanged, because the pair runs in weak inversion, where its gm follows
+the current, as the mirror's gm nearly does.
+
+Comparator edges
+----------------
+
+The edge bench shifts each comparator threshold in turn by 1 mV and reads the
+shift of each dead-zone edge at 1.5 V input, so the predicted edge sigma is the
+root sum of each gain times its threshold sigma. The comparators were sized
+from it. The table is from ``make blocks`` at commit 8704f67 and gives the
+devices with the largest share of each edge's variance at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Device
+     - W / L (um)
+     - Edge per threshold
+     - Edge sigma (mV)
+     - Share
+   * - rising
+     - MNrB, sense-side leg diode
+     - 4 / 2
+     - -1.30
+     - 3.78
+     - 32.3%
+   * - rising
+     - MRO, pull mirror
+     - 8 / 2
+     - 1.31
+     - 2.69
+     - 16.4%
+   * - rising
+     - MRQ, push mirror
+     - 40 / 1
+     - 1.42
+     - 2.69
+     - 16.3%
+   * - rising
+     - MNrA, in-side leg diode
+     - 4 / 2
+     - 0.63
+     - 1.84
+     - 7.6%
+   * - rising
+     - MTrB, sense-side tail
+     - 28 / 11
+     - -2.52
+     - 1.72
+     - 6.7%
+   * - falling
+     - MTfB, sense-side tail
+     - 28 / 11
+     - 3.28
+     - 2.24
+     - 20.3%
+   * - falling
+     - MNfB, sense-side leg diode
+     - 8 / 4
+     - 1.54
+     - 2.23
+     - 20.0%
+   * - falling
+     - MFD, pull-down replica
+     - 5 / 1
+     - -0.58
+     - 2.11
+     - 17.9%
+   * - falling
+     - MFQ, pull mirror
+     - 11.2 / 4
+     - -1.54
+     - 1.89
+     - 14.3%
+   * - falling
+     - MTfA, in-side tail
+     - 28 / 11
+     - -2.32
+     - 1.59
+     - 10.1%
+
+The predicted sigma is 6.7 mV for the rising edge and 5.0 mV for the falling
+edge at tt, and 6.3 to 6.9 mV and 4.6 to 5.5 mV over the locked corners. Four
+sigma of the rising edge is therefore about 27 mV, over the 20 mV that the plan
+allows. Every NMOS mirror carries 100 kohm of source degeneration, without
+which the mirrors' own mismatch dominated. The rising comparator's leg diodes
+and pull mirror are L = 2 at half width, so that their poles sit above the
+boost loop's crossover, and that shortening raised the rising sigma from
+about 4.8 mV. Over 30 samples at ff_cold (crossed configuration, row
+dead_zone_mismatch) the least edge is given in the crossing section above. A
+30-sample run at ff_hot, the corner with the least nominal edge, was stopped
+after 16 samples for machine time: those read a least edge of 61.7 mV, a mean
+of 69.0 mV and a sigma of 4.4 mV, so that corner has little margin over the
+60 mV row and has no row of its own yet.
+
+The comparator block bench (``make blocks``, commit 8704f67) holds the pin and
+sense with sources and reads each auxiliary current against in - sense, and the
+onset and release after a 400 mV step past the edge and back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising edge, 0.5 V / 2.8 V (mV)
+     - Pull-up 200 mV past the edge (uA)
+     - Transconductance beyond the edge (mS)
+     - Onset / release, up (ns)
+     - Onset / release, down (ns)
+   * - tt
+     - 103.6 / 117.0
+     - 192.6
+     - 1.46
+     - 98 / 108
+     - 145 / 191
+   * - ss_hot
+     - 120.4 / 135.4
+     - 80.6
+     - 0.66
+     - 156 / 111
+     - 242 / 182
+   * - ss_cold
+     - 133.3 / 146.9
+     - 356.2
+     - 2.59
+     - 92 / 96
+     - 142 / 161
+   * - ff_cold
+     - 86.1 / 98.3
+     - 354.1
+     - 2.54
+     - 64 / 103
+     - 101 / 176
+   * - ff_hot
+     - 67.0 / 80.7
+     - 85.5
+     - 0.65
+     - 107 / 124
+     - 171 / 215
+
+The block bench's onset counts from the start of a 400 mV step to 70 uA of
+auxiliary current with the pin held, so it is longer than the settle bench's
+onset, where the full 2.3 V edge overdrives the comparator. The boost's
+transconductance falls to 0.65 mS at the hot corners, where the poly
+resistors are at their lowest and the comparator tails at their weakest, and
+the pull-up then cannot reach the 0.7 mA that the plan asks for
+(signoff/pending, boost_peak).
 
 Supply branches
 ---------------
 
 The branches bench prints the current of every PMOS whose source is on vdd,
 with the input at 0.2 V, where M7 sees the most drain voltage. The table is
-from ``make branches`` at da93f68. The idle bench gives 277.0 uA for the
-whole supply at tt.
+from ``make branches`` at commit 8704f67. The rising comparator's replica MRD
+and push mirror MRQ sit behind 30 kohm source resistors, so the bench does not
+list them, and the listed branches add to 107.3 uA of the 110.1 uA that the
+supply delivers at tt. The deadzone bench gives 10.2 uA for both comparators
+together, MRD and MRQ included.
 
 .. list-table::
    :header-rows: 1
@@ -209,22 +340,25 @@ whole supply at tt.
      - 10.4
    * - vbn leg
      - MPN
-     - 9.3
+     - 2.4
    * - input tail
      - MPT
-     - 22.0
+     - 11.7
    * - output stage source
      - M7
-     - 169.2
-   * - clamp references and comparator tails
-     - MLS, MLT, MHS, MHT
-     - 8.8
+     - 72.2
+   * - o1 clamp references and tails, settled
+     - MLS, MLT, MHX and switches
+     - 2.8
    * - comparator tails
      - MTrA, MTrB, MTfA, MTfB
-     - 36.7
-   * - comparator folds and standing currents
-     - MRP, MRQ, MRS, MFP, MFO
-     - 19.1
-   * - total of the branches
+     - 4.5
+   * - comparator standing push and falling replica feed
+     - MRS, MFR
+     - 3.3
+   * - rising replica and push mirror, behind 30 kohm
+     - MRD, MRQ
+     - 2.8 (supply less the listed branches)
+   * - supply at tt
      -
-     - 275.5
+     - 110.1

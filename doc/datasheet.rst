@@ -9,15 +9,22 @@ g5v0d10v5 devices and kit passives.
 
 The signal path is a two-stage Miller amplifier: a PMOS pair (M1, M2) with an
 NMOS mirror load (M3, M4), then a class-A NMOS common-source stage (M6) with a
-PMOS current-source load (M7), compensated by a 1.5 pF MIM capacitor in series
-with a 6.5 kohm poly resistor. Two comparators watch the input against the pin.
-Once the difference passes a dead zone of about 90 mV, the rising comparator
-turns on an auxiliary PMOS pull-up or the falling one an auxiliary NMOS
-pull-down, in proportion to the excess. Inside the dead
-zone both auxiliary devices are off, so a settled buffer is a quiet class-A
-amplifier whose offset the main loop alone sets. Two small comparators clamp o1
-against replicas of M6 while the boost acts, and carry a few nanoamperes when
-the buffer is settled.
+PMOS current-source load (M7), compensated by a 1.6 pF MIM capacitor in series
+with a 10 kohm poly resistor. Two comparators watch the input against the pin.
+Once the difference passes a dead zone of 70 mV to 160 mV, depending on
+corner, the rising comparator turns on an auxiliary PMOS pull-up or the
+falling one an auxiliary NMOS pull-down, in proportion to the excess. Each
+auxiliary gate idles about 0.3 V short of conduction, pre-biased from a
+replica diode through about 350 kohm, so the boost starts within tens of
+nanoseconds. Inside the dead zone both auxiliary devices are off, so a
+settled buffer is a quiet class-A amplifier whose offset the main loop alone
+sets. Two small comparators clamp o1 against replicas of M6. The low clamp
+keeps M6 conducting while the rising boost holds o1 down. The high clamp is
+enabled only while the rising boost holds up_n low, so M6 is free on a falling
+edge. Both carry a few nanoamperes when the buffer is settled.
+
+The channel draws about 110 uA at 5 V and 27 C and holds about 6,060 um2 of
+gate area, so a thousand columns draw 0.11 A.
 
 Block diagram
 -------------
@@ -33,7 +40,7 @@ Block diagram
    in --+--> inp +------------+ -----> +----------------+   out
         |        | input_pair |        |  output_stage  |---+---2k---+--- ...
         |   +--> inn          |        | M6, M7, Cc, Rz |   |       30p
-        |   |    +------------+        | o1 clamps      |   |
+        |   |    +------------+        | o1 clamps, up_n|   |
         |   +-------------------- out -+----------------+   |
         |                                                   |
         +--> in  +-------------+  up_n, dn  +-----------+   |
@@ -117,6 +124,24 @@ with the five-section line. The five locked corners are tt (5.0 V, 27 C), ss at
 tt_rc_low_cold_low are judged in signoff/bafsett_crossed.toml and listed in
 doc/corners.rst.
 
+Power-up
+--------
+
+The buffer has no enable and no power-on reset. While the supply ramps with
+the input already present, the pairs are starved below about vdd = in + 1.3 V,
+and each comparator's small standing current holds its auxiliary device off.
+The pin then follows the supply for a while, above the input, until the main
+loop takes hold. With the supply ramped from 0 V to its corner value over
+200 us and the input at 0.2 V (powerup bench, ``make blocks`` at commit
+8704f67), the pin rises at most 689 mV above the input at tt, when the supply
+is at 1.01 V, and returns within 10 mV of the input once the supply passes
+1.21 V. Over the locked corners the largest lift is 389 mV (ff_hot) to 867 mV
+(ss_cold), and the pin is within 10 mV of the input by a supply of 1.01 V
+(ff_hot) to 1.38 V (ss_cold). A data line must therefore not be sampled
+before the supply has passed 1.4 V. The idle bench's ramp over 20 us with the
+input at 2.5 V leaves the pin within 0.061 mV of the input 40 us after the
+ramp starts at every locked corner (row startup).
+
 Electrical characteristics
 --------------------------
 
@@ -171,8 +196,10 @@ netlists as the transistor benches, then builds the model from those runs:
        levels
      - bias and input pair, dc sweeps with the tail held, then an op per
        level with o1 free
-   * - M7 less M6 into the pin, and both o1 clamps, against o1 and the pin
-     - bias and output stage, o1 and the pin held, nested dc sweep
+   * - M7 less M6 into the pin, against o1 and the pin; both o1 clamps
+       against o1 at about twelve depths of up_n, placed where the high
+       clamp's enable moves
+     - bias and output stage, o1, the pin and up_n held, nested dc sweeps
    * - Comparator output current into each auxiliary gate, against in - sense
        and the gate's distance from its idle rail
      - bias and comparators, gates held, dc sweeps at 0.5 V, 1.5 V and 2.8 V
@@ -181,6 +208,14 @@ netlists as the transistor benches, then builds the model from those runs:
    * - Capacitance of o1, the pin, the tail and both gates; Cc, Rz and the
        direct o1-to-pin capacitance
      - every block at its settled level, ac from 100 kHz to 1 GHz
+   * - Each auxiliary gate's capacitance, and its share to the pin, against
+       the gate's depth below its idle rail
+     - comparators and auxiliary devices, ac at 1 MHz over 0 V to 2.5 V of
+       depth
+   * - Each comparator's onset and release delay, and the overshoot of its
+       output current after a step (gain and time constant)
+     - comparators with both gates and the pin held, in stepped past each
+       edge and back
    * - Input noise of the pair, and the output stage's noise referred to o1
      - .noise of the pair and of the output stage
 
@@ -196,25 +231,34 @@ the same equations linearized at a settled level, with the pair's inn input
 split from the pin. Output noise is an estimate from the .noise runs of the
 blocks, shaped by the closed loop and integrated from 1 kHz to 1 GHz.
 
-The locked row holds the model's rising settling time to 15% of a transistor
-run of the settle bench made in the same command at tt, where it agrees within
-0.84%. At the other four corners the rising error is 5.8% to 8.0%, and it is
-printed there without a limit. The agreement at tt is closer than the
-waveforms. The model's pull-up starts about 50 ns early and peaks at 365 uA
-against 230 uA in the transistors, then carries less current through the
-handover, and the two differences nearly cancel in the settling time. In the
-transistors the comparators' fold diodes (L = 16) turn off slowly, so the push
-mirror keeps feeding the auxiliary gate for a while after the edge. The model's
-comparators are static apart from the gate capacitance.
+Each auxiliary gate is a state of the model. Its comparator's table current
+charges the gate's own capacitance at its depth, and the pin's share of that
+capacitance couples the pin's swing in. Each comparator acts on the input
+error as it stood one onset delay earlier while it turns on and one release
+delay earlier while it turns off, and its current overshoots after a step by a
+gain that decays with a fitted time constant. The o1 clamps are tabled over
+up_n as well as o1, so the high clamp is enabled in the equations exactly
+where up_n enables it in the transistors. Every one of these parameters comes
+from a block run at the corner.
 
-The falling settling time reads 16% to 37% slow. In the transistors the high
-o1 clamp acts 60 ns to 100 ns late, so o1 sits about 30 mV higher and M6 sinks
-about 680 uA rather than 530 uA while the pin slews down. The falling
-comparator also fires earlier than its static characteristic allows. The model
-keeps the clamp and the comparators static. Its phase margin is higher than
+The figures below are from ``make signoff`` at commit 8704f67. The model's
+rising settling time agrees with the transistor run of the same command within
+0.98% at tt (locked row, 15%) and within 5.1% at the other corners. Its peak
+pull-up current on the rising edge is 440 uA against 485 uA in the
+transistors at tt, 9.3% low (project row, 20%). At ss_cold it reads 26% high
+and at the hot corners 18% to 37% low, because the transistors' comparator
+loses part of its tail to the slewing source nodes in a way that the static
+table does not hold. The falling settling time agrees within 11.1% at tt and
+12.9% at ss_hot but reads 32% slow at ss_cold and 100% to 141% slow at the fast
+corners, where the transistors' pull-down carries about 570 uA at 100 ns
+against 375 uA in the model. The falling comparator's current spikes to about
+four times its final value in the first 6 ns after a step, which one fitted
+time constant does not hold, and the clamps' own timing is not in the
+equations. This misses the 15% target and stands on signoff/pending
+(model_fall_agreement). The model's phase margin (105 to 132 degrees) is above
 the loop bench's because it has no mirror pole. The systematic offset follows
-the transistors closely (0.0103 mV against 0.0101 mV over 1.0 V to 2.5 V at
-tt), and so does the random offset (1.08 mV against 1.09 mV from 30 samples).
+the transistors closely (0.0041 mV against 0.0041 mV over 1.0 V to 2.5 V at
+tt), and so does the random offset (1.07 mV against 1.08 mV from 30 samples).
 
 .. figure:: plot_model.png
 
@@ -222,9 +266,10 @@ tt), and so does the random offset (1.08 mV against 1.09 mV from 30 samples).
    at the pin and at the line's far end.
 
 The planted fault tests/faults/falling_mirror_even.patch draws the falling
-comparator's pull mirror at the fold's width. The model's dead-zone edge then
-falls to 37.8 mV to 56.8 mV over the five corners, against 73.4 mV to
-109.7 mV without it, and the project's 60 mV row on the model catches it.
+comparator's pull mirror at its diode side's size, which removes most of the
+falling built-in offset. The model's dead-zone edge then falls below the
+project's 60 mV row (35.1 mV at ss_cold, run outside CI on a patched copy), and
+``signoff run`` checks that the row catches it at every corner.
 
 ``make sweep`` runs the model over 256 gray levels at tt, ss_cold, ss_hot and
 ff_cold, outside CI, and doc/sweep.rst records its result from commit 74a6568.
@@ -259,10 +304,11 @@ The comparator boost is kept, with a deliberate dead zone. In the original the
 comparators switch the auxiliary transistors fully on or off. With the line's
 first 2 kohm the pin moves within nanoseconds, so a switching boost rings
 across both thresholds. Bafsett's boost is a proportional transconductance
-beyond the dead-zone edge, limited in current, with a 1.5 pF MIM capacitor on
-each auxiliary gate. The dead zone (73.6 mV at its narrowest corner) is wider
-than the settled offset stack, so the auxiliary devices carry at most 0.015 uA
-when settled. The o1 clamps are new. They keep M6 out of the way of the boost.
+beyond the dead-zone edge, and each auxiliary gate idles about 0.3 V short of
+conduction behind a replica diode and about 350 kohm of poly, so the boost
+starts within tens of nanoseconds without a standing current. The dead zone
+(68.4 mV at its narrowest corner) is wider than the settled offset stack, so
+the auxiliary devices carry at most 0.16 uA when settled. The o1 clamps are new. They keep M6 out of the way of the boost.
 
 Devices, supply, temperature and range changed with the application. Bafsett
 uses the kit's g5v0d10v5 devices (5 V gate oxide), so lengths are 2 um to 8 um
@@ -273,7 +319,7 @@ only. A PMOS pair over an NMOS mirror limits the input to 0.2 V to VDD - 1.6 V
 voltages of the driver must fit that range.
 
 Figures on the same line load. The original's column is copied from its Table 1
-(simulation, 5 V). Bafsett's are from ``make signoff`` at commit 55acafa
+(simulation, 5 V). Bafsett's are from ``make signoff`` at commit 8704f67
 (transistors, extracted pair) at tt, with the worst of the five locked corners
 in parentheses. The two
 settling definitions differ. The original reads settling from a 100 kHz square
@@ -296,37 +342,40 @@ wave, and Bafsett from a 0.5 V to 2.8 V step to within 10 mV.
      - 0.2 V to VDD - 1.6 V input
    * - Unity-gain bandwidth
      - 665 MHz
-     - 7.2 MHz to 10.0 MHz (5.3 MHz to 13.7 MHz)
+     - 5.4 MHz to 6.5 MHz (3.9 MHz to 10.5 MHz)
    * - Phase margin
      - 54 deg
-     - 76.4 deg, least of five levels (69.4 deg)
+     - 85.9 deg, least of five levels (76.6 deg)
    * - DC gain
      - 46.4 dB
      - not measured
    * - Offset, black levels
      - 10.36 mV (0.0 V to 1.2 V)
-     - 0.068 mV over 0.2 V to VDD - 1.6 V (worst corner)
+     - 0.163 mV over 0.2 V to VDD - 1.6 V (worst corner)
    * - Offset, mid levels
      - 1.88 mV (1.2 V to 3.4 V)
-     - 0.031 mV over 1.0 V to 2.5 V (worst corner)
+     - 0.076 mV over 1.0 V to 2.5 V (worst corner)
    * - Offset, white levels
      - 6.53 mV (3.4 V to 4.6 V)
      - outside Bafsett's range
    * - Random offset sigma
      - not given
-     - 1.09 mV
+     - 1.08 mV
    * - Slew rate, rising and falling
      - 79.87 V/us and 625.98 V/us
      - not measured
    * - Settling, rising
      - 2.31 us
-     - 1.27 us (1.38 us)
+     - 2.16 us (2.35 us)
    * - Settling, falling
      - 0.80 us
-     - 0.51 us (0.55 us)
+     - 0.30 us (0.38 us)
    * - Power
      - 1.98 mW
-     - 1.38 mW (277 uA at 5 V)
+     - 0.55 mW (110 uA at 5 V)
+   * - Gate area
+     - not given
+     - 6,060 um2, with 784 um2 of MIM capacitor apart
 
 What was not run
 ----------------
@@ -334,5 +383,9 @@ What was not run
 No figure here comes from silicon or from a layout of the whole buffer. Only
 the input pair is drawn and extracted (capacitance only). Slew rate and DC gain
 were not measured. The output noise is a .noise estimate, because ngspice's
-devices are silent in a transient. The branches bench has no row and runs only
-with ``make branches``.
+devices are silent in a transient. The branches bench and the blocks benches
+(comparator block bench, edge sensitivities, power-up ramp) have no row and
+run only with ``make branches`` and ``make blocks``. The dead-zone edge over 30
+mismatch samples is judged at ff_cold only. The boost's peak, early charge and
+falling onset, the boost loop at ff_hot and the model's falling agreement miss
+their targets and stand on signoff/pending.

@@ -209,3 +209,98 @@ other leaves schematics), unless another run is named.
        0.55 us, longer than the first cut's 0.25 to 0.32 us, because the high
        clamp also bounds M6 on the falling edge.
      - settle bench: fall_overshoot_mv at every corner; row settle_fall.
+
+Review of the lean channel plan
+-------------------------------
+
+The plan for the channel beyond the specification (the lean channel, the
+whole buffer drawn, the half-VDD pair) was read by one reviewer who had no
+part in it, by hand analysis against the specification, the plan and the
+landed netlists. Cases 19 to 23 came from that reading. Cases 19 and 21 belong
+to the half-VDD pair, which is not built yet, and stand on signoff/pending
+(half_vdd_pair). The figures of cases 20, 22 and 23 are from
+``make signoff`` at commit 8704f67 (input pair extracted, other leaves
+schematics), unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 19
+     - Half-VDD pair on half rails. A PMOS pair fed from hvdd works only up to
+       about 0.75 V at 4.5 V and ss_cold, and an NMOS pair with its tail on
+       hvdd starts near 3.4 V, so about 1.3 V of the 3.7 V range works.
+     - serious
+     - Not built yet. The plan puts only the output devices on the half
+       rails, with every pair, comparator and bias on vdd and vss, and makes
+       the high buffer an NMOS pair with a folded-cascode load.
+     - None yet: a half-VDD configuration with offset and headroom rows over
+       each half at ss_cold 4.5 V and at fs and sf 105 C. On
+       signoff/pending.
+   * - 20
+     - Boost drive from microampere comparators. A 2 uA steered current cannot
+       swing a 1 mA auxiliary gate through a gate node of at most 200 kohm, so
+       the boost never starts, and a higher resistance makes it slow. A 1 to
+       2 mS boost cannot put more than 0.71 to 0.86 mA into the pin at the
+       first instant.
+     - serious
+     - Each auxiliary gate is pre-biased from a replica diode (MRD, 1/3.25 of
+       the pull-up; MFD, one of the pull-down's 16 fingers) through about
+       350 kohm of res_high_po, and idles about 0.3 V short of conduction. The
+       auxiliary devices are L = 1 without gate capacitors. Settled, they
+       carry at most 0.16 uA (ff_hot) and 0.061 uA over 30 samples. The rising
+       boost starts within 22 to 41 ns, the falling one within 40 to 75 ns,
+       and the boost peaks at 0.37 to 0.70 mA with 0.047 to 0.086 nC in the
+       first 0.3 us. Peak, charge and the falling onset miss the plan's
+       0.7 mA, 0.1 nC and 50 ns. The replica loop halves the steered current,
+       and every way to steer more cost boost-loop margin
+       (doc/design_failures.rst, Lean comparators). They stand on
+       signoff/pending.
+     - settle bench: up_ and dn_peak_ma, charge_nc and onset_ns at every
+       corner; boost bench (comparators and auxiliary devices alone) at every
+       corner; idle bench: row aux_idle; mismatch bench: row
+       aux_idle_mismatch; loop bench: row phase_margin_boost.
+   * - 21
+     - Polarity swap in the half-VDD pair. A column at 4.3 V arriving at the
+       low buffer forward-biases its output PMOS drains in n-wells at hvdd.
+     - serious
+     - Not built yet. The plan defines the swap sequence and ties the output
+       wells to vdd and vss.
+     - None yet: a two-column swap bench at 4.5 V and 5.5 V, ff_hot. On
+       signoff/pending.
+   * - 22
+     - Class-A approach at 40 to 60 uA. The rise ends only when the line's
+       demand falls below M7's current less M6's, and a high clamp that also
+       bounds M6 on a falling edge leaves only half of I7 to sink the line.
+     - serious
+     - M7 is six times the bias diode (W = 240, L = 2), and M6 settles at 71
+       to 84 uA with the pin at 0.5 V over the locked corners. The high
+       o1 clamp is enabled only while the rising boost holds up_n low, through
+       en from a small copy of the pull-up, so M6 sinks up to 1.6 mA on a
+       falling edge. The rise takes 1.96 to 2.35 us at the locked corners and
+       2.11 to 2.34 us at the crossings, the fall 0.22 to 0.38 us. M6 stays
+       at 0.41 to 0.62 of its settled current during the rising boost. The
+       channel draws 110.1 uA at tt.
+     - settle bench: rows settle_rise_lean, settle_fall_lean and
+       m6_during_boost, release_us and release_error_mv of each edge,
+       m6_fall_peak_ua; idle bench: row quiescent_current_lean; both
+       configurations.
+   * - 23
+     - Gate-area budget against the dead zone and the unit rule. Shrinking
+       the comparators alike puts four sigma of an edge at about 30 mV, and M6
+       built from M4's units takes 2,560 um2.
+     - serious
+     - The comparators were sized from the edge-sensitivity bench. Every
+       NMOS mirror has 100 kohm of source degeneration, and the built-in
+       offsets come from mirror ratios that scale with the tails. The
+       predicted edge sigma is 4.8 to 5.1 mV, and 30 samples at ff_cold give
+       6.6 to 7.8 mV with the least edge at 75.6 mV. M6 is its own L = 1 unit
+       (W = 192). The leaves hold 6,060 um2 of gate, of which the comparators
+       2,650 um2.
+     - deadzone bench: rows dead_zone and dead_zone_mismatch; edge bench
+       table in doc/corners.rst; gatearea bench: row gate_area.

@@ -10,16 +10,19 @@ The signal path is a two-stage Miller amplifier in unity gain: a PMOS pair
 with an NMOS mirror load, then a class-A NMOS common-source stage with a PMOS
 current-source load. Two comparators watch the input against the pin and
 drive an auxiliary pull-up and pull-down during a transition. Inside a dead
-zone of about 90 mV both comparators hold their auxiliary devices off, so a
-settled buffer is a quiet class-A amplifier whose offset the main loop alone
-sets.
+zone of about 70 mV to 160 mV, depending on corner, both comparators hold their
+auxiliary devices off, so a settled buffer is a quiet class-A amplifier whose
+offset the main loop alone sets.
 
-A 1.5 pF capacitor on each auxiliary gate ramps the boost over about 0.1 us,
-so the pin's lift couples little charge into o1 through the 1.5 pF Miller
-capacitor and its 6.5 kohm nulling resistor. Two clamps on o1, each a small comparator against a replica of
-M6, act only while o1 is far from its settled level. The low clamp keeps M6
-conducting while the rising boost holds o1 down, and the high clamp bounds
-M6 when the pin is pulled up. Both carry a few nanoamperes when settled.
+The channel is lean: 110 uA at 5 V and 27 C, of which M7 takes about 70 uA
+and the comparators 10 uA, and about 6,060 um2 of gate area. Each auxiliary
+gate is pre-biased from a replica diode through about 350 kohm of poly and
+idles about 0.3 V short of conduction, so the boost starts within 22 ns to
+75 ns of an input edge while the settled auxiliary current stays under
+0.2 uA. Two clamps on o1 keep M6 out of the boost's way. The low clamp keeps
+M6 conducting while the rising boost holds o1 down, and the high clamp,
+enabled only while the rising boost holds up_n low, bounds M6 when the pin is
+pulled up. On a falling edge M6 is free to sink well over a milliampere.
 
 ```
                ibias (10 uA sunk by the bench)
@@ -31,7 +34,7 @@ M6 when the pin is pulled up. Both carry a few nanoamperes when settled.
  in --+--> inp +------------+ -----> +----------------+   out (pin)
       |        | input_pair |        |  output_stage  |---+---2k---+--- ... five sections
       |   +--> inn          |        | M6, M7, Cc, Rz |   |       30p
-      |   |    +------------+        | o1 clamps      |   |
+      |   |    +------------+        | o1 clamps, up_n|   |
       |   |                          +----------------+   |
       |   +------------------ inn = out ------------------+
       |                                                   |
@@ -48,7 +51,7 @@ M6 when the pin is pulled up. Both carry a few nanoamperes when settled.
 | bafsett_core | SPICE, netlist/bafsett.spice | vdd vss ibias in inn sense out |
 | bafsett_bias | xschem leaf | vdd vss ibias vbp vbn tail |
 | bafsett_input_pair | xschem leaf | vdd vss tail inp inn o1 |
-| bafsett_output_stage | xschem leaf | vdd vss vbp vbn o1 out |
+| bafsett_output_stage | xschem leaf | vdd vss vbp vbn o1 up_n out |
 | bafsett_comparators | xschem leaf | vdd vss vbp vbn in sense up_n dn |
 | bafsett_auxiliary | xschem leaf | vdd vss up_n dn out |
 
@@ -56,85 +59,115 @@ M6 when the pin is pulled up. Both carry a few nanoamperes when settled.
 
 The table is build/signoff/bafsett/spec/table.md from `make signoff`
 (`signoff run` on each configuration in signoff/, signoff 1.6c) at commit
-55acafa on 2026-12-20. Every row is judged at the five locked corners (tt;
+8704f67 on 2026-12-20. Every row is judged at the five locked corners (tt;
 ss at 4.5 V, 105 C and -40 C; ff at 5.5 V, -40 C and 105 C) on the
 capacitance-only extraction of the drawn input pair, with the other four
 leaves as schematics. signoff's status column reads "met on the schematic"
-because those four leaves are not drawn. The run ended SIGNOFF PASS for
-signoff/bafsett.toml, signoff/bafsett_crossed.toml and
-signoff/bafsett_input_pair.toml, and every planted fault was caught.
+because those four leaves are not drawn. Every row of the three
+configurations was met in that run. The planted falling-mirror fault was not
+caught there, because the model bench stopped on a negative pin capacitance
+at three corners under the fault, and commit aa09dad repaired the model
+bench; the clean-clone `.ci/run` at the final commit is the run that shows
+every fault caught.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Rising settling, 0.5 V to 2.8 V, to within 10 mV at the pin | at most 3.5 | 1.378 | us | ss_cold | met |
-| Falling settling, 2.8 V to 0.5 V, to within 10 mV at the pin | at most 3.5 | 0.552 | us | ss_hot | met |
-| Systematic offset magnitude, input 1.0 V to 2.5 V | at most 3 | 0.031 | mV | ff_cold | met |
-| Systematic offset magnitude, input 0.2 V to VDD - 1.6 V | at most 12 | 0.068 | mV | ss_hot | met |
-| Random offset sigma, input 2.5 V | at most 3 | 1.094 | mV | tt, 30 samples | met |
-| Random offset sigma, input 2.5 V (stretch) | at most 1.5 | 1.094 | mV | tt, 30 samples | met |
-| Main-loop phase margin with the line load | at least 50 | 69.4 | deg | ff_hot | met |
-| Pin error 40 us after the supply ramp starts | at most 12 | 0.037 | mV | ff_cold | met |
-| Supply current, settled, 5 V and 27 C | at most 400 | 276.9 | uA | tt | met |
-| Auxiliary-device current when settled | at most 1 | 0.015 | uA | ff_hot | met |
-| Auxiliary-device current when settled, every mismatch sample | at most 1 | 0.00008 | uA | tt | met |
-| Pin error at the end of each 10 us line, typical | at most 12 | 0.033 | mV | tt | met |
-| Pin error at the end of each 10 us line | at most 12 | 0.061 | mV | ss_hot | met |
-| Model rising settling time against transistors | at most 15 | 0.84 | % | tt | met |
-| Smaller dead-zone edge of both comparators (project row) | at least 60 | 73.6 | mV | ff_cold | met |
-| Smaller dead-zone edge of the model's comparators (project row) | at least 60 | 73.4 | mV | ff_cold | met |
-| Predicted random offset sigma (project row) | at most 1.2 | 1.140 | mV | ss_cold | met |
-| Least Vds - Vdsat of the main pair at 0.2 V (project row) | at least 50 | 249.9 | mV | ff_hot | met |
-| Least Vds - Vdsat of the comparator pairs at 0.2 V (project row) | at least 50 | 256.6 | mV | ff_hot | met |
+| Rising settling, 0.5 V to 2.8 V, to within 10 mV at the pin | at most 3.5 | 2.35 | us | ss_hot | met |
+| Falling settling, 2.8 V to 0.5 V, to within 10 mV at the pin | at most 3.5 | 0.381 | us | ss_hot | met |
+| Systematic offset magnitude, input 1.0 V to 2.5 V | at most 3 | 0.0758 | mV | ss_hot | met |
+| Systematic offset magnitude, input 0.2 V to VDD - 1.6 V | at most 12 | 0.163 | mV | ss_hot | met |
+| Random offset sigma, input 2.5 V | at most 3 | 1.08 | mV | tt, sigma of 30 samples | met |
+| Random offset sigma, input 2.5 V (stretch) | at most 1.5 | 1.08 | mV | tt, sigma of 30 samples | met (stretch) |
+| Main-loop phase margin with the line load, Tian injection | at least 50 | 76.6 | deg | ff_hot | met |
+| Pin error 40 us after the supply ramp starts | at most 12 | 0.0608 | mV | ff_hot | met |
+| Supply current, settled, 5 V and 27 C | at most 400 | 110.1 | uA | tt | met |
+| Auxiliary-device current when settled | at most 1 | 0.163 | uA | ff_hot | met |
+| Auxiliary-device current when settled, every mismatch sample, input 2.5 V | at most 1 | 0.0589 | uA | tt sample 20 | met |
+| Pin error at the end of each 10 us line, typical | at most 12 | 0.0461 | mV | tt | met |
+| Pin error at the end of each 10 us line | at most 12 | 0.153 | mV | ss_hot | met |
+| Model rising settling time against transistors | at most 15 | 0.985 | % | tt | met |
+| Smaller dead-zone edge of both comparators, input 0.2 V, 2.5 V and vdd - 1.6 V (project row) | at least 60 | 68.4 | mV | ff_hot | met |
+| Random offset sigma predicted from threshold sensitivities and the kit's coefficients, input 2.5 V (project row) | at most 1.2 | 1.13 | mV | ss_cold | met |
+| Least Vds - Vdsat of the main pair devices, input 0.2 V (project row) | at least 50 | 289.6 | mV | ff_hot | met |
+| Least Vds - Vdsat of the comparator pair devices, input 0.2 V (project row) | at least 50 | 102.0 | mV | ss_hot | met |
+| Smaller dead-zone edge of the model's comparators, from their block runs, input 0.5 V and 2.8 V (project row) | at least 60 | 66.4 | mV | ff_hot | met |
+| Supply current, settled, 5 V and 27 C (lean channel) (project row) | at most 120 | 110.1 | uA | tt | met |
+| Gate area, W L summed over the five simulated leaves, the drawn pair as extracted (project row) | at most 7000 | 6060.2 | um2 | tt | met |
+| Rising settling, 0.5 V to 2.8 V, to within 10 mV at the pin, with 30% margin (project row) | at most 2.4 | 2.35 | us | ss_hot | met |
+| Falling settling, 2.8 V to 0.5 V, to within 10 mV at the pin, with 30% margin (project row) | at most 2.4 | 0.381 | us | ss_hot | met |
+| M6's peak during the rising boost over its settled current (project row) | at most 1.5 | 0.622 | x | tt | met |
+| Main-loop phase margin with the line load, settled levels (project row) | at least 60 | 76.6 | deg | ff_hot | met |
+| Main-loop phase margin with 0.8 I7 drawn at the line's end (project row) | at least 45 | 64.9 | deg | ff_hot | met |
+| Boost-loop phase margin with 0.5 mA drawn at the pin (project row) | at least 45 | 51.5 | deg | ff_cold | met |
+| Model peak pull-up current against transistors, rising edge (project row) | at most 20 | 9.25 | % | tt | met |
 
 The same run printed the design figures below, which no row judges. They are
 read against the targets of the design review (doc/design_review.rst).
 
 | Figure | tt | Range over the five corners |
 | --- | --- | --- |
-| settle.overshoot_mv, rising edge | 4.9 | 1.5 to 9.7 |
-| settle.fall_overshoot_mv, falling edge | 1.5 | 0.9 to 2.3 |
-| settle.overlap_ua, opposite auxiliary device | 0.0001 | up to 0.014 |
-| settle.m6_peak_ua / m6_settled_ua, during the rising boost | 34 / 169 | 31 to 42 / 165 to 175 |
-| settle.m6_least_ua, at the rising handover | 15.1 | 13.3 to 18.2 |
-| idle.clamp_na, both o1 clamps settled | 1.3 | up to 3.7 |
-| loop.ugf_mhz, five levels | 7.2 to 10.0 | 5.3 to 13.7 |
-| loop.pm_handover_deg, 128 uA drawn at the line's end | 65.3 | 60.9 to 71.3 |
-| loop.boost_pm_deg, 0.5 mA drawn at the pin | 83.4 | 77.4 to 92.0 |
-| deadzone.rise_edge_mv / fall_edge_mv | 93.7 / 91.7 | 73.7 to 114.3 / 73.6 to 109.6 |
-| model.rise_us / fall_us | 1.28 / 0.64 | 1.18 to 1.38 / 0.59 to 0.67 |
-| model.fall_error_pct, against the transistor run | 25.8 | 15.9 to 36.9 |
-| model.offset_wide_mv / offset_sigma_mv | 0.019 / 1.08 | up to 0.085 / 1.05 to 1.13 |
-| model.noise_uv, 1 kHz to 1 GHz, estimate from .noise | 136 | 125 to 146 |
+| settle.up_peak_ma / dn_peak_ma, boost peak on each edge | 0.48 / 0.58 | 0.37 to 0.60 / 0.38 to 0.70 |
+| settle.up_charge_nc / dn_charge_nc, first 0.3 us | 0.059 / 0.086 | 0.048 to 0.071 / 0.066 to 0.086 |
+| settle.up_onset_ns / dn_onset_ns, 70 uA after the input edge | 31 / 51 | 22 to 41 / 40 to 75 |
+| settle.up_release_us / up_release_error_mv, rising boost ends | 1.89 / 95 | 1.75 to 2.04 / 57 to 127 |
+| settle.overshoot_mv, rising edge | 5.7 | 1.3 to 9.1 |
+| settle.fall_overshoot_mv, falling edge | 4.1 | 3.4 to 29.2 |
+| settle.overlap_ua, opposite auxiliary device | 1.4 | 0.29 to 3.2 |
+| settle.m6_least_ua, at the rising handover | 4.3 | 4.0 to 5.1 |
+| settle.m6_fall_peak_ua, falling edge | 1547 | 1390 to 1587 |
+| idle.clamp_na, both o1 clamps settled | 1.4 | 1.0 to 3.6 |
+| idle.iq_ua, supply | 110.1 | 110.1 to 128.0 |
+| loop.ugf_mhz, five levels | 5.4 to 6.5 | 3.9 to 10.5 |
+| deadzone.rise_edge_mv / fall_edge_mv | 161.7 / 97.3 | 68.4 to 161.7 / 70.2 to 135.3 |
+| deadzone.comparators_ua, both comparators | 10.2 | 9.5 to 11.2 |
+| gatearea, bias / pair / output stage / comparators / auxiliary | 208 / 2048 / 944 / 2650 / 210 um2 | MIM 784 um2 apart |
+| model.rise_us / fall_us | 2.18 / 0.26 | 1.94 to 2.47 / 0.26 to 0.52 |
+| model.fall_error_pct, against the transistor run | 11.1 | 11.1 to 140.6 |
+| model.peak_error_pct, rising pull-up peak | 9.3 | 4.0 to 37.4 |
+| model.offset_wide_mv / offset_sigma_mv | 0.032 / 1.07 | up to 0.171 / 1.05 to 1.12 |
+| model.noise_uv, 1 kHz to 1 GHz, estimate from .noise | 317 | 149 to 371 |
 
-The rising edge settles in 1.2 to 1.4 us. M6 no longer fights the boost, and
-the approach after the boost is set by M7's 169 uA into the line and by the
-dead zone. M6 holds a seventh to a tenth of its settled current at the
-handover, below the fifth that the design review aims at, because a clamp
-referenced at a fifth acts in the loop bench's handover case.
-doc/corners.rst gives the crossings, the headroom at 0.2 V, the offset
-sensitivities and the supply branches. doc/datasheet.rst is the datasheet,
-with the electrical characteristics over the corners, the model and the
-porting note from the 0.35 um original.
+The rising edge settles in 1.96 to 2.35 us. The boost brings the pin within
+57 mV to 127 mV of the input, and M7's 71 uA to 84 uA (M6's settled current at
+0.5 V) closes the rest once the line's demand falls below it. M6 holds 0.41 to
+0.62 of its settled current during the rising boost and about 4 uA at the
+handover. The boost itself misses its targets: it peaks at 0.37 mA to 0.70 mA
+against 0.7 mA, delivers 0.048 nC to 0.086 nC in the first 0.3 us against
+0.1 nC, and the falling boost starts 40 ns to 75 ns after the edge against
+50 ns. The rising comparator's replica loop halves the steered current, and
+every way found to steer more cost boost-loop margin (doc/design_failures.rst).
+These targets, the boost loop at ff_hot and the model's falling agreement
+stand on signoff/pending. The falling undershoot reaches 29 mV at ss_cold,
+past the 10 mV band, where the low clamp and the late release of the pull-down
+add up, and the fall still settles in 0.26 us there.
+doc/corners.rst gives the crossings, the headroom at 0.2 V, the offset and
+edge sensitivities and the supply branches. doc/datasheet.rst is the
+datasheet, with the electrical characteristics over the corners, the model
+and the porting note from the 0.35 um original.
 
 ## Model
 
 bafsett/model.py is the buffer as its node equations, with every current and
-capacitance taken from block runs at the corner (bafsett/blocks.py). The
-command bench `model` (bafsett/modelbench.py) makes those runs, one transistor
-run of the settle bench, and prints the model's settling, offsets, random
-offset, loop margin, noise estimate and slewing figures beside
-rise_error_pct. The rising time agrees with the transistors within 0.84% at
-tt and within 8.0% at the other corners. The falling time reads 16% to 37%
-slow, because the model keeps the high o1 clamp and the comparators static
-(doc/datasheet.rst says where the two differ). `make sweep` runs the model
-over 256 gray levels outside CI, and doc/sweep.rst records the result.
+capacitance taken from block runs at the corner (bafsett/blocks.py). Each
+auxiliary gate is a state charged by its comparator's table current, with the
+comparators' onset and release delays, their overshoot after a step and the
+high clamp's enable from up_n all read from block runs. The command bench
+`model` (bafsett/modelbench.py) makes those runs, one transistor run of the
+settle bench, and prints the model's settling, offsets, random offset, loop
+margin, noise estimate and boost figures beside rise_error_pct and
+peak_error_pct. At commit 8704f67 the rising time agrees with the transistors
+within 0.98% at tt and within 5.1% at the other corners, and the rising
+pull-up peak within 9.3% at tt. The falling time agrees within 11.1% at tt
+and 12.9% at ss_hot but reads 32% to 141% slow at the other corners
+(doc/datasheet.rst says why). `make sweep` runs the model over 256 gray levels
+outside CI, and doc/sweep.rst records the result.
 
 ## Configurations
 
 | Configuration | Kind | What it judges |
 | --- | --- | --- |
 | signoff/bafsett.toml | models | every locked row (signoff/bafsett.limits.toml) and the project rows at the five locked corners, with two planted circuit faults: the rising dead zone collapsed (caught by aux_idle) and the falling pull mirror drawn even (caught by the model's dead-zone row) |
-| signoff/bafsett_crossed.toml | models | the locked rows' limits and the project rows at the crossings fs_hot_high, fs_hot_low and tt_rc_low_cold_low, and a 30-sample dead-zone row at ff_cold |
+| signoff/bafsett_crossed.toml | models | the locked rows' limits, the dead-zone and headroom rows and the lean rows at all nine crossings of process, supply and temperature that the locked corners leave out, and a 30-sample dead-zone row at ff_cold |
 | signoff/bafsett_input_pair.toml | analog | the drawn input pair: DRC in both decks, LVS, and the pair's own random offset over 30 samples at the five locked corners, with the planted layout fault |
 
 ## Layout
@@ -161,6 +194,7 @@ the GDS by `make picture`.
 | `make characteristics` | writes doc/characteristics.rst, the datasheet's table, from the run in build/signoff/bafsett |
 | `make sweep` | runs the model bench at every corner, then the model over 256 gray levels at tt, ss_cold, ss_hot and ff_cold, writing doc/sweep.csv, doc/sweep.rst and doc/plot_sweep.png; not part of `make test` |
 | `make branches` | supply branches and offset sensitivities at tt, for doc/corners.rst |
+| `make blocks` | the comparator block bench, the comparator edge sensitivities and the 200 us supply ramp at every corner, for doc/corners.rst and the datasheet |
 | `make pair`, `make crossed` | one configuration alone |
 | `make test` | netlists, layout, unit tests, `signoff run` on every configuration, then prints signoff/pending |
 
