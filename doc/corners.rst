@@ -255,8 +255,12 @@ devices with the largest share of each edge's variance at tt.
 The predicted sigma is 6.7 mV for the rising edge and 5.0 mV for the falling
 edge at tt, and 6.3 to 6.9 mV and 4.6 to 5.5 mV over the locked corners. Four
 sigma of the rising edge is therefore about 27 mV, over the 20 mV that the plan
-allows. Every NMOS mirror carries 100 kohm of source degeneration, without
-which the mirrors' own mismatch dominated. The rising comparator's leg diodes
+allows. Every NMOS mirror carried 100 kohm of source degeneration at
+8704f67, without which the mirrors' own mismatch dominated. The next commit
+halved it and doubled the mirrors' widths, because the crossed configuration
+showed the comparator pairs out of saturation at 0.2 V at the fs crossings
+(doc/design_failures.rst), so the edge sigmas above read low for the final
+sheet; the edge bench was not run again on it. The rising comparator's leg diodes
 and pull mirror are L = 2 at half width, so that their poles sit above the
 boost loop's crossover, and that shortening raised the rising sigma from
 about 4.8 mV. Over 30 samples at ff_cold (crossed configuration, row

@@ -700,6 +700,26 @@ rising edge falls to 36.2 mV at ff_hot (scratch deadzone deck), because the
 pull-up's 1 uA point lies further from the smaller replica, so it was not
 kept. It would need about 25 mV more of rising offset at ff_hot.
 
+Comparator pairs out of saturation at fs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 100 kohm under every NMOS leg diode and mirror of the comparators
+(0.11 V of degeneration at 1.1 uA) and leg diodes of W = 4, L = 2, the
+crossed configuration at commit 8704f67 failed two rows that the first cut
+had met. At 0.2 V input and fs, 105 C the rising pair sat 30 mV and the
+falling sense-side device 13 mV short of saturation (comparator_headroom
+-29.7 mV at fs_hot_high and -23.1 mV at fs_hot_low), and the rising
+pull-up never reached 1 uA within 300 mV of overdrive at 0.2 V at
+fs_hot_high, fs_hot_low, fs_cold_low and tt_rc_high_cold_low (dead_zone).
+Halving every
+degeneration resistor alone gave 40.6 mV of margin at fs_hot_high (headroom
+bench on a copied netlist). Halving them and doubling the widths of the leg
+diodes and of their mirrors together, which keeps every ratio, gives
+97.3 mV there. The settle and loop benches at the five locked corners on
+that netlist keep every row met (rise 1.96 to 2.36 us, boost-loop margin
+53.7 to 65.8 degrees), while the pull-up's peak falls by about 0.07 mA
+because the wider mirrors carry more gate charge.
+
 Model of the lean channel
 -------------------------
 

@@ -296,7 +296,9 @@ schematics), unless another run is named.
        built from M4's units takes 2,560 um2.
      - serious
      - The comparators were sized from the edge-sensitivity bench. Every
-       NMOS mirror has 100 kohm of source degeneration, and the built-in
+       NMOS mirror has source degeneration (100 kohm at 8704f67, halved
+       afterwards to keep the comparator pairs in saturation at 0.2 V at
+       the fs crossings), and the built-in
        offsets come from mirror ratios that scale with the tails. The
        predicted edge sigma is 4.8 to 5.1 mV, and 30 samples at ff_cold give
        6.6 to 7.8 mV with the least edge at 75.6 mV. M6 is its own L = 1 unit

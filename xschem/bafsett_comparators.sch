@@ -11,11 +11,13 @@ T {pair, PMOS for inputs
 down to 0.2 V} 440 330 0 0 0.2 0.2 {}
 T {degeneration sets
 most of the edge} 470 170 0 0 0.2 0.2 {}
-T {100 kohm under each mirror
-side: 0.1 V of degeneration
-matches the mirrors; L=2
-keeps the mirror pole above
-the boost loop crossover} 440 870 0 0 0.2 0.2 {}
+T {50 kohm under each mirror
+side: 55 mV of degeneration
+matches the mirrors and keeps
+the pair 50 mV in saturation
+at 0.2 V, fs, 105 C; L=2 keeps
+the mirror pole above the
+boost loop crossover} 440 870 0 0 0.2 0.2 {}
 T {folds the in side into
 the replica, x2 (RDM
 is twice as wide)} 1240 780 0 0 0.2 0.2 {}
@@ -320,7 +322,7 @@ value=5f
 C {devices/lab_pin.sym} 960 380 0 0 {name=l7 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 740 0 0 {name=MNrA
 L=2
-W=4
+W=8
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -334,7 +336,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 740 0 0 {name=MNrB
 L=2
-W=4
+W=8
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -348,21 +350,21 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 400 830 0 0 {name=RDA
 W=0.35
-L=100
+L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 360 830 0 0 {name=l8 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 800 830 0 0 {name=RDB
 W=0.35
-L=100
+L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 760 830 0 0 {name=l9 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1180 740 0 0 {name=MRM
 L=2
-W=8
+W=16
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -376,7 +378,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1200 830 0 0 {name=RDM
 W=0.69
-L=100
+L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -418,7 +420,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 740 0 0 {name=MRO
 L=2
-W=8
+W=16
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -454,7 +456,7 @@ mult=1}
 C {devices/lab_pin.sym} 1560 40 0 0 {name=l13 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1600 830 0 0 {name=RDO
 W=0.69
-L=100
+L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -566,7 +568,7 @@ value=5f
 C {devices/lab_pin.sym} 960 1420 0 0 {name=l26 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 1780 0 0 {name=MNfB
 L=4
-W=8
+W=16
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -580,14 +582,14 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 800 1870 0 0 {name=RDFB
 W=0.35
-L=100
+L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 760 1870 0 0 {name=l27 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 1780 0 0 {name=MFQ
 L=4
-W=11.2
+W=22.4
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -601,7 +603,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1600 1870 0 0 {name=RDFQ
 W=0.35
-L=71.4
+L=35.7
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -64,11 +64,17 @@ ss at 4.5 V, 105 C and -40 C; ff at 5.5 V, -40 C and 105 C) on the
 capacitance-only extraction of the drawn input pair, with the other four
 leaves as schematics. signoff's status column reads "met on the schematic"
 because those four leaves are not drawn. Every row of the three
-configurations was met in that run. The planted falling-mirror fault was not
-caught there, because the model bench stopped on a negative pin capacitance
-at three corners under the fault, and commit aa09dad repaired the model
-bench; the clean-clone `.ci/run` at the final commit is the run that shows
-every fault caught.
+configurations but two was met in that run. The crossed configuration
+failed comparator_headroom and dead_zone at the fs crossings, because the
+comparators' leg degeneration left their pairs out of saturation at 0.2 V.
+The following commit halved that degeneration and doubled the leg diodes and
+their mirrors, which restores 97 mV of margin at fs_hot_high; its figures
+at the locked corners differ from the table below by a few percent and are
+given in doc/design_failures.rst ("Comparator pairs out of saturation at
+fs"). The planted falling-mirror fault was not caught in that run either,
+because the model bench stopped on a negative pin capacitance at three
+corners under the fault; commit aa09dad repaired the model bench, and the
+patched copy then read a model edge of -0.8 mV at tt and -23.9 mV at ff_hot.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
