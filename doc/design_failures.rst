@@ -717,8 +717,9 @@ bench on a copied netlist). Halving them and doubling the widths of the leg
 diodes and of their mirrors together, which keeps every ratio, gives
 97.3 mV there. The settle and loop benches at the five locked corners on
 that netlist keep every row met (rise 1.96 to 2.36 us, boost-loop margin
-53.7 to 65.8 degrees), while the pull-up's peak falls by about 0.07 mA
-because the wider mirrors carry more gate charge.
+53.7 to 65.8 degrees), and the deadzone bench reads 64.3 mV at ff_hot and
+80.1 mV to 125.1 mV at the nine crossings, while the pull-up's peak falls by
+about 0.07 mA because the wider mirrors carry more gate charge.
 
 Model of the lean channel
 -------------------------

@@ -71,8 +71,8 @@ The following commit halved that degeneration and doubled the leg diodes and
 their mirrors, which restores 97 mV of margin at fs_hot_high (headroom
 bench on that netlist). On it the settle and loop benches at the locked
 corners give rise and fall, M6 and margins within a few percent of the table
-below, the smaller dead-zone edge 64.3 mV (ff_hot), and boost peaks of
-0.32 mA to 0.67 mA (doc/design_failures.rst, "Comparator pairs out of
+below, the smaller dead-zone edge 64.3 mV (ff_hot) and 80.1 mV to 125.1 mV
+at the nine crossings, and boost peaks of 0.32 mA to 0.67 mA (doc/design_failures.rst, "Comparator pairs out of
 saturation at fs"). The planted falling-mirror fault was not caught in that run either,
 because the model bench stopped on a negative pin capacitance at three
 corners under the fault; commit aa09dad repaired the model bench, and the
