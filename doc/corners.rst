@@ -177,7 +177,7 @@ Comparator edges
 ----------------
 
 The edge bench shifts each comparator threshold in turn by 1 mV and reads the
-shift of each dead-zone edge at 1.5 V input, so the predicted edge sigma is the
+shift of each dead-zone edge at 2.5 V input, so the predicted edge sigma is the
 root sum of each gain times its threshold sigma. The comparators were sized
 from it. The table is from ``make blocks`` at commit 8704f67 and gives the
 devices with the largest share of each edge's variance at tt.
