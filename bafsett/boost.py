@@ -11,10 +11,26 @@ from bafsett.waveform import ArgumentError, ExtractionError, MeasurementError
 
 LEVELS = {"low": "boost_dc_0.5.txt", "high": "boost_dc_2.8.txt"}
 STEP_FILE = "boost_step.txt"
-PAST = (0.100, 0.150, 0.200)
+PAST = (0.050, 0.100, 0.150, 0.200)
+SLOPE_FROM = 20e-6
+SLOPE_SPAN = 0.010
 ONSET = 70e-6
 RELEASE = 1e-6
 SIDES = {"up": "i_up", "dn": "i_dn"}
+
+
+def slope(overdrive, current):
+    """Largest dI/dV over 10 mV spans from the first 20 uA up to the peak current."""
+    top = int(np.argmax(current))
+    above = np.flatnonzero(current[:top + 1] >= SLOPE_FROM)
+    if above.size == 0:
+        return float("nan")
+    points = np.arange(overdrive[above[0]], overdrive[top] - SLOPE_SPAN / 2, SLOPE_SPAN / 5)
+    if points.size == 0:
+        return float("nan")
+    rise = (np.interp(points + SLOPE_SPAN / 2, overdrive, current)
+            - np.interp(points - SLOPE_SPAN / 2, overdrive, current))
+    return float(np.max(rise)) / SLOPE_SPAN
 
 
 def characteristic(path):
@@ -32,7 +48,9 @@ def characteristic(path):
         figures[f"{side}_edge_mv"] = where * 1e3
         for past in PAST:
             figures[f"{side}_{past * 1e3:.0f}_ua"] = at[past] * 1e6
-        figures[f"{side}_gm_ms"] = (at[PAST[-1]] - at[PAST[0]]) / (PAST[-1] - PAST[0]) * 1e3
+        figures[f"{side}_gm_ms"] = (at[0.200] - at[0.100]) / 0.100 * 1e3
+        figures[f"{side}_limit_ma"] = float(np.max(values)) * 1e3
+        figures[f"{side}_slope_ms"] = slope(ordered, values) * 1e3
     return figures
 
 
@@ -91,6 +109,17 @@ def measure(folder):
     for side in SIDES:
         figures[f"{side}_edge_mv"] = min(figures[f"{side}_{level}_edge_mv"] for level in LEVELS)
         figures[f"{side}_gm_ms"] = min(figures[f"{side}_{level}_gm_ms"] for level in LEVELS)
+
+    # the project's transfer targets, over both edges and both levels
+    each = [(side, level) for side in SIDES for level in LEVELS]
+    figures["transfer_50_ua"] = min(figures[f"{side}_{level}_50_ua"] for side, level in each)
+    figures["transfer_200_ua"] = min(figures[f"{side}_{level}_200_ua"] for side, level in each)
+    figures["limit_least_ma"] = min(figures[f"{side}_{level}_limit_ma"] for side, level in each)
+    figures["limit_most_ma"] = max(figures[f"{side}_{level}_limit_ma"] for side, level in each)
+    slopes = [figures[f"{side}_{level}_slope_ms"] for side, level in each]
+    if any(np.isnan(value) for value in slopes):
+        raise MeasurementError("an auxiliary device never reaches 20 uA inside the sweep, no slope")
+    figures["slope_ms"] = max(slopes)
     return figures
 
 

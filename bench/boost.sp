@@ -27,13 +27,14 @@ rpin pin_src out 100k
 set wr_singlescale
 set wr_vecnames
 
-* current against in - sense, the pin held by a source at each level
+* current against in - sense, the pin held by a source at each level,
+* far enough past each edge to reach the current limit
 alter rpin r=1
 foreach level 0.5 2.8
   alter vin dc=$level
   alter vpin dc=$level
-  let low = $level - 0.6
-  let high = $level + 0.6
+  let low = $level - 0.8
+  let high = $level + 0.8
   dc vsense $&low $&high 2m
   let i_up = abs(@m.xaux.xmap.msky130_fd_pr__pfet_g5v0d10v5[id])
   let i_dn = abs(@m.xaux.xman.msky130_fd_pr__nfet_g5v0d10v5[id])

@@ -25,6 +25,39 @@ def test_currents_past_each_edge(cases):
     assert result["up_high_gm_ms"] == pytest.approx(1.5, rel=0.01)
 
 
+@pytest.mark.parametrize("folder", ["boost_nominal", "boost_swapped"])
+def test_transfer_limit_and_slope_in_either_order(cases, folder):
+    result = boost.measure(cases / folder)
+    assert result["transfer_50_ua"] == pytest.approx(1 + 1.0 * 50, rel=0.01)
+    assert result["transfer_200_ua"] == pytest.approx(1 + 1.0 * 200, rel=0.01)
+    assert result["limit_least_ma"] == pytest.approx(0.001 + 1.0 * 0.505, rel=0.01)
+    assert result["limit_most_ma"] == pytest.approx(0.8, rel=0.001)
+    assert result["slope_ms"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_limit_and_slope_of_each_side(cases):
+    result = boost.measure(cases / "boost_nominal")
+    assert result["up_low_50_ua"] == pytest.approx(101.0, rel=0.01)
+    assert result["up_high_limit_ma"] == pytest.approx(0.6, rel=0.001)
+    assert result["dn_high_limit_ma"] == pytest.approx(0.55, rel=0.001)
+    assert result["dn_high_slope_ms"] == pytest.approx(1.25, rel=0.01)
+    assert result["up_high_slope_ms"] == pytest.approx(1.5, rel=0.01)
+
+
+def test_device_that_never_reaches_20_ua_fails(cases, tmp_path):
+    shutil.copy(cases / "boost_nominal" / "boost_dc_0.5.txt", tmp_path / "boost_dc_0.5.txt")
+    shutil.copy(cases / "boost_nominal" / "boost_step.txt", tmp_path / "boost_step.txt")
+    lines = (cases / "boost_nominal" / "boost_dc_2.8.txt").read_text().splitlines()
+    weak = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        fields[4] = f"{min(float(fields[4]), 15e-6):.9e}"
+        weak.append(" ".join(fields))
+    (tmp_path / "boost_dc_2.8.txt").write_text("\n".join(weak) + "\n")
+    with pytest.raises(ExtractionError, match="20 uA"):
+        boost.measure(tmp_path)
+
+
 def test_onset_and_release_of_each_side(cases):
     result = boost.measure(cases / "boost_nominal")
     assert result["up_onset_ns"] == pytest.approx(37.5, abs=1.1)

@@ -287,14 +287,15 @@ def powerup_cases():
 
 # boost block: current against overdrive, and in stepped past each edge and back
 
-def boost_characteristic(folder, name, level, edges, slopes):
+def boost_characteristic(folder, name, level, edges, slopes, limits):
     overdrive = np.arange(-600, 601) * 1e-3
     sense = level - overdrive
     currents = {}
     for side, sign in (("up", 1), ("dn", -1)):
         past = sign * overdrive - edges[side] * 1e-3
         below = 1e-6 * np.exp(np.minimum(past, 0) / 8e-3)
-        currents[side] = np.where(past > 0, 1e-6 + slopes[side] * 1e-3 * past, below)
+        linear = np.minimum(1e-6 + slopes[side] * 1e-3 * past, limits[side] * 1e-3)
+        currents[side] = np.where(past > 0, linear, below)
     (HERE / folder).mkdir(exist_ok=True)
     write(f"{folder}/{name}", {"v-sweep": sense, "v(in)": np.full_like(sense, level),
                                "v(sense)": sense, "i_up": currents["up"], "i_dn": currents["dn"]})
@@ -313,11 +314,13 @@ def boost_step(folder, up_times, down_times):
 def boost_cases():
     edges_low, edges_high = {"up": 70.0, "dn": 95.0}, {"up": 90.0, "dn": 75.0}
     slopes_low, slopes_high = {"up": 2.0, "dn": 1.0}, {"up": 1.5, "dn": 1.25}
+    # the low pull-down never reaches its limit inside the sweep and ends at 0.506 mA
+    limits_low, limits_high = {"up": 0.8, "dn": 2.0}, {"up": 0.6, "dn": 0.55}
     for folder, first, second in (("boost_nominal", "boost_dc_0.5.txt", "boost_dc_2.8.txt"),
                                   ("boost_swapped", "boost_dc_2.8.txt", "boost_dc_0.5.txt"),
                                   ("boost_no_onset", "boost_dc_0.5.txt", "boost_dc_2.8.txt")):
-        boost_characteristic(folder, first, 0.5, edges_low, slopes_low)
-        boost_characteristic(folder, second, 2.8, edges_high, slopes_high)
+        boost_characteristic(folder, first, 0.5, edges_low, slopes_low, limits_low)
+        boost_characteristic(folder, second, 2.8, edges_high, slopes_high, limits_high)
     boost_step("boost_nominal", (1.040e-6, 2.060e-6), (4.020e-6, 5.090e-6))
     boost_step("boost_swapped", (1.040e-6, 2.060e-6), (4.020e-6, 5.090e-6))
     boost_step("boost_no_onset", (1.040e-6, 2.060e-6), (5.200e-6, 5.300e-6))
