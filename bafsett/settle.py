@@ -15,7 +15,8 @@ EDGE_GUARD = 50e-9
 BOOST_ON = 1e-6
 ONSET = 70e-6
 CHARGE_WINDOW = 0.3e-6
-COLUMNS = ("time", "v(in)", "v(out)", "o1", "i_up", "i_dn", "i_m6")
+RATE_LOW, RATE_HIGH = 0.1, 0.9
+COLUMNS = ("time", "v(in)", "v(out)", "o1", "i_up", "i_dn", "i_m6", "i_m7", "i_low", "i_high")
 
 
 def edges(time, vin):
@@ -74,6 +75,26 @@ def settling(kind, time, vin, vout, start):
     return leaves - start
 
 
+def band_exits(vout):
+    """Times the pin leaves the band around its final value after first entering it."""
+    inside = np.abs(vout - vout[-1]) <= BAND
+    entered = np.flatnonzero(inside)
+    if entered.size == 0:
+        return 0
+    after = inside[entered[0]:]
+    return int(np.count_nonzero(after[:-1] & ~after[1:]))
+
+
+def rise_rate(time, current, label):
+    """Auxiliary current's rate over its first 10 to 90% rise toward the edge's peak."""
+    peak = float(np.max(current))
+    low = crossing(time, current, RATE_LOW * peak)
+    high = crossing(time, current, RATE_HIGH * peak)
+    if low is None or high is None or high <= low:
+        raise MeasurementError(f"{label}: no 10 to 90% rise of the auxiliary current")
+    return (RATE_HIGH - RATE_LOW) * peak / (high - low)
+
+
 def boost(kind, current):
     # the boost acts from the first to the last sample with its device above 1 uA
     on = np.flatnonzero(current > BOOST_ON)
@@ -110,6 +131,8 @@ def boost_figures(kind, time, vin, vout, current, edge):
     released = acting.stop - 1
     error = vin[released] - vout[released]
     return {
+        "rate_ma_us": rise_rate(time, current, f"{kind} edge") * 1e-3,
+        "band_exits": band_exits(vout),
         "peak_ma": float(np.max(current)) * 1e3,
         "charge_nc": charge(time, current, edge, CHARGE_WINDOW) * 1e9,
         "onset_ns": (onset - edge) * 1e9,
@@ -129,8 +152,15 @@ def handover(pull_up, acting, settled):
     return late
 
 
+def rise_terms(time, rise, settled_at, currents):
+    """Charge each pin current carries from the rising edge until the pin settles."""
+    return {name: charge(time, current, rise, settled_at) * 1e9
+            for name, current in currents.items()}
+
+
 def measure(path):
-    time, vin, vout, o1, pull_up, pull_down, m6 = waveform.load(path, *COLUMNS)
+    time, vin, vout, o1, pull_up, pull_down, m6, m7, low_clamp, high_clamp = waveform.load(
+        path, *COLUMNS)
     rise, fall = edges(time, vin)
 
     rising = segment(time, rise, fall if fall > rise else None)
@@ -150,6 +180,7 @@ def measure(path):
     o1_settled = float(np.interp(before, time, o1))
     acting = boost("rising", pull_up[rising])
     m6_boost = m6[rising][acting]
+    m6_edge = m6[rising][:acting.stop]
     m6_handover = m6[rising][handover(pull_up[rising], acting, m6_settled)]
 
     figures = {
@@ -160,10 +191,15 @@ def measure(path):
         "m6_settled_ua": m6_settled * 1e6,
         "m6_peak_ua": float(np.max(m6_boost)) * 1e6,
         "m6_peak_ratio": float(np.max(m6_boost)) / m6_settled,
+        "m6_edge_ratio": float(np.max(m6_edge)) / m6_settled,
         "m6_least_ua": float(np.min(m6_handover)) * 1e6,
         "m6_fall_peak_ua": float(np.max(m6[falling])) * 1e6,
         "o1_rise_mv": (float(np.max(o1[rising][acting])) - o1_settled) * 1e3,
+        "low_clamp_peak_ua": float(np.max(np.abs(low_clamp[rising][acting]))) * 1e6,
+        "high_clamp_peak_ua": float(np.max(np.abs(high_clamp[rising][acting]))) * 1e6,
     }
+    terms = rise_terms(time, rise, rise_time, {"up": pull_up, "m7": m7, "m6": m6})
+    figures.update({f"rise_{name}_nc": value for name, value in terms.items()})
 
     # each edge's own auxiliary device, then the weaker of the two
     edges_found = {
@@ -177,6 +213,7 @@ def measure(path):
     figures["boost_peak_ma"] = min(found["peak_ma"] for found in edges_found.values())
     figures["boost_charge_nc"] = min(found["charge_nc"] for found in edges_found.values())
     figures["boost_onset_ns"] = max(found["onset_ns"] for found in edges_found.values())
+    figures["boost_rate_ma_us"] = max(found["rate_ma_us"] for found in edges_found.values())
     return figures
 
 

@@ -11,6 +11,7 @@ xdut vdd 0 ibias in out bafsett
 xline out far dataline
 
 .save v(in) v(out) v(far) v(xdut.xcore.o1) @m.xdut.xcore.xaux.xmap.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xcore.xaux.xman.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xcore.xout.xm6.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save @m.xdut.xcore.xout.xm7.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xcore.xout.xmlc.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xcore.xout.xmhc.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 .control
 set wr_singlescale
@@ -19,8 +20,11 @@ tran 2n 50u
 let i_up = abs(@m.xdut.xcore.xaux.xmap.msky130_fd_pr__pfet_g5v0d10v5[id])
 let i_dn = abs(@m.xdut.xcore.xaux.xman.msky130_fd_pr__nfet_g5v0d10v5[id])
 let i_m6 = abs(@m.xdut.xcore.xout.xm6.msky130_fd_pr__nfet_g5v0d10v5[id])
+let i_m7 = abs(@m.xdut.xcore.xout.xm7.msky130_fd_pr__pfet_g5v0d10v5[id])
+let i_low = abs(@m.xdut.xcore.xout.xmlc.msky130_fd_pr__pfet_g5v0d10v5[id])
+let i_high = abs(@m.xdut.xcore.xout.xmhc.msky130_fd_pr__nfet_g5v0d10v5[id])
 let o1 = v(xdut.xcore.o1)
-wrdata settle.txt v(in) v(out) far o1 i_up i_dn i_m6
+wrdata settle.txt v(in) v(out) far o1 i_up i_dn i_m6 i_m7 i_low i_high
 
 * opposite device during each edge
 meas tran dn_on_rise max i_dn from=20u to=35u

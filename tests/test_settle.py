@@ -130,6 +130,43 @@ def test_boost_on_each_edge(cases):
     assert result["m6_fall_peak_ua"] == pytest.approx(660, rel=1e-6)
 
 
+def test_kick_ahead_of_the_boost(cases):
+    # 400 uA at 3 to 6 ns after the edge counts from the input edge, not inside the boost
+    result = settle.measure(cases / "settle_m6_kick.txt")
+    assert result["m6_edge_ratio"] == pytest.approx(400 / 170, rel=1e-6)
+    assert result["m6_peak_ratio"] == pytest.approx(250 / 170, rel=1e-6)
+    plain = settle.measure(cases / "settle_exponential.txt")
+    assert plain["m6_edge_ratio"] == pytest.approx(250 / 170, rel=1e-6)
+
+
+def test_rise_rate_of_each_edge(cases):
+    # 0 to 300 uA in 60 ns on the rising edge, 0 to 500 uA in 60 ns on the falling one
+    result = settle.measure(cases / "settle_exponential.txt")
+    assert result["up_rate_ma_us"] == pytest.approx(5.0, rel=1e-3)
+    assert result["dn_rate_ma_us"] == pytest.approx(500 / 60, rel=1e-3)
+    assert result["boost_rate_ma_us"] == pytest.approx(500 / 60, rel=1e-3)
+    swapped = settle.measure(cases / "settle_swapped_boost.txt")
+    assert swapped["boost_rate_ma_us"] == pytest.approx(500 / 60, rel=1e-3)
+
+
+def test_band_exits_after_first_entry(cases):
+    # inside the band by 1.8 us, then two 30 mV bumps of 200 ns at 3.0 and 5.0 us
+    result = settle.measure(cases / "settle_band_exits.txt")
+    assert result["up_band_exits"] == 2
+    assert result["dn_band_exits"] == 0
+    assert result["rise_us"] == pytest.approx(5.2, abs=0.011)
+    assert settle.measure(cases / "settle_exponential.txt")["up_band_exits"] == 0
+
+
+def test_rise_terms_and_clamps(cases):
+    result = settle.measure(cases / "settle_exponential.txt")
+    assert result["rise_m7_nc"] == pytest.approx(70e-6 * result["rise_us"] * 1e-6 * 1e9, rel=1e-3)
+    # the whole pull-up pulse lies inside the rise: 300 uA over 520 ns plus two ramps
+    assert result["rise_up_nc"] == pytest.approx((0.5 * 60 + 520 + 0.5 * 200) * 300e-6, rel=1e-3)
+    assert result["low_clamp_peak_ua"] == pytest.approx(6.0, rel=1e-6)
+    assert result["high_clamp_peak_ua"] == pytest.approx(30.0, rel=1e-6)
+
+
 @pytest.mark.parametrize("name", ["settle_exponential.txt", "settle_swapped_boost.txt"])
 def test_weaker_edge_sets_the_boost_figures(cases, name):
     result = settle.measure(cases / name)
@@ -150,7 +187,7 @@ FAILING = [
     ("settle_one_edge.txt", "no falling edge"),
     ("settle_empty.txt", "empty"),
     ("settle_garbled_text.txt", "not a number"),
-    ("settle_garbled_ragged.txt", "6 values for 7 columns"),
+    ("settle_garbled_ragged.txt", "9 values for 10 columns"),
     ("settle_no_boost.txt", "never reaches 1 uA"),
     ("settle_abrupt_release.txt", "never falls below"),
     ("settle_no_m6.txt", "no column i_m6"),
@@ -176,11 +213,14 @@ def test_bad_waveform_fails_cli(cases, run_module, name):
 def test_cli_prints_figures(cases, run_module):
     result = run_module("settle", cases / "settle_exponential.txt")
     assert result.returncode == 0, result.stderr
-    edge = ["peak_ma", "charge_nc", "onset_ns", "release_us", "release_error_mv"]
+    edge = ["rate_ma_us", "band_exits", "peak_ma", "charge_nc", "onset_ns", "release_us",
+            "release_error_mv"]
     assert figure_names(result.stdout) == [
         "rise_us", "fall_us", "overshoot_mv", "fall_overshoot_mv",
-        "m6_settled_ua", "m6_peak_ua", "m6_peak_ratio", "m6_least_ua", "m6_fall_peak_ua",
-        "o1_rise_mv"] + [f"up_{name}" for name in edge] + [f"dn_{name}" for name in edge] + [
-        "boost_peak_ma", "boost_charge_nc", "boost_onset_ns"]
+        "m6_settled_ua", "m6_peak_ua", "m6_peak_ratio", "m6_edge_ratio", "m6_least_ua",
+        "m6_fall_peak_ua", "o1_rise_mv", "low_clamp_peak_ua", "high_clamp_peak_ua",
+        "rise_up_nc", "rise_m7_nc", "rise_m6_nc"] + [f"up_{name}" for name in edge] + [
+        f"dn_{name}" for name in edge] + [
+        "boost_peak_ma", "boost_charge_nc", "boost_onset_ns", "boost_rate_ma_us"]
     assert figures(result.stdout)["rise_us"] == pytest.approx(
         settled_exponential(HIGH - LOW, RISE_TAU, RISE_SPAN) * 1e6, rel=1e-3)

@@ -9,7 +9,8 @@ from bafsett.waveform import ExtractionError
 
 def test_read_columns_by_name(cases):
     table = waveform.read(cases / "settle_exponential.txt")
-    assert list(table) == ["time", "v(in)", "v(out)", "o1", "i_up", "i_dn", "i_m6"]
+    assert list(table) == ["time", "v(in)", "v(out)", "o1", "i_up", "i_dn", "i_m6", "i_m7", "i_low",
+                           "i_high"]
     assert len(table["time"]) == 3201
     assert table["v(in)"][0] == pytest.approx(0.5)
 

@@ -70,6 +70,8 @@ M6_EARLY_PEAK = [(0, 170), (10, 5), (18, 100), (90, 250), (120, 250), (390, 30),
                  (680, 45), (700, 40), (790, 40), (800, 100), (900, 400), (1500, 160)]
 M6_LATE_PEAK = [(0, 170), (10, 5), (18, 100), (90, 25), (120, 25), (390, 260), (420, 260),
                 (680, 45), (700, 35), (790, 35), (800, 100), (900, 400), (1500, 160)]
+# a kick to 400 uA in the first nanoseconds, ahead of the boost
+M6_KICK = [(0, 170), (3, 400), (6, 400), (10, 5)] + M6_EARLY_PEAK[2:]
 O1 = [(0, 0.88), (10, 0.60), (18, 0.85), (90, 0.92), (120, 0.92), (400, 0.75), (800, 0.85),
       (900, 1.0), (1500, 0.88)]
 
@@ -84,13 +86,22 @@ def after_rise(time, points, scale, at=RISE_AT):
     return pwl(time, [(0, points[0][1] * scale)] + shifted + [(END, points[-1][1] * scale)])
 
 
+# M7 steady at 70 uA; the low clamp carries 6 uA and the high clamp 30 uA
+# at their peaks inside the rising boost, and 12 and 50 uA outside it
+LOW_CLAMP = [(0, 12), (12, 12), (15, 6), (590, 6), (600, 0), (1000, 0)]
+HIGH_CLAMP = [(0, 50), (12, 50), (15, 0), (90, 30), (110, 30), (120, 0), (1000, 0)]
+
+
 def settle_columns(rise, fall, step=10e-9, falls=True, m6=M6_EARLY_PEAK, up=BOOST, down=FALL_BOOST):
     time = np.arange(round(END / step) + 1) * step
     return {"time": time, "v(in)": settle_input(time, falls),
             "v(out)": settle_pin(time, rise, fall), "o1": after_rise(time, O1, 1),
             "i_up": after_rise(time, up, 1e-6),
             "i_dn": after_rise(time, down, 1e-6, FALL_AT),
-            "i_m6": after_rise(time, m6, 1e-6) + after_rise(time, M6_FALL, 1e-6, FALL_AT)}
+            "i_m6": after_rise(time, m6, 1e-6) + after_rise(time, M6_FALL, 1e-6, FALL_AT),
+            "i_m7": np.full_like(time, 70e-6),
+            "i_low": after_rise(time, LOW_CLAMP, 1e-6),
+            "i_high": after_rise(time, HIGH_CLAMP, 1e-6)}
 
 
 def settle_cases():
@@ -102,6 +113,12 @@ def settle_cases():
     ramp = lambda time, held: held + (LOW - held) * (time - FALL_AT) / (END - FALL_AT)
     stay = lambda time, held: rise(time)
 
+    # settled within 2 us, then 30 mV bumps from 3.0 to 3.2 us and 5.0 to 5.2 us after the edge
+    def bumped(time):
+        after = time - RISE_AT
+        bumps = ((after >= 3.0e-6) & (after < 3.2e-6)) | ((after >= 5.0e-6) & (after < 5.2e-6))
+        return exponential(time, RISE_AT, LOW, HIGH, 0.3e-6) - 0.030 * bumps
+
     write("settle_exponential.txt", settle_columns(rise, fall))
     early = settle_columns(rise, fall)
     moving = early["time"] >= FALL_AT - EDGE / 2
@@ -111,6 +128,8 @@ def settle_cases():
     write("settle_ringing.txt", settle_columns(ring, fall))
     write("settle_fall_ringing.txt", settle_columns(rise, fall_ring))
     write("settle_m6_late_peak.txt", settle_columns(rise, fall, m6=M6_LATE_PEAK))
+    write("settle_m6_kick.txt", settle_columns(rise, fall, m6=M6_KICK))
+    write("settle_band_exits.txt", settle_columns(bumped, fall))
     abrupt = settle_columns(rise, fall)
     abrupt["i_up"] = after_rise(abrupt["time"], [(0, 0), (20, 0), (40, 300), (600, 300), (601, 0)], 1e-6)
     write("settle_abrupt_release.txt", abrupt)
