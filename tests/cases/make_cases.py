@@ -198,7 +198,9 @@ def offset_cases():
     save("offset_garbled.txt", lines)
 
 
-# drive: gray levels held for 10 us lines, sampled at 9.9, 19.9 and 29.9 us
+# drive: gray levels held for 10 us lines, sampled at 9.9, 19.9 and 29.9 us;
+# the input steps between two 50 ns samples just after the pin starts to move,
+# so each edge reads 25 ns after the start of the pin's exponential
 
 def drive_case(name, errors, stuck=False):
     time = np.arange(601) * 50e-9
@@ -218,7 +220,7 @@ def drive_case(name, errors, stuck=False):
 
 
 def drive_cases():
-    drive_case("drive_low.txt", [-50.0, -50.0, -50.0])
+    drive_case("drive_low.txt", [-40.0, -40.0, -40.0])
     drive_case("drive_stuck.txt", [0.0, 0.0, 0.0], stuck=True)
     drive_case("drive_positive_first.txt", [7.0, -3.0, 1.0])
     drive_case("drive_negative_last.txt", [3.0, -1.0, -9.0])
