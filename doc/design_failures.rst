@@ -952,3 +952,31 @@ edge and 515 uA at 80 ns, the model's 15 uA and 201 uA. In the same first
 tens of nanoseconds the transistors' o1 falls to about 0.1 V, while the
 model's stays near 0.67 V. The model's low clamp acts at once, which may
 be the cause, and the clamps' own delay has not been read from a block run.
+
+Boost transfer
+--------------
+
+These entries come from the linear boost drive, the benches that read it and
+the CI time. Figures marked "scratch" come from a copy of a signoff run deck
+with more nodes saved and the change named, run with the same start-up file.
+
+Wrong-way kick at the rising edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Within 2 ns of the rising input edge o1 jumps 0.10 V, M6 reaches 0.30 mA
+against 71 uA settled (m6_edge_ratio 4.49, settle bench at e85f6dd, tt) and
+the pin dips 170 mV before any boost acts. At the same instant the tail
+node rises 0.21 V and the mirror diode falls 16 mV, so the mirror does not
+drive o1 up. The comparators are not the path: with their input held at
+0.5 V by a separate source the kick is the same (0.30 mA, scratch, tt). Nor
+are the pair's drain junctions: with every drain area and perimeter of M2
+set to zero it is the same (0.30 mA). The charge comes from the input
+through M2 itself, its gate-drain overlap, the 12 fF of wiring between inp
+and o1 and the channel charge that M2 releases as a 2.3 V step turns it off,
+about 50 fC on o1's 0.5 pF. A capacitor of 40 fF to 150 fF from inp to the
+mirror diode, meant to return the same charge through the mirror, left M6
+at 0.32 mA (scratch), because the mirror answers in tens of nanoseconds. A
+poly resistor between in and the pair's gates spreads the step: 10 kohm
+gives 216 uA and 30 kohm 145 uA (2.0 times, scratch, ideal resistor), so
+about 100 kohm would be needed, with 40 nV per root hertz and a 50 ns input
+pole. Every fix found sits inside the drawn pair, so the kick stands on
+signoff/pending with its figure.
