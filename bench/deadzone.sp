@@ -1,4 +1,4 @@
-* bafsett dead zone: sense swept against in on bafsett_core, main loop closed
+* bafsett dead zone: each 1 uA edge of both comparators found on a coarse grid and bisected, bafsett_core, main loop closed
 .include netlist/bafsett.spice
 .include bench/dataline.spice
 
@@ -25,17 +25,145 @@ let rise_ua = 1e6*(@m.xdut.xcmp.xmrd.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut
 let fall_ua = 1e6*@m.xdut.xcmp.xmfr.msky130_fd_pr__pfet_g5v0d10v5[id]
 let comparators_ua = tail_ua + rise_ua + fall_ua
 print tail_ua rise_ua fall_ua comparators_ua
-
 let vtop = v(vdd) - 1.6
 set top = $&vtop
+destroy $curplot
+
+* every op leaves a plot behind, so each point is copied into the constant
+* plot and its own plot destroyed before anything else is assigned there
+let span = 0.3
+let pitch = 20e-3
+let detail = 2e-3
+let resolution = 1e-3
+let threshold = 1e-6
+let watch = 0.1e-6
+let falloff = 0.85
+let grid = 1 + 2 * span / pitch
+let size = grid + 120
 foreach level 0.2 2.5 $top
-  let low = $level - 0.3
-  let high = $level + 0.3
+  let vin_at = vector(size) * 0
+  let sense_at = vector(size) * 0
+  let up_at = vector(size) * 0
+  let dn_at = vector(size) * 0
+  let count = 0
   alter vin dc=$level
-  dc vsense $&low $&high 2m
-  let i_up = @m.xdut.xaux.xmap.msky130_fd_pr__pfet_g5v0d10v5[id]
-  let i_dn = @m.xdut.xaux.xman.msky130_fd_pr__nfet_g5v0d10v5[id]
+
+  * coarse grid over the whole range, sense rising
+  while count lt grid
+    alter vsense dc = $level - span + count * pitch
+    op
+    let vin_at[count] = v(in)
+    let sense_at[count] = v(sense)
+    let up_at[count] = @m.xdut.xaux.xmap.msky130_fd_pr__pfet_g5v0d10v5[id]
+    let dn_at[count] = @m.xdut.xaux.xman.msky130_fd_pr__nfet_g5v0d10v5[id]
+    destroy $curplot
+    let count = count + 1
+  end
+
+  * each edge walks the grid from its closed end: in - sense rising for the
+  * pull-up (side -1), sense - in rising for the pull-down (side 1)
+  foreach side -1 1
+    if $side lt 0
+      let index = grid - 1
+      let closed = abs(up_at[index])
+    else
+      let index = 0
+      let closed = abs(dn_at[index])
+    end
+    let found = 0
+    let walked = 1
+    let prior = 0
+    if closed ge threshold
+      echo deadzone: at $level V the edge of side $side lies below the range
+      let walked = grid
+    end
+    while found eq 0 and walked lt grid
+      let previous = index
+      let index = index + $side
+      if $side lt 0
+        let before = abs(up_at[previous])
+        let after = abs(up_at[index])
+      else
+        let before = abs(dn_at[previous])
+        let after = abs(dn_at[index])
+      end
+      let low = -span + (walked - 1) * pitch
+      let high = low + pitch
+      let growth = after / (before + 1e-18)
+
+      * the pull-up current can rise to a peak and drop back within one grid
+      * step, and a peak over 1 uA is the edge; a step whose growth falls off
+      * is scanned at 2 mV
+      if before ge watch and (growth lt falloff * prior or growth lt 1)
+        let fine = low + detail
+        while found eq 0 and fine lt high - detail / 2
+          alter vsense dc = $level + $side * fine
+          op
+          let vin_at[count] = v(in)
+          let sense_at[count] = v(sense)
+          let up_at[count] = @m.xdut.xaux.xmap.msky130_fd_pr__pfet_g5v0d10v5[id]
+          let dn_at[count] = @m.xdut.xaux.xman.msky130_fd_pr__nfet_g5v0d10v5[id]
+          destroy $curplot
+          if $side lt 0
+            let current = abs(up_at[count])
+          else
+            let current = abs(dn_at[count])
+          end
+          let count = count + 1
+          if current ge threshold
+            let found = 1
+            let high = fine
+          else
+            let low = fine
+          end
+          let fine = fine + detail
+        end
+      end
+      if after ge threshold
+        let found = 1
+      end
+      let prior = growth
+      let walked = walked + 1
+    end
+
+    * the crossing, between low and high
+    if found eq 1
+      while high - low gt resolution
+        let middle = (low + high) / 2
+        alter vsense dc = $level + $side * middle
+        op
+        let vin_at[count] = v(in)
+        let sense_at[count] = v(sense)
+        let up_at[count] = @m.xdut.xaux.xmap.msky130_fd_pr__pfet_g5v0d10v5[id]
+        let dn_at[count] = @m.xdut.xaux.xman.msky130_fd_pr__nfet_g5v0d10v5[id]
+        destroy $curplot
+        if $side lt 0
+          let current = abs(up_at[count])
+        else
+          let current = abs(dn_at[count])
+        end
+        let count = count + 1
+        if current ge threshold
+          let high = middle
+        else
+          let low = middle
+        end
+      end
+    else
+      echo deadzone: at $level V the edge of side $side was not found
+    end
+  end
+
+  * only the points that ran go to the file
+  let last = count - 1
+  setplot new
+  let point = vector(count)
+  let v(in) = const.vin_at[0,last]
+  let v(sense) = const.sense_at[0,last]
+  let i_up = const.up_at[0,last]
+  let i_dn = const.dn_at[0,last]
   wrdata deadzone_{$level}.txt v(in) v(sense) i_up i_dn
+  destroy $curplot
 end
 .endc
 .end

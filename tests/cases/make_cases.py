@@ -250,23 +250,91 @@ def idle_cases():
 
 # dead zone: aux current against overdrive, edges at known values
 
-def deadzone_case(name, level, rise_edge, fall_edge, start=1e-12):
-    overdrive = np.arange(-300, 301) * 1e-3
-    sense = level - overdrive
+def deadzone_currents(overdrive, rise_edge, fall_edge, start, drop=None):
     slope = 8e-3
     up = 1e-6 * np.exp((overdrive - rise_edge * 1e-3) / slope)
     down = 1e-6 * np.exp((-overdrive - fall_edge * 1e-3) / slope)
-    write(name, {"v-sweep": sense, "v(in)": np.full_like(sense, level), "v(sense)": sense,
-                 "i_up": -np.maximum(up, start), "i_dn": np.maximum(down, start)})
+
+    # a peak: past the drop the pull-up falls to a branch that crosses 1 uA at
+    # the second edge
+    if drop is not None:
+        at, second = drop
+        up = np.where(overdrive < at * 1e-3, up,
+                      1e-6 * np.exp((overdrive - second * 1e-3) / (2 * slope)))
+    return -np.maximum(up, start), np.maximum(down, start)
+
+
+def deadzone_case(name, level, rise_edge, fall_edge, start=1e-12, drop=None, span=0.3,
+                  resolution=1e-3):
+    # the points that the bench visits: a 20 mV grid over the range, a 2 mV scan
+    # of any step whose growth falls off, and a bisection of the step that
+    # crosses 1 uA, for each edge from its closed end
+    pitch, detail, watch, falloff = 20e-3, 2e-3, 0.1e-6, 0.85
+    grid = list(np.linspace(-span, span, int(round(2 * span / pitch)) + 1))
+    visited = list(grid)
+
+    # decided on the value as written, so that a point exactly on an edge reads alike
+    def current(overdrive, index):
+        value = deadzone_currents(np.array([overdrive]), rise_edge, fall_edge, start, drop)
+        return abs(float(f"{value[index][0]:.9e}"))
+
+    for index, sign in ((0, 1), (1, -1)):
+        walk = [sign * value for value in grid][::sign]
+        if current(walk[0] * sign, index) >= 1e-6:
+            continue
+        found, prior = False, 0.0
+        for low, high in zip(walk, walk[1:]):
+            before, after = current(sign * low, index), current(sign * high, index)
+            growth = after / (before + 1e-18)
+            if before >= watch and (growth < falloff * prior or growth < 1):
+                fine = low + detail
+                while not found and fine < high - detail / 2:
+                    visited.append(sign * fine)
+                    if current(sign * fine, index) >= 1e-6:
+                        found, high = True, fine
+                    else:
+                        low = fine
+                    fine += detail
+            found = found or after >= 1e-6
+            prior = growth
+            if found:
+                break
+        while found and high - low > resolution:
+            middle = (low + high) / 2
+            visited.append(sign * middle)
+            if current(sign * middle, index) >= 1e-6:
+                high = middle
+            else:
+                low = middle
+
+    overdrive = np.array(visited)
+    up, down = deadzone_currents(overdrive, rise_edge, fall_edge, start, drop)
+    sense = level - overdrive
+    write(name, {"point": np.arange(len(overdrive)), "v(in)": np.full_like(sense, level),
+                 "v(sense)": sense, "i_up": up, "i_dn": down})
 
 
 def deadzone_cases():
-    deadzone_case("deadzone_rise_first.txt", 0.2, 64.5, 90.0)
+    deadzone_case("deadzone_rise_first.txt", 0.2, 64.5, 90.3)
     deadzone_case("deadzone_middle.txt", 2.5, 80.0, 71.25)
-    deadzone_case("deadzone_fall_last.txt", 3.4, 95.0, 83.0)
-    deadzone_case("deadzone_collapsed.txt", 2.5, -12.0, 75.0)
+    deadzone_case("deadzone_fall_last.txt", 3.4, 95.3, 83.3)
+    deadzone_case("deadzone_collapsed.txt", 2.5, -12.0, 75.3)
     deadzone_case("deadzone_wide.txt", 2.5, 420.0, 75.0)
     deadzone_case("deadzone_always_on.txt", 2.5, 80.0, -350.0)
+    deadzone_case("deadzone_peak.txt", 2.5, 66.5, 71.3, drop=(74.0, 125.0))
+    deadzone_case("deadzone_coarse.txt", 2.5, 80.7, 71.3, resolution=5e-3)
+    deadzone_case("deadzone_short.txt", 2.5, 80.7, 71.3, span=0.2)
+    save("deadzone_clean.log", ["Note: Starting dynamic gmin stepping",
+                                "Note: Dynamic gmin stepping completed", "No. of Data Rows : 1"])
+    save("deadzone_transient_op.log", ["Note: Starting dynamic gmin stepping",
+                                       "Warning: Dynamic gmin stepping failed",
+                                       "Note: Starting true gmin stepping",
+                                       "Warning: True gmin stepping failed",
+                                       "Note: Starting source stepping",
+                                       "Warning: source stepping failed",
+                                       "Note: Transient op started",
+                                       "Note: Transient op finished successfully",
+                                       "No. of Data Rows : 1"])
 
 
 # power-up: supply ramps 0 to 5 V over 200 us, pin lifted above the 0.2 V input in bumps
