@@ -32,14 +32,26 @@ destroy $curplot
 * every op leaves a plot behind, so each point is copied into the constant
 * plot and its own plot destroyed before anything else is assigned there
 let span = 0.3
+let inner = 0.2
 let pitch = 20e-3
 let detail = 2e-3
 let resolution = 1e-3
 let threshold = 1e-6
 let watch = 0.1e-6
 let falloff = 0.85
-let grid = 1 + 2 * span / pitch
-let size = grid + 120
+let size = 180
+
+* grid of sense - in: the ends of the range, then 20 mV steps within 200 mV,
+* where either edge can lie
+let grid = 3 + floor(2 * inner / pitch + 0.5)
+let offsets = vector(grid) * 0
+let offsets[0] = -span
+let index = 1
+while index lt grid - 1
+  let offsets[index] = -inner + (index - 1) * pitch
+  let index = index + 1
+end
+let offsets[grid - 1] = span
 foreach level 0.2 2.5 $top
   let vin_at = vector(size) * 0
   let sense_at = vector(size) * 0
@@ -48,9 +60,9 @@ foreach level 0.2 2.5 $top
   let count = 0
   alter vin dc=$level
 
-  * coarse grid over the whole range, sense rising
+  * coarse grid, sense rising
   while count lt grid
-    alter vsense dc = $level - span + count * pitch
+    alter vsense dc = $level + offsets[count]
     op
     let vin_at[count] = v(in)
     let sense_at[count] = v(sense)
@@ -87,8 +99,8 @@ foreach level 0.2 2.5 $top
         let before = abs(dn_at[previous])
         let after = abs(dn_at[index])
       end
-      let low = -span + (walked - 1) * pitch
-      let high = low + pitch
+      let low = $side * offsets[previous]
+      let high = $side * offsets[index]
       let growth = after / (before + 1e-18)
 
       * the pull-up current can rise to a peak and drop back within one grid

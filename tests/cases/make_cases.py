@@ -266,11 +266,12 @@ def deadzone_currents(overdrive, rise_edge, fall_edge, start, drop=None):
 
 def deadzone_case(name, level, rise_edge, fall_edge, start=1e-12, drop=None, span=0.3,
                   resolution=1e-3):
-    # the points that the bench visits: a 20 mV grid over the range, a 2 mV scan
-    # of any step whose growth falls off, and a bisection of the step that
-    # crosses 1 uA, for each edge from its closed end
-    pitch, detail, watch, falloff = 20e-3, 2e-3, 0.1e-6, 0.85
-    grid = list(np.linspace(-span, span, int(round(2 * span / pitch)) + 1))
+    # the points that the bench visits: the ends of the range and a 20 mV grid
+    # within 200 mV, a 2 mV scan of any step whose growth falls off, and a
+    # bisection of the step that crosses 1 uA, for each edge from its closed end
+    pitch, detail, watch, falloff, inner = 20e-3, 2e-3, 0.1e-6, 0.85, min(0.2, span)
+    steps = int(round(2 * inner / pitch))
+    grid = sorted({-span, span, *np.round(np.linspace(-inner, inner, steps + 1), 9)})
     visited = list(grid)
 
     # decided on the value as written, so that a point exactly on an edge reads alike
