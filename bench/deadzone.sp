@@ -29,8 +29,6 @@ let vtop = v(vdd) - 1.6
 set top = $&vtop
 destroy $curplot
 
-* every op leaves a plot behind, so each point is copied into the constant
-* plot and its own plot destroyed before anything else is assigned there
 let span = 0.3
 let inner = 0.2
 let pitch = 20e-3
@@ -52,6 +50,9 @@ while index lt grid - 1
   let index = index + 1
 end
 let offsets[grid - 1] = span
+
+* every op leaves a plot behind, so each point is copied into the constant
+* plot and its own plot destroyed before anything else is assigned there
 foreach level 0.2 2.5 $top
   let vin_at = vector(size) * 0
   let sense_at = vector(size) * 0
