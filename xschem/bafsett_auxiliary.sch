@@ -4,9 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {pull-up, 3.25 times the replica MRD;
-L=1 keeps its threshold close to the
-replica's at every pin level} 560 165 0 0 0.2 0.2 {}
+T {pull-up, 200 times the replica MRR
+with 1/200 of its degeneration, so the
+comparator's currents set its slope and
+limit; 0.3 V of degeneration at 1 mA} 560 195 0 0 0.2 0.2 {}
 T {pull-down, 16 times the replica MFD,
 L=1 for the same reason} 560 445 0 0 0.2 0.2 {}
 T {estimated
@@ -16,7 +17,11 @@ so wire loads are plain capacitors to vss} 0 680 0 0 0.3 0.3 {}
 N -40 0 240 0 {lab=vdd}
 N 240 0 440 0 {lab=vdd}
 N 440 0 540 0 {lab=vdd}
-N 440 0 440 150 {lab=vdd}
+N 440 0 440 30 {lab=vdd}
+N 440 90 440 150 {lab=sap}
+N 400 60 420 60 {lab=vss}
+N 440 90 700 90 {lab=sap}
+N 700 150 700 170 {lab=vss}
 N 440 180 540 180 {lab=vdd}
 N 540 0 540 180 {lab=vdd}
 N 80 180 240 180 {lab=up_n}
@@ -38,8 +43,8 @@ N 780 320 780 350 {lab=out}
 N 780 410 780 640 {lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 180 0 0 {name=MAP
 L=1
-W=130
-nf=13
+W=194
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -73,3 +78,15 @@ m=1
 value=30f
 }
 C {devices/opin.sym} 900 320 0 0 {name=p15 lab=out sim_pinnumber=5}
+C {sky130_fd_pr/res_high_po.sym} 440 60 0 0 {name=RAP
+W=10
+L=10.45
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 400 60 0 0 {name=l1 lab=vss}
+C {devices/capa.sym} 700 120 0 0 {name=CWsap
+m=1
+value=10f
+}
+C {devices/lab_pin.sym} 700 170 0 0 {name=l2 lab=vss}

@@ -8,33 +8,35 @@ T {split tails, 1.1 uA each;
 L=11 for matching, and
 the same L as MRS} 440 40 0 0 0.2 0.2 {}
 T {pair, PMOS for inputs
-down to 0.2 V} 440 330 0 0 0.2 0.2 {}
-T {degeneration sets
-most of the edge} 470 170 0 0 0.2 0.2 {}
+down to 0.2 V; L=2 keeps
+the source poles above the
+boost loop crossover} 440 330 0 0 0.2 0.2 {}
+T {degeneration sets the edge
+and the linear range} 470 170}
 T {50 kohm under each mirror
 side: 55 mV of degeneration
 matches the mirrors and keeps
 the pair 50 mV in saturation
-at 0.2 V, fs, 105 C; L=2 keeps
-the mirror pole above the
+at 0.2 V, fs, 105 C; L=1 keeps
+the mirror poles above the
 boost loop crossover} 440 870 0 0 0.2 0.2 {}
-T {folds the in side into
-the replica, x2 (RDM
+T {folds the in side
+into MRD, x2 (RDM
 is twice as wide)} 1240 780 0 0 0.2 0.2 {}
-T {replica of the pull-up,
-1/3.25 of its W in the same
-10 um fingers; 30 kohm
-for matching} 1280 40 0 0 0.2 0.2 {}
+T {fold diode, 1 um fingers} 1280 40 0 0 0.2 0.2 {}
 T {pulls twice the
 sense-side current} 1640 780 0 0 0.2 0.2 {}
-T {push mirror, equal
-to the replica} 1640 160 0 0 0.2 0.2 {}
-T {standing push, 2 uA: the
-rising offset, and holds
-up_n high while the
-pair is starved} 2060 40 0 0 0.2 0.2 {}
-T {idle: gate 0.3 V above
-the replica} 1300 350 0 0 0.2 0.2 {}
+T {pushes 10/6 of the fold:
+the extra 2/3 is the rising
+offset and tracks the tails} 1640 160 0 0 0.2 0.2 {}
+T {replica of the pull-up, 1/200
+of MAP with 200 times its
+degeneration; W=L=4 matches
+MAP in weak inversion. It takes
+only the excess of the pull, so
+up_n sits at vdd when settled} 2160 20 0 0 0.2 0.2 {}
+T {with the gate of MAP, the
+dominant pole of the boost loop} 2060 420 0 0 0.2 0.2 {}
 T {split tails, 1.1 uA each} 440 1080 0 0 0.2 0.2 {}
 T {pair; the in side
 feeds dn directly} 440 1370 0 0 0.2 0.2 {}
@@ -114,46 +116,51 @@ N 1160 40 1180 40 {lab=vss}
 N 1200 70 1200 90 {lab=epd}
 N 1120 120 1200 120 {lab=vdd}
 N 1120 0 1120 120 {lab=vdd}
-N 1200 150 1200 710 {lab=upr}
-N 1240 120 1260 120 {lab=upr}
-N 1260 120 1260 190 {lab=upr}
-N 1200 190 1260 190 {lab=upr}
-N 1260 120 1560 120 {lab=upr}
+N 1200 150 1200 710 {lab=fold}
+N 1240 120 1260 120 {lab=fold}
+N 1260 120 1260 190 {lab=fold}
+N 1200 190 1260 190 {lab=fold}
+N 1260 120 1560 120 {lab=fold}
 N 800 520 1540 520 {lab=drb}
 N 1540 520 1540 740 {lab=drb}
 N 1540 740 1560 740 {lab=drb}
-N 1980 120 2000 120 {lab=vbp}
+N 1980 120 2000 120 {lab=upr}
+N 1980 120 1980 190 {lab=upr}
+N 1980 190 2040 190 {lab=upr}
 N 1600 0 1600 10 {lab=vdd}
 N 1560 40 1580 40 {lab=vss}
 N 1600 70 1600 90 {lab=epq}
 N 1600 120 1680 120 {lab=vdd}
 N 1680 0 1680 120 {lab=vdd}
-N 2040 0 2040 90 {lab=vdd}
+N 2040 0 2040 10 {lab=vdd}
+N 2040 70 2040 90 {lab=epr}
+N 2000 40 2020 40 {lab=vss}
 N 2040 120 2120 120 {lab=vdd}
 N 2120 0 2120 120 {lab=vdd}
-N 1600 150 1600 710 {lab=up_n}
+N 1600 150 1600 710 {lab=upr}
 N 1600 770 1600 800 {lab=eno}
 N 1560 830 1580 830 {lab=vss}
 N 1600 860 1600 900 {lab=vss}
 N 1600 740 1660 740 {lab=vss}
 N 1660 740 1660 900 {lab=vss}
-N 2040 150 2040 260 {lab=up_n}
-N 1600 260 2040 260 {lab=up_n}
-N 2040 260 2240 260 {lab=up_n}
-N 1200 330 1370 330 {lab=upr}
-N 1430 330 1600 330 {lab=up_n}
-N 1400 270 1400 310 {lab=vss}
+N 2040 150 2040 260 {lab=upr}
+N 1600 260 2040 260 {lab=upr}
+N 2040 260 2110 260 {lab=upr}
+N 2170 260 2240 260 {lab=up_n}
+N 2220 260 2220 310 {lab=up_n}
+N 2220 370 2220 390 {lab=vss}
+N 2140 200 2140 240 {lab=vss}
 N 400 580 520 580 {lab=dra}
 N 520 580 520 590 {lab=dra}
 N 520 650 520 670 {lab=vss}
 N 800 580 920 580 {lab=drb}
 N 920 580 920 590 {lab=drb}
 N 920 650 920 670 {lab=vss}
-N 1200 380 1320 380 {lab=upr}
-N 1320 380 1320 390 {lab=upr}
+N 1200 380 1320 380 {lab=fold}
+N 1320 380 1320 390 {lab=fold}
 N 1320 450 1320 470 {lab=vss}
-N 1600 380 1760 380 {lab=up_n}
-N 1760 380 1760 390 {lab=up_n}
+N 1600 380 1760 380 {lab=upr}
+N 1760 380 1760 390 {lab=upr}
 N 1760 450 1760 470 {lab=vss}
 N -40 0 2160 0 {lab=vdd}
 N 400 900 2600 900 {lab=vss}
@@ -272,8 +279,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 400 0 0 {name=MrA
-L=4
-W=32
+L=2
+W=16
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -286,8 +293,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 400 0 0 {name=MrB
-L=4
-W=32
+L=2
+W=16
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -301,7 +308,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 600 230 1 0 {name=RSr
 W=0.35
-L=260
+L=185
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -321,8 +328,8 @@ value=5f
 }
 C {devices/lab_pin.sym} 960 380 0 0 {name=l7 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 740 0 0 {name=MNrA
-L=2
-W=8
+L=1
+W=4
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -335,8 +342,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 740 0 0 {name=MNrB
-L=2
-W=8
+L=1
+W=4
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -363,8 +370,8 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 760 830 0 0 {name=l9 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1180 740 0 0 {name=MRM
-L=2
-W=16
+L=1
+W=8
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -385,8 +392,8 @@ mult=1}
 C {devices/lab_pin.sym} 1160 830 0 0 {name=l10 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1220 120 0 1 {name=MRD
 L=1
-W=40
-nf=4
+W=6
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -406,8 +413,8 @@ mult=1}
 C {devices/lab_pin.sym} 1160 40 0 0 {name=l11 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 120 0 0 {name=MRQ
 L=1
-W=40
-nf=4
+W=10
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -419,8 +426,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 740 0 0 {name=MRO
-L=2
-W=16
+L=1
+W=8
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -432,10 +439,10 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 120 0 0 {name=MRS
-L=11
-W=56
-nf=2
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 120 0 0 {name=MRR
+L=4
+W=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -446,9 +453,8 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1980 120 0 0 {name=l12 lab=vbp}
 C {sky130_fd_pr/res_high_po.sym} 1600 40 0 0 {name=RPQ
-W=0.35
+W=0.5833
 L=30
 model=res_high_po
 spiceprefix=X
@@ -462,13 +468,25 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1560 830 0 0 {name=l14 lab=vss}
 C {devices/opin.sym} 2240 260 0 0 {name=p7up_n lab=up_n sim_pinnumber=7}
-C {sky130_fd_pr/res_high_po.sym} 1400 330 1 0 {name=RGr
+C {sky130_fd_pr/res_high_po.sym} 2140 260 1 0 {name=RGr
 W=0.35
 L=350
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1400 270 0 0 {name=l15 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2040 40 0 0 {name=RPR
+W=0.35
+L=73
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2000 40 0 0 {name=l39 lab=vss}
+C {devices/capa.sym} 2220 340 0 0 {name=CWup_n
+m=1
+value=30f
+}
+C {devices/lab_pin.sym} 2220 390 0 0 {name=l40 lab=vss}
+C {devices/lab_pin.sym} 2140 200 0 0 {name=l15 lab=vss}
 C {devices/capa.sym} 520 620 0 0 {name=CWdra
 m=1
 value=5f
@@ -479,14 +497,14 @@ m=1
 value=5f
 }
 C {devices/lab_pin.sym} 920 670 0 0 {name=l17 lab=vss}
-C {devices/capa.sym} 1320 420 0 0 {name=CWupr
+C {devices/capa.sym} 1320 420 0 0 {name=CWfold
 m=1
 value=5f
 }
 C {devices/lab_pin.sym} 1320 470 0 0 {name=l18 lab=vss}
-C {devices/capa.sym} 1760 420 0 0 {name=CWup_n
+C {devices/capa.sym} 1760 420 0 0 {name=CWupr
 m=1
-value=30f
+value=5f
 }
 C {devices/lab_pin.sym} 1760 470 0 0 {name=l19 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 1160 0 0 {name=MTfA
