@@ -7,7 +7,8 @@ E {}
 T {pull-up, 200 times the replica MRR
 with 1/200 of its degeneration, so the
 comparator's currents set its slope and
-limit; 0.3 V of degeneration at 1 mA} 560 195 0 0 0.2 0.2 {}
+limit. L=1 keeps its gate capacitance,
+the boost loop's dominant pole, small} 560 195 0 0 0.2 0.2 {}
 T {pull-down, 16 times the replica MFD,
 L=1 for the same reason} 560 445 0 0 0.2 0.2 {}
 T {estimated

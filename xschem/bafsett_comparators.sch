@@ -5,14 +5,13 @@ V {}
 S {}
 E {}
 T {split tails, 1.1 uA each;
-L=11 for matching, and
-the same L as MRS} 440 40 0 0 0.2 0.2 {}
+L=11 for matching} 440 40 0 0 0.2 0.2 {}
 T {pair, PMOS for inputs
 down to 0.2 V; L=2 keeps
 the source poles above the
 boost loop crossover} 440 330 0 0 0.2 0.2 {}
 T {degeneration sets the edge
-and the linear range} 470 170}
+and the linear range} 470 170 0 0 0.2 0.2 {}
 T {50 kohm under each mirror
 side: 55 mV of degeneration
 matches the mirrors and keeps
@@ -57,6 +56,17 @@ T {replica of the pull-down:
 one of its 16 fingers} 2460 1820 0 0 0.2 0.2 {}
 T {idle: gate 0.3 V below
 the replica} 2100 1340 0 0 0.2 0.2 {}
+T {onset: set while a copy of the
+replica current exceeds about
+3 uA from vbn, so only for a drive
+far past the edge} 2560 300 0 0 0.2 0.2 {}
+T {one finger of MAP: ends the
+onset once MAP conducts} 2880 260 0 0 0.2 0.2 {}
+T {about 40 uA, steered out of
+up_n only while up_n is above
+the gate of MOR} 3120 800 0 0 0.2 0.2 {}
+T {MAP's gate level for
+about 100 uA} 3440 260 0 0 0.2 0.2 {}
 T {the kit has no metal wire capacitance model,\nso wire loads are plain capacitors to vss} 0 2000 0 0 0.3 0.3 {}
 N 400 0 400 90 {lab=vdd}
 N 400 120 480 120 {lab=vdd}
@@ -246,6 +256,76 @@ N 2320 1630 2320 1650 {lab=vss}
 N 1600 1700 1760 1700 {lab=dn}
 N 1760 1700 1760 1710 {lab=dn}
 N 1760 1770 1760 1790 {lab=vss}
+N 2160 0 3420 0 {lab=vdd}
+N 2600 900 3420 900 {lab=vss}
+N 1600 600 2420 600 {lab=upr}
+N 2500 0 2500 100 {lab=vdd}
+N 2500 160 2500 190 {lab=eox}
+N 2480 130 2460 130 {lab=vss}
+N 2500 220 2540 220 {lab=vdd}
+N 2540 0 2540 220 {lab=vdd}
+N 2420 220 2460 220 {lab=upr}
+N 2420 220 2420 600 {lab=upr}
+N 2500 250 2500 710 {lab=onp}
+N 2440 740 2460 740 {lab=vbn}
+N 2500 770 2500 900 {lab=vss}
+N 2500 740 2540 740 {lab=vss}
+N 2820 0 2820 100 {lab=vdd}
+N 2820 160 2820 190 {lab=eos}
+N 2800 130 2780 130 {lab=vss}
+N 2820 220 2860 220 {lab=vdd}
+N 2860 0 2860 220 {lab=vdd}
+N 2760 220 2780 220 {lab=up_n}
+N 2820 250 2820 710 {lab=onq}
+N 2740 740 2780 740 {lab=onq}
+N 2760 680 2760 740 {lab=onq}
+N 2760 680 2820 680 {lab=onq}
+N 2700 740 2660 740 {lab=vss}
+N 2700 770 2700 900 {lab=vss}
+N 2820 770 2820 900 {lab=vss}
+N 2820 740 2860 740 {lab=vss}
+N 2860 740 2860 900 {lab=vss}
+N 2500 500 3040 500 {lab=onp}
+N 2700 500 2700 710 {lab=onp}
+N 3100 300 3100 390 {lab=up_n}
+N 3040 360 3100 360 {lab=up_n}
+N 3040 360 3040 420 {lab=up_n}
+N 3040 420 3060 420 {lab=up_n}
+N 3100 420 3140 420 {lab=vss}
+N 3220 420 3180 420 {lab=vss}
+N 3100 450 3220 450 {lab=ont}
+N 3100 450 3100 590 {lab=ont}
+N 3220 0 3220 390 {lab=vdd}
+N 3040 500 3040 620 {lab=onp}
+N 3040 620 3060 620 {lab=onp}
+N 3100 620 3140 620 {lab=vss}
+N 3100 650 3100 730 {lab=onl}
+N 3040 760 3060 760 {lab=vbn}
+N 3100 760 3140 760 {lab=vss}
+N 3100 790 3100 900 {lab=vss}
+N 3400 0 3400 100 {lab=vdd}
+N 3400 160 3400 190 {lab=eor}
+N 3380 130 3360 130 {lab=vss}
+N 3400 220 3420 220 {lab=vdd}
+N 3420 0 3420 220 {lab=vdd}
+N 3340 220 3360 220 {lab=onr}
+N 3340 220 3340 280 {lab=onr}
+N 3340 280 3400 280 {lab=onr}
+N 3400 250 3400 710 {lab=onr}
+N 3260 420 3400 420 {lab=onr}
+N 3340 740 3360 740 {lab=vbn}
+N 3400 740 3440 740 {lab=vss}
+N 3400 770 3400 900 {lab=vss}
+N 2600 500 2600 530 {lab=onp}
+N 2600 590 2600 610 {lab=vss}
+N 2820 530 2940 530 {lab=onq}
+N 2940 590 2940 610 {lab=vss}
+N 3100 690 3200 690 {lab=onl}
+N 3200 750 3200 770 {lab=vss}
+N 3160 450 3160 480 {lab=ont}
+N 3160 540 3160 560 {lab=vss}
+N 3400 560 3480 560 {lab=onr}
+N 3480 620 3480 640 {lab=vss}
 N 100 200 140 200 {lab=vbp}
 N 100 260 140 260 {lab=vbn}
 N 100 480 140 480 {lab=in}
@@ -703,3 +783,215 @@ C {devices/ipin.sym} 100 480 0 0 {name=p5in lab=in sim_pinnumber=5}
 C {devices/lab_pin.sym} 140 480 0 1 {name=l37 lab=in}
 C {devices/ipin.sym} 100 540 0 0 {name=p6sense lab=sense sim_pinnumber=6}
 C {devices/lab_pin.sym} 140 540 0 1 {name=l38 lab=sense}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2480 220 0 0 {name=MOX
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/res_high_po.sym} 2500 130 0 0 {name=ROX
+W=0.35
+L=36
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2460 130 0 0 {name=l41 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2480 740 0 0 {name=MOT
+L=8
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2440 740 0 0 {name=l42 lab=vbn}
+C {devices/lab_pin.sym} 2540 740 0 1 {name=l43 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 220 0 0 {name=MOS
+L=1
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/res_high_po.sym} 2820 130 0 0 {name=ROS
+W=0.35
+L=7.3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2780 130 0 0 {name=l44 lab=vss}
+C {devices/lab_pin.sym} 2760 220 0 0 {name=l45 lab=up_n}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2720 740 0 1 {name=MOM
+L=1
+W=8
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 740 0 0 {name=MOD
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2660 740 0 0 {name=l46 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3080 420 0 0 {name=MOA
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3240 420 0 1 {name=MOB
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3080 620 0 0 {name=MON
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3080 760 0 0 {name=MOL
+L=1
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3100 300 0 1 {name=l47 lab=up_n}
+C {devices/lab_pin.sym} 3140 420 0 1 {name=l48 lab=vss}
+C {devices/lab_pin.sym} 3180 420 0 0 {name=l49 lab=vss}
+C {devices/lab_pin.sym} 3140 620 0 1 {name=l50 lab=vss}
+C {devices/lab_pin.sym} 3140 760 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 3040 760 0 0 {name=l52 lab=vbn}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3380 220 0 0 {name=MOR
+L=4
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/res_high_po.sym} 3400 130 0 0 {name=ROR
+W=0.35
+L=73
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3360 130 0 0 {name=l53 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3380 740 0 0 {name=MOF
+L=8
+W=0.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3340 740 0 0 {name=l54 lab=vbn}
+C {devices/lab_pin.sym} 3440 740 0 1 {name=l55 lab=vss}
+C {devices/capa.sym} 2600 560 0 0 {name=CWonp
+m=1
+value=5f
+}
+C {devices/lab_pin.sym} 2600 610 0 0 {name=l56 lab=vss}
+C {devices/capa.sym} 2940 560 0 0 {name=CWonq
+m=1
+value=5f
+}
+C {devices/lab_pin.sym} 2940 610 0 0 {name=l57 lab=vss}
+C {devices/capa.sym} 3200 720 0 0 {name=CWonl
+m=1
+value=5f
+}
+C {devices/lab_pin.sym} 3200 770 0 0 {name=l58 lab=vss}
+C {devices/capa.sym} 3160 510 0 0 {name=CWont
+m=1
+value=5f
+}
+C {devices/lab_pin.sym} 3160 560 0 0 {name=l59 lab=vss}
+C {devices/capa.sym} 3480 590 0 0 {name=CWonr
+m=1
+value=5f
+}
+C {devices/lab_pin.sym} 3480 640 0 0 {name=l60 lab=vss}
