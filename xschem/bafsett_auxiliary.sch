@@ -7,8 +7,6 @@ E {}
 T {pull-up, 3.25 times the replica MRD;
 L=1 keeps its threshold close to the
 replica's at every pin level} 560 165 0 0 0.2 0.2 {}
-T {pull-down, 16 times the replica MFD,
-L=1 for the same reason} 560 445 0 0 0.2 0.2 {}
 T {estimated
 wire load} 840 368 0 0 0.2 0.2 {}
 T {the kit has no metal wire capacitance model,
@@ -25,7 +23,6 @@ N -40 640 240 640 {lab=vss}
 N 240 640 440 640 {lab=vss}
 N 440 640 540 640 {lab=vss}
 N 540 640 780 640 {lab=vss}
-N 440 490 440 640 {lab=vss}
 N 440 460 540 460 {lab=vss}
 N 540 460 540 640 {lab=vss}
 N 80 460 240 460 {lab=dn}
@@ -52,7 +49,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 460 0 0 {name=MAN
 L=1
-W=80
+W=96
 nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -64,6 +61,26 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
+N 440 490 440 505 {lab=ean}
+N 440 505 440 520 {lab=ean}
+C {sky130_fd_pr/res_high_po.sym} 440 550 0 0 {name=RSN
+W=5.73
+L=1
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 400 550 420 550 {lab=vss}
+C {devices/lab_pin.sym} 400 550 0 0 {name=l1 lab=vss}
+N 440 580 440 640 {lab=vss}
+N 300 505 440 505 {lab=ean}
+C {devices/capa.sym} 300 535 0 0 {name=CWean
+m=1
+value=10f
+}
+N 300 565 300 640 {lab=vss}
+T {pull-down, 537 times the W/L of the
+replica MFD; RSN, 1/537 of its RDD,
+holds the ratio over the corners} 560 445 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -40 0 0 1 {name=p11 lab=vdd sim_pinnumber=1}
 C {devices/ipin.sym} 80 180 0 0 {name=p13 lab=up_n sim_pinnumber=3}
 C {devices/iopin.sym} -40 640 0 1 {name=p12 lab=vss sim_pinnumber=2}

@@ -36,25 +36,10 @@ pair is starved} 2060 40 0 0 0.2 0.2 {}
 T {idle: gate 0.3 V above
 the replica} 1300 350 0 0 0.2 0.2 {}
 T {split tails, 1.1 uA each} 440 1080 0 0 0.2 0.2 {}
-T {pair; the in side
-feeds dn directly} 440 1370 0 0 0.2 0.2 {}
 T {degeneration sets
 most of the edge} 470 1210 0 0 0.2 0.2 {}
 T {sense-side diode and its
 mirror, degenerated alike} 840 1910 0 0 0.2 0.2 {}
-T {pulls 1.4 times the sense-side
-current out of dn: the extra 0.4
-is the falling offset and tracks
-the tails; RDFQ is 1/1.4 of RDFB} 1640 1910 0 0 0.2 0.2 {}
-T {standing pull, 0.4 uA:
-holds dn low while the
-pair is starved} 2060 1820 0 0 0.2 0.2 {}
-T {feeds the replica
-1.3 uA from vbp} 2460 1080 0 0 0.2 0.2 {}
-T {replica of the pull-down:
-one of its 16 fingers} 2460 1820 0 0 0.2 0.2 {}
-T {idle: gate 0.3 V below
-the replica} 2100 1340 0 0 0.2 0.2 {}
 T {the kit has no metal wire capacitance model,\nso wire loads are plain capacitors to vss} 0 2000 0 0 0.3 0.3 {}
 N 400 0 400 90 {lab=vdd}
 N 400 120 480 120 {lab=vdd}
@@ -185,11 +170,10 @@ N 960 1310 800 1310 {lab=sfb}
 N 960 1310 960 1340 {lab=sfb}
 N 960 1400 960 1420 {lab=vss}
 N 0 0 0 1040 {lab=vdd}
-N 0 1040 2540 1040 {lab=vdd}
 N 2600 900 2600 1940 {lab=vss}
 N -40 1940 2600 1940 {lab=vss}
-N 400 1470 400 1560 {lab=dn}
-N 400 1560 1600 1560 {lab=dn}
+N 400 1470 400 1560 {lab=dnr}
+N 400 1560 1600 1560 {lab=dnr}
 N 800 1470 800 1750 {lab=dfb}
 N 800 1810 800 1840 {lab=efb}
 N 760 1870 780 1870 {lab=vss}
@@ -202,43 +186,20 @@ N 740 1680 800 1680 {lab=dfb}
 N 800 1620 1540 1620 {lab=dfb}
 N 1540 1620 1540 1780 {lab=dfb}
 N 1540 1780 1560 1780 {lab=dfb}
-N 1600 1500 1600 1750 {lab=dn}
 N 1600 1810 1600 1840 {lab=efq}
 N 1560 1870 1580 1870 {lab=vss}
 N 1600 1900 1600 1940 {lab=vss}
 N 1600 1780 1660 1780 {lab=vss}
 N 1660 1780 1660 1940 {lab=vss}
-N 1600 1500 1700 1500 {lab=dn}
 N 1980 1780 2000 1780 {lab=vbn}
-N 2040 1660 2040 1750 {lab=dn}
-N 1600 1660 2040 1660 {lab=dn}
+N 2040 1660 2040 1750 {lab=dnr}
+N 1600 1660 2040 1660 {lab=dnr}
 N 2040 1810 2040 1940 {lab=vss}
 N 2040 1780 2100 1780 {lab=vss}
 N 2100 1780 2100 1940 {lab=vss}
-N 2380 1160 2400 1160 {lab=vbp}
-N 2440 1040 2440 1130 {lab=vdd}
-N 2440 1160 2520 1160 {lab=vdd}
-N 2520 1040 2520 1160 {lab=vdd}
-N 2440 1190 2440 1750 {lab=dnr}
-N 2380 1780 2400 1780 {lab=dnr}
-N 2380 1700 2380 1780 {lab=dnr}
-N 2380 1700 2440 1700 {lab=dnr}
-N 2440 1810 2440 1940 {lab=vss}
-N 2440 1780 2500 1780 {lab=vss}
-N 2500 1780 2500 1940 {lab=vss}
-N 2040 1420 2040 1660 {lab=dn}
-N 2040 1420 2170 1420 {lab=dn}
-N 2230 1420 2440 1420 {lab=dnr}
-N 2200 1360 2200 1400 {lab=vss}
 N 800 1620 920 1620 {lab=dfb}
 N 920 1620 920 1630 {lab=dfb}
 N 920 1690 920 1710 {lab=vss}
-N 2440 1560 2320 1560 {lab=dnr}
-N 2320 1560 2320 1570 {lab=dnr}
-N 2320 1630 2320 1650 {lab=vss}
-N 1600 1700 1760 1700 {lab=dn}
-N 1760 1700 1760 1710 {lab=dn}
-N 1760 1770 1760 1790 {lab=vss}
 N 100 200 140 200 {lab=vbp}
 N 100 260 140 260 {lab=vbn}
 N 100 480 140 480 {lab=in}
@@ -547,7 +508,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 600 1270 1 0 {name=RSf
 W=0.35
-L=450
+L=180
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -589,7 +550,7 @@ mult=1}
 C {devices/lab_pin.sym} 760 1870 0 0 {name=l27 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 1780 0 0 {name=MFQ
 L=4
-W=22.4
+W=24.8
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -603,15 +564,14 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1600 1870 0 0 {name=RDFQ
 W=0.35
-L=35.7
+L=32.3
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1560 1870 0 0 {name=l28 lab=vss}
-C {devices/opin.sym} 1700 1500 0 0 {name=p8dn lab=dn sim_pinnumber=8}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 1780 0 0 {name=MFS
 L=20
-W=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -624,24 +584,43 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1980 1780 0 0 {name=l29 lab=vbn}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2420 1160 0 0 {name=MFR
-L=4
-W=10
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" 
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" 
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
+C {devices/capa.sym} 920 1660 0 0 {name=CWdfb
+m=1
+value=5f
+}
+C {devices/lab_pin.sym} 920 1710 0 0 {name=l32 lab=vss}
+N 0 1040 900 1040 {lab=vdd}
+N 140 1310 240 1310 {lab=sfa}
+N 140 1310 140 1340 {lab=sfa}
+N 140 1400 140 1420 {lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 1370 0 0 {name=COf
+W=7
+L=7
+MF=1
+model=cap_mim_m3_1
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2380 1160 0 0 {name=l30 lab=vbp}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2420 1780 0 0 {name=MFD
-L=1
-W=5
+C {devices/lab_pin.sym} 140 1420 0 0 {name=l39 lab=vss}
+T {onset: a falling step\nof in draws this charge\nthrough MfA into dnr} 20 1480 0 0 0.2 0.2 {}
+N 1600 1560 1600 1750 {lab=dnr}
+N 1600 1700 1760 1700 {lab=dnr}
+N 1760 1700 1760 1710 {lab=dnr}
+C {devices/capa.sym} 1760 1740 0 0 {name=CWdnr
+m=1
+value=30f
+}
+N 1760 1770 1760 1790 {lab=vss}
+C {devices/lab_pin.sym} 1760 1790 0 0 {name=l34 lab=vss}
+N 2040 1660 2360 1660 {lab=dnr}
+N 2360 1420 2360 1660 {lab=dnr}
+N 2360 1660 2360 1700 {lab=dnr}
+N 2360 1700 2360 1750 {lab=dnr}
+N 2300 1700 2360 1700 {lab=dnr}
+N 2300 1700 2300 1780 {lab=dnr}
+N 2300 1780 2320 1780 {lab=dnr}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2340 1780 0 0 {name=MFD
+L=2.35
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -653,28 +632,49 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 2200 1420 1 0 {name=RGf
+N 2360 1780 2380 1780 {lab=vss}
+C {devices/lab_pin.sym} 2380 1780 2 0 {name=l30 lab=vss}
+N 2360 1810 2360 1825 {lab=edr}
+N 2360 1825 2360 1840 {lab=edr}
+C {sky130_fd_pr/res_high_po.sym} 2360 1870 0 0 {name=RDD
 W=0.35
-L=350
+L=33
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2200 1360 0 0 {name=l31 lab=vss}
-C {devices/capa.sym} 920 1660 0 0 {name=CWdfb
+N 2320 1870 2340 1870 {lab=vss}
+C {devices/lab_pin.sym} 2320 1870 0 0 {name=l33 lab=vss}
+N 2360 1900 2360 1940 {lab=vss}
+N 2360 1825 2460 1825 {lab=edr}
+C {devices/capa.sym} 2460 1855 0 0 {name=CWedr
 m=1
 value=5f
 }
-C {devices/lab_pin.sym} 920 1710 0 0 {name=l32 lab=vss}
-C {devices/capa.sym} 2320 1600 0 0 {name=CWdnr
-m=1
-value=5f
-}
-C {devices/lab_pin.sym} 2320 1650 0 0 {name=l33 lab=vss}
-C {devices/capa.sym} 1760 1740 0 0 {name=CWdn
+N 2460 1885 2460 1940 {lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2360 1390 0 0 {name=RGf
+W=0.35
+L=60
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 2320 1390 2340 1390 {lab=vss}
+C {devices/lab_pin.sym} 2320 1390 0 0 {name=l31 lab=vss}
+N 2360 1300 2360 1360 {lab=dn}
+N 2360 1300 2420 1300 {lab=dn}
+N 2420 1300 2480 1300 {lab=dn}
+C {devices/opin.sym} 2480 1300 0 0 {name=p8dn lab=dn sim_pinnumber=8}
+N 2420 1300 2420 1310 {lab=dn}
+C {devices/capa.sym} 2420 1340 0 0 {name=CWdn
 m=1
 value=30f
 }
-C {devices/lab_pin.sym} 1760 1790 0 0 {name=l34 lab=vss}
+N 2420 1370 2420 1380 {lab=vss}
+C {devices/lab_pin.sym} 2420 1380 0 0 {name=l40 lab=vss}
+T {pair; the in side feeds\nthe replica node dnr} 440 1370 0 0 0.2 0.2 {}
+T {pulls 1.55 times the sense-side\ncurrent out of dnr: the extra\n0.55 is the falling offset and\ntracks the tails; RDFQ is 1/1.55\nof RDFB} 1640 1890 0 0 0.2 0.2 {}
+T {standing pull, 0.2 uA:\nholds dnr low while\nthe pair is starved} 2060 1820 0 0 0.2 0.2 {}
+T {replica of MAN at 1/537:\nW/L 0.42/2.35 against\n96/1 and RDD 537 times\nRSN, so the limit is 537\ntimes the steered current} 2060 1530 0 0 0.2 0.2 {}
+T {56 kohm keeps the onset\ncharge on the MAN gate\nand sets its RC pole} 2060 1330 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -40 0 0 1 {name=p1vdd lab=vdd sim_pinnumber=1}
 C {devices/iopin.sym} -40 1940 0 1 {name=p2vss lab=vss sim_pinnumber=2}
 C {devices/ipin.sym} 100 200 0 0 {name=p3vbp lab=vbp sim_pinnumber=3}
