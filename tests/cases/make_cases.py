@@ -70,6 +70,8 @@ M6_EARLY_PEAK = [(0, 170), (10, 5), (18, 100), (90, 250), (120, 250), (390, 30),
                  (680, 45), (700, 40), (790, 40), (800, 100), (900, 400), (1500, 160)]
 M6_LATE_PEAK = [(0, 170), (10, 5), (18, 100), (90, 25), (120, 25), (390, 260), (420, 260),
                 (680, 45), (700, 35), (790, 35), (800, 100), (900, 400), (1500, 160)]
+# a kick to 400 uA in the first nanoseconds, ahead of the boost
+M6_KICK = [(0, 170), (3, 400), (6, 400), (10, 5)] + M6_EARLY_PEAK[2:]
 O1 = [(0, 0.88), (10, 0.60), (18, 0.85), (90, 0.92), (120, 0.92), (400, 0.75), (800, 0.85),
       (900, 1.0), (1500, 0.88)]
 
@@ -84,13 +86,22 @@ def after_rise(time, points, scale, at=RISE_AT):
     return pwl(time, [(0, points[0][1] * scale)] + shifted + [(END, points[-1][1] * scale)])
 
 
+# M7 steady at 70 uA; the low clamp carries 6 uA and the high clamp 30 uA
+# at their peaks inside the rising boost, and 12 and 50 uA outside it
+LOW_CLAMP = [(0, 12), (12, 12), (15, 6), (590, 6), (600, 0), (1000, 0)]
+HIGH_CLAMP = [(0, 50), (12, 50), (15, 0), (90, 30), (110, 30), (120, 0), (1000, 0)]
+
+
 def settle_columns(rise, fall, step=10e-9, falls=True, m6=M6_EARLY_PEAK, up=BOOST, down=FALL_BOOST):
     time = np.arange(round(END / step) + 1) * step
     return {"time": time, "v(in)": settle_input(time, falls),
             "v(out)": settle_pin(time, rise, fall), "o1": after_rise(time, O1, 1),
             "i_up": after_rise(time, up, 1e-6),
             "i_dn": after_rise(time, down, 1e-6, FALL_AT),
-            "i_m6": after_rise(time, m6, 1e-6) + after_rise(time, M6_FALL, 1e-6, FALL_AT)}
+            "i_m6": after_rise(time, m6, 1e-6) + after_rise(time, M6_FALL, 1e-6, FALL_AT),
+            "i_m7": np.full_like(time, 70e-6),
+            "i_low": after_rise(time, LOW_CLAMP, 1e-6),
+            "i_high": after_rise(time, HIGH_CLAMP, 1e-6)}
 
 
 def settle_cases():
@@ -102,6 +113,12 @@ def settle_cases():
     ramp = lambda time, held: held + (LOW - held) * (time - FALL_AT) / (END - FALL_AT)
     stay = lambda time, held: rise(time)
 
+    # settled within 2 us, then 30 mV bumps from 3.0 to 3.2 us and 5.0 to 5.2 us after the edge
+    def bumped(time):
+        after = time - RISE_AT
+        bumps = ((after >= 3.0e-6) & (after < 3.2e-6)) | ((after >= 5.0e-6) & (after < 5.2e-6))
+        return exponential(time, RISE_AT, LOW, HIGH, 0.3e-6) - 0.030 * bumps
+
     write("settle_exponential.txt", settle_columns(rise, fall))
     early = settle_columns(rise, fall)
     moving = early["time"] >= FALL_AT - EDGE / 2
@@ -111,6 +128,8 @@ def settle_cases():
     write("settle_ringing.txt", settle_columns(ring, fall))
     write("settle_fall_ringing.txt", settle_columns(rise, fall_ring))
     write("settle_m6_late_peak.txt", settle_columns(rise, fall, m6=M6_LATE_PEAK))
+    write("settle_m6_kick.txt", settle_columns(rise, fall, m6=M6_KICK))
+    write("settle_band_exits.txt", settle_columns(bumped, fall))
     abrupt = settle_columns(rise, fall)
     abrupt["i_up"] = after_rise(abrupt["time"], [(0, 0), (20, 0), (40, 300), (600, 300), (601, 0)], 1e-6)
     write("settle_abrupt_release.txt", abrupt)
@@ -179,7 +198,9 @@ def offset_cases():
     save("offset_garbled.txt", lines)
 
 
-# drive: gray levels held for 10 us lines, sampled at 9.9, 19.9 and 29.9 us
+# drive: gray levels held for 10 us lines, sampled at 9.9, 19.9 and 29.9 us;
+# the input steps between two 50 ns samples just after the pin starts to move,
+# so each edge reads 25 ns after the start of the pin's exponential
 
 def drive_case(name, errors, stuck=False):
     time = np.arange(601) * 50e-9
@@ -199,7 +220,7 @@ def drive_case(name, errors, stuck=False):
 
 
 def drive_cases():
-    drive_case("drive_low.txt", [-50.0, -50.0, -50.0])
+    drive_case("drive_low.txt", [-40.0, -40.0, -40.0])
     drive_case("drive_stuck.txt", [0.0, 0.0, 0.0], stuck=True)
     drive_case("drive_positive_first.txt", [7.0, -3.0, 1.0])
     drive_case("drive_negative_last.txt", [3.0, -1.0, -9.0])
@@ -250,23 +271,92 @@ def idle_cases():
 
 # dead zone: aux current against overdrive, edges at known values
 
-def deadzone_case(name, level, rise_edge, fall_edge, start=1e-12):
-    overdrive = np.arange(-300, 301) * 1e-3
-    sense = level - overdrive
+def deadzone_currents(overdrive, rise_edge, fall_edge, start, drop=None):
     slope = 8e-3
     up = 1e-6 * np.exp((overdrive - rise_edge * 1e-3) / slope)
     down = 1e-6 * np.exp((-overdrive - fall_edge * 1e-3) / slope)
-    write(name, {"v-sweep": sense, "v(in)": np.full_like(sense, level), "v(sense)": sense,
-                 "i_up": -np.maximum(up, start), "i_dn": np.maximum(down, start)})
+
+    # a peak: past the drop the pull-up falls to a branch that crosses 1 uA at
+    # the second edge
+    if drop is not None:
+        at, second = drop
+        up = np.where(overdrive < at * 1e-3, up,
+                      1e-6 * np.exp((overdrive - second * 1e-3) / (2 * slope)))
+    return -np.maximum(up, start), np.maximum(down, start)
+
+
+def deadzone_case(name, level, rise_edge, fall_edge, start=1e-12, drop=None, span=0.3,
+                  resolution=1e-3):
+    # the points that the bench visits: the ends of the range and a 20 mV grid
+    # within 200 mV, a 2 mV scan of any step whose growth falls off, and a
+    # bisection of the step that crosses 1 uA, for each edge from its closed end
+    pitch, detail, watch, falloff, inner = 20e-3, 2e-3, 0.1e-6, 0.85, min(0.2, span)
+    steps = int(round(2 * inner / pitch))
+    grid = sorted({-span, span, *np.round(np.linspace(-inner, inner, steps + 1), 9)})
+    visited = list(grid)
+
+    # decided on the value as written, so that a point exactly on an edge reads alike
+    def current(overdrive, index):
+        value = deadzone_currents(np.array([overdrive]), rise_edge, fall_edge, start, drop)
+        return abs(float(f"{value[index][0]:.9e}"))
+
+    for index, sign in ((0, 1), (1, -1)):
+        walk = [sign * value for value in grid][::sign]
+        if current(walk[0] * sign, index) >= 1e-6:
+            continue
+        found, prior = False, 0.0
+        for low, high in zip(walk, walk[1:]):
+            before, after = current(sign * low, index), current(sign * high, index)
+            growth = after / (before + 1e-18)
+            if before >= watch and (growth < falloff * prior or growth < 1):
+                fine = low + detail
+                while not found and fine < high - detail / 2:
+                    visited.append(sign * fine)
+                    if current(sign * fine, index) >= 1e-6:
+                        found, high = True, fine
+                    else:
+                        low = fine
+                    fine += detail
+            found = found or after >= 1e-6
+            prior = growth
+            if found:
+                break
+        while found and high - low > resolution:
+            middle = (low + high) / 2
+            visited.append(sign * middle)
+            if current(sign * middle, index) >= 1e-6:
+                high = middle
+            else:
+                low = middle
+
+    overdrive = np.array(visited)
+    up, down = deadzone_currents(overdrive, rise_edge, fall_edge, start, drop)
+    sense = level - overdrive
+    write(name, {"point": np.arange(len(overdrive)), "v(in)": np.full_like(sense, level),
+                 "v(sense)": sense, "i_up": up, "i_dn": down})
 
 
 def deadzone_cases():
-    deadzone_case("deadzone_rise_first.txt", 0.2, 64.5, 90.0)
+    deadzone_case("deadzone_rise_first.txt", 0.2, 64.5, 90.3)
     deadzone_case("deadzone_middle.txt", 2.5, 80.0, 71.25)
-    deadzone_case("deadzone_fall_last.txt", 3.4, 95.0, 83.0)
-    deadzone_case("deadzone_collapsed.txt", 2.5, -12.0, 75.0)
+    deadzone_case("deadzone_fall_last.txt", 3.4, 95.3, 83.3)
+    deadzone_case("deadzone_collapsed.txt", 2.5, -12.0, 75.3)
     deadzone_case("deadzone_wide.txt", 2.5, 420.0, 75.0)
     deadzone_case("deadzone_always_on.txt", 2.5, 80.0, -350.0)
+    deadzone_case("deadzone_peak.txt", 2.5, 66.5, 71.3, drop=(74.0, 125.0))
+    deadzone_case("deadzone_coarse.txt", 2.5, 80.7, 71.3, resolution=5e-3)
+    deadzone_case("deadzone_short.txt", 2.5, 80.7, 71.3, span=0.2)
+    save("deadzone_clean.log", ["Note: Starting dynamic gmin stepping",
+                                "Note: Dynamic gmin stepping completed", "No. of Data Rows : 1"])
+    save("deadzone_transient_op.log", ["Note: Starting dynamic gmin stepping",
+                                       "Warning: Dynamic gmin stepping failed",
+                                       "Note: Starting true gmin stepping",
+                                       "Warning: True gmin stepping failed",
+                                       "Note: Starting source stepping",
+                                       "Warning: source stepping failed",
+                                       "Note: Transient op started",
+                                       "Note: Transient op finished successfully",
+                                       "No. of Data Rows : 1"])
 
 
 # power-up: supply ramps 0 to 5 V over 200 us, pin lifted above the 0.2 V input in bumps
@@ -287,14 +377,15 @@ def powerup_cases():
 
 # boost block: current against overdrive, and in stepped past each edge and back
 
-def boost_characteristic(folder, name, level, edges, slopes):
+def boost_characteristic(folder, name, level, edges, slopes, limits):
     overdrive = np.arange(-600, 601) * 1e-3
     sense = level - overdrive
     currents = {}
     for side, sign in (("up", 1), ("dn", -1)):
         past = sign * overdrive - edges[side] * 1e-3
         below = 1e-6 * np.exp(np.minimum(past, 0) / 8e-3)
-        currents[side] = np.where(past > 0, 1e-6 + slopes[side] * 1e-3 * past, below)
+        linear = np.minimum(1e-6 + slopes[side] * 1e-3 * past, limits[side] * 1e-3)
+        currents[side] = np.where(past > 0, linear, below)
     (HERE / folder).mkdir(exist_ok=True)
     write(f"{folder}/{name}", {"v-sweep": sense, "v(in)": np.full_like(sense, level),
                                "v(sense)": sense, "i_up": currents["up"], "i_dn": currents["dn"]})
@@ -313,11 +404,13 @@ def boost_step(folder, up_times, down_times):
 def boost_cases():
     edges_low, edges_high = {"up": 70.0, "dn": 95.0}, {"up": 90.0, "dn": 75.0}
     slopes_low, slopes_high = {"up": 2.0, "dn": 1.0}, {"up": 1.5, "dn": 1.25}
+    # the low pull-down never reaches its limit inside the sweep and ends at 0.506 mA
+    limits_low, limits_high = {"up": 0.8, "dn": 2.0}, {"up": 0.6, "dn": 0.55}
     for folder, first, second in (("boost_nominal", "boost_dc_0.5.txt", "boost_dc_2.8.txt"),
                                   ("boost_swapped", "boost_dc_2.8.txt", "boost_dc_0.5.txt"),
                                   ("boost_no_onset", "boost_dc_0.5.txt", "boost_dc_2.8.txt")):
-        boost_characteristic(folder, first, 0.5, edges_low, slopes_low)
-        boost_characteristic(folder, second, 2.8, edges_high, slopes_high)
+        boost_characteristic(folder, first, 0.5, edges_low, slopes_low, limits_low)
+        boost_characteristic(folder, second, 2.8, edges_high, slopes_high, limits_high)
     boost_step("boost_nominal", (1.040e-6, 2.060e-6), (4.020e-6, 5.090e-6))
     boost_step("boost_swapped", (1.040e-6, 2.060e-6), (4.020e-6, 5.090e-6))
     boost_step("boost_no_onset", (1.040e-6, 2.060e-6), (5.200e-6, 5.300e-6))
