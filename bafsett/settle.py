@@ -15,7 +15,7 @@ EDGE_GUARD = 50e-9
 BOOST_ON = 1e-6
 ONSET = 70e-6
 CHARGE_WINDOW = 0.3e-6
-RATE_LOW, RATE_HIGH = 0.1, 0.9
+RATE_WINDOW = 10e-9
 COLUMNS = ("time", "v(in)", "v(out)", "o1", "i_up", "i_dn", "i_m6", "i_m7", "i_low", "i_high")
 
 
@@ -86,13 +86,12 @@ def band_exits(vout):
 
 
 def rise_rate(time, current, label):
-    """Auxiliary current's rate over its first 10 to 90% rise toward the edge's peak."""
-    peak = float(np.max(current))
-    low = crossing(time, current, RATE_LOW * peak)
-    high = crossing(time, current, RATE_HIGH * peak)
-    if low is None or high is None or high <= low:
-        raise MeasurementError(f"{label}: no 10 to 90% rise of the auxiliary current")
-    return (RATE_HIGH - RATE_LOW) * peak / (high - low)
+    """Auxiliary current's steepest rise over any 10 ns."""
+    start = time[time <= time[-1] - RATE_WINDOW]
+    if start.size == 0:
+        raise MeasurementError(f"{label}: shorter than the {RATE_WINDOW * 1e9:.0f} ns rate window")
+    rise = np.interp(start + RATE_WINDOW, time, current) - np.interp(start, time, current)
+    return float(np.max(rise)) / RATE_WINDOW
 
 
 def boost(kind, current):
