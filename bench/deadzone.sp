@@ -18,13 +18,13 @@ set wr_singlescale
 set wr_vecnames
 op
 
-* comparator supply branches, settled at 1.5 V: tails, the rising
-* replica, push mirror and standing push, the falling replica feed
+* comparator supply branches, settled at 1.5 V: the four tails, then the
+* rising fold, push, replica and onset branches; the falling comparator
+* draws from vdd through its tails alone
 let tail_ua = 1e6*(@m.xdut.xcmp.xmtra.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcmp.xmtrb.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcmp.xmtfa.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcmp.xmtfb.msky130_fd_pr__pfet_g5v0d10v5[id])
-let rise_ua = 1e6*(@m.xdut.xcmp.xmrd.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcmp.xmrq.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcmp.xmrs.msky130_fd_pr__pfet_g5v0d10v5[id])
-let fall_ua = 1e6*@m.xdut.xcmp.xmfr.msky130_fd_pr__pfet_g5v0d10v5[id]
-let comparators_ua = tail_ua + rise_ua + fall_ua
-print tail_ua rise_ua fall_ua comparators_ua
+let rise_ua = 1e6*(@m.xdut.xcmp.xmrd.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcmp.xmrq.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcmp.xmrr.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcmp.xmox.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcmp.xmos.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcmp.xmor.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xcmp.xmob.msky130_fd_pr__nfet_g5v0d10v5[id])
+let comparators_ua = tail_ua + rise_ua
+print tail_ua rise_ua comparators_ua
 let vtop = v(vdd) - 1.6
 set top = $&vtop
 destroy $curplot

@@ -22,7 +22,10 @@ boost loop crossover} 440 870 0 0 0.2 0.2 {}
 T {folds the in side
 into MRD, x2 (RDM
 is twice as wide)} 1240 780 0 0 0.2 0.2 {}
-T {fold diode, 1 um fingers} 1280 40 0 0 0.2 0.2 {}
+T {fold diode, 1 um fingers; 0.2 V
+of degeneration in RPD and RPQ
+keeps the fold's mismatch off
+the edge} 1280 40 0 0 0.2 0.2 {}
 T {pulls twice the
 sense-side current} 1640 780 0 0 0.2 0.2 {}
 T {pushes 10/6 of the fold:
@@ -444,7 +447,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1200 40 0 0 {name=RPD
 W=0.35
-L=30
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -493,7 +496,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1600 40 0 0 {name=RPQ
 W=0.5833
-L=30
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -508,7 +511,7 @@ C {devices/lab_pin.sym} 1560 830 0 0 {name=l14 lab=vss}
 C {devices/opin.sym} 2240 260 0 0 {name=p7up_n lab=up_n sim_pinnumber=7}
 C {sky130_fd_pr/res_high_po.sym} 2140 260 1 0 {name=RGr
 W=0.35
-L=350
+L=400
 model=res_high_po
 spiceprefix=X
 mult=1}
