@@ -28,9 +28,11 @@ keeps the fold's mismatch off
 the edge} 1280 40 0 0 0.2 0.2 {}
 T {pulls twice the
 sense-side current} 1640 780 0 0 0.2 0.2 {}
-T {pushes 10/6 of the fold:
-the extra 2/3 is the rising
-offset and tracks the tails} 1640 160 0 0 0.2 0.2 {}
+T {pushes 10.5/6 of the fold:
+the extra 0.75 is the rising
+offset and tracks the tails;
+its width keeps the least edge of
+30 samples above 60 mV at ff_cold} 1640 160 0 0 0.2 0.2 {}
 T {replica of the pull-up, 1/200
 of MAP with 200 times its
 degeneration; W=L=4 matches
@@ -454,7 +456,7 @@ mult=1}
 C {devices/lab_pin.sym} 1160 40 0 0 {name=l11 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 120 0 0 {name=MRQ
 L=1
-W=10
+W=10.5
 nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -495,7 +497,7 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1600 40 0 0 {name=RPQ
-W=0.5833
+W=0.6125
 L=90
 model=res_high_po
 spiceprefix=X
