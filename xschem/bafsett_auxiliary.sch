@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {pull-up, 200 times the replica MRR
-with 1/200 of its degeneration, so the
+T {pull-up, 190 times the replica MRR
+with 1/190 of its degeneration, so the
 comparator's currents set its slope and
 limit. L=1 keeps its gate capacitance,
 the boost loop's dominant pole, small} 560 195 0 0 0.2 0.2 {}

@@ -33,10 +33,12 @@ the extra 0.75 is the rising
 offset and tracks the tails;
 its width keeps the least edge of
 30 samples above 60 mV at ff_cold} 1640 160 0 0 0.2 0.2 {}
-T {replica of the pull-up, 1/200
-of MAP with 200 times its
-degeneration; W=L=4 matches
-MAP in weak inversion. It takes
+T {replica of the pull-up, 1/190
+of MAP with 190 times its
+degeneration, so the slope stays
+under 5 mS at ff_cold; W=4.2, L=4
+matches MAP in weak inversion.
+It takes
 only the excess of the pull, so
 up_n sits at vdd when settled} 2160 20 0 0 0.2 0.2 {}
 T {with the gate of MAP, the
@@ -484,7 +486,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2020 120 0 0 {name=MRR
 L=4
-W=4
+W=4.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -519,7 +521,7 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2040 40 0 0 {name=RPR
 W=0.35
-L=73
+L=69.35
 model=res_high_po
 spiceprefix=X
 mult=1}
