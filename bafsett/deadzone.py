@@ -72,6 +72,7 @@ def measure(paths):
 
     return {
         "rise_edge_mv": min(rising) * 1e3,
+        "rise_edge_most_mv": max(rising) * 1e3,
         "fall_edge_mv": min(falling) * 1e3,
         "edge_mv": min(rising + falling) * 1e3,
     }

@@ -13,6 +13,7 @@ LEVELS = ["deadzone_rise_first.txt", "deadzone_middle.txt", "deadzone_fall_last.
 def test_smallest_edges_in_either_order(cases, order):
     result = deadzone.measure([cases / name for name in order])
     assert result["rise_edge_mv"] == pytest.approx(64.5, abs=0.05)
+    assert result["rise_edge_most_mv"] == pytest.approx(95.3, abs=0.05)
     assert result["fall_edge_mv"] == pytest.approx(71.25, abs=0.05)
     assert result["edge_mv"] == pytest.approx(64.5, abs=0.05)
 
@@ -56,7 +57,7 @@ def test_failed_operating_point_in_the_log_raises(cases):
 def test_cli(cases, run_module):
     result = run_module("deadzone", *[cases / name for name in LEVELS])
     assert result.returncode == 0, result.stderr
-    assert figure_names(result.stdout) == ["rise_edge_mv", "fall_edge_mv", "edge_mv"]
+    assert figure_names(result.stdout) == ["rise_edge_mv", "rise_edge_most_mv", "fall_edge_mv", "edge_mv"]
     assert figures(result.stdout)["edge_mv"] == pytest.approx(64.5, abs=0.05)
 
     failed = run_module("deadzone", cases / "deadzone_wide.txt")
