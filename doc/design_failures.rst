@@ -980,3 +980,143 @@ gives 216 uA and 30 kohm 145 uA (2.0 times, scratch, ideal resistor), so
 about 100 kohm would be needed, with 40 nV per root hertz and a 50 ns input
 pole. Every fix found sits inside the drawn pair, so the kick stands on
 signoff/pending with its figure.
+
+Pull-down cases of the boost loop at a fixed pin current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first boost-loop cases drew or sourced a fixed current at the pin. With
+the main loop free, M6 absorbed up to 4 mA sourced into the pin at dc and
+the pull-down carried 46 nA, and a 20 uA draw was carried by M7 alone
+(loop bench at b9e519e, tt). The boostloop bench now holds the main
+amplifier saturated by 0.5 V in the inn wire, as on a rising edge, and
+bisects the pin current until each auxiliary device carries 20 uA, 150 uA
+or 0.5 mA.
+
+Narrow rising replica
+~~~~~~~~~~~~~~~~~~~~~
+A W = 1, L = 1 replica against MAP's 10 um fingers gave a weak-inversion
+ratio near 40 instead of 200, because the narrow device's threshold
+differs, and the transfer had a soft knee: 98 uA at 50 mV beyond the edge
+(boost bench, tt, scratch). A W = 4, L = 4 replica follows MAP's fingers
+from 5 nA to 4 uA and gave 184 uA.
+
+First rising drive short of margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first replica-mirror drive read 26.6 degrees with 0.5 mA drawn (loop
+bench, tt, scratch). The W = 32, L = 4 pair's source nodes and the L = 2
+legs and fold at 0.4 uA to 2 uA put poles within a few megahertz of the
+4 MHz to 5 MHz crossover. A W = 16, L = 2 pair with L = 1 legs, mirrors and
+fold gave 52.4 degrees.
+
+Onset level shifter with body effect
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first rising onset branch shifted the replica node down through an
+NMOS follower with its body on vss. The body effect at 4 V of source
+voltage let the branch conduct when settled, and the pin settled at
+2.911 V for a 2.8 V input (settle bench, tt, scratch). A current comparison
+that steers the onset current only while the drive asks for more than MAP
+carries replaced it.
+
+Onset overshoot
+~~~~~~~~~~~~~~~
+Ending the onset by comparing a 1/200 copy of the sensed current with the
+replica lagged 5 ns to 10 ns at the gate's slew rate. MAP overshot to
+0.85 mA to 1.17 mA at 56 mA/us to 93 mA/us and M6 reached 1.6 to 2.0 times
+its settled current (settle bench, tt, scratch). One MAP finger on up_n,
+with the onset steered against MOR's gate level for 100 uA, brought M6 to
+0.30 times. A 3 times larger copy of the replica for the onset detector
+loaded the replica node and cost the boost loop 35.6 to 47 degrees; a
+W = 2, L = 1 copy restored 46 to 55 degrees.
+
+Onset against rise rate
+~~~~~~~~~~~~~~~~~~~~~~~
+The rising onset branch steers about 40 uA out of up_n, so the pull-up rises
+at 20.6 mA/us to 27.4 mA/us (settle bench, steepest 10 ns) against the
+plan's 10 mA/us, while its onset takes 23 ns to 41 ns. With the steered
+current at W = 3.5 (MOL) the rate read 16.8 mA/us to 18.6 mA/us and the
+onset 33 ns to 42 ns (tt and ss_hot, scratch), and the overshooting branch
+above reached 93 mA/us, so onset and rate trade against each other through
+that one current. The rate stands on signoff/pending.
+
+Rising edge mismatch with short mirrors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+L = 1 mirrors raised the predicted rising-edge sigma to 16.0 mV at tt and
+22.5 mV at ss_cold (edge bench, scratch). Tripling the fold degeneration
+and lengthening RGr to 400 squares gave 8.9 mV at tt; doubling the legs and
+mirrors cost about 8 degrees of boost-loop margin. With the push at 10/6 of
+the fold the 30-sample dead-zone run at ff_cold still read a least edge of
+57.3 mV (sample 18, rising edge sigma 9.95 mV), under the row's 60 mV. The
+push is now 10.5/6 of the fold, which reads 62.8 mV for the same sample and
+keeps the widest rising edge at 106.9 mV (ss_hot), under 110 mV. The
+larger push raised the slope at ff_cold to 5.08 mS, and the replica went
+from 1/200 to 1/190 of MAP, which gives 4.87 mS.
+
+Rising pair body at vdd
+~~~~~~~~~~~~~~~~~~~~~~~
+Tying the rising pair's bodies to vdd, to take the wells off the source
+nodes, slowed the replica node and the onset rose to 138 ns (settle bench,
+scratch), so the bodies stay on the common sources. The source nodes still
+follow the pin while it slews and take about 2.5 uA of the 4.4 uA that
+full steering gives the replica, which holds the peak near 0.4 mA.
+
+Falling replica without degeneration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A plain replica (W = 0.42, L = 2.6) against MAN at L = 1 gave limits from
+0.55 mA (ff_hot) to 1.16 mA (ss_cold), and the 0.55 uA standing pull, taken
+off at full steering, added to the spread (boost bench, scratch). MAN and
+its replica are now degenerated in the same 537 ratio (57 ohm and
+30.5 kohm), and the falling offset lies in the 1.55 mirror ratio with a
+0.2 uA standing pull, which gives 0.74 mA to 0.93 mA.
+
+Falling onset from the pin
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+An onset branch made of a PMOS with its gate on in and its source on sense
+gave 13 ns to 28 ns at the hot corners but 244 ns to 259 ns at ss_cold and
+ff_cold, where M6 leaves only about 1.2 V of overdrive, under the cold PMOS
+threshold; with its body on sense its drain junction also conducted at the
+0.5 V level and cut the limit (settle bench, scratch). A 100 fF MIM on the
+in-side tail node replaced it: a falling input step pulls that node down
+and its charge flows through MfA into the replica node. An NMOS follower
+from vdd, gated through about 200 kohm above the replica node, raised
+MfA's drain and dropped the limit to 0.75 mA at ss_hot and 0.5 V, so it was
+not kept.
+
+Falling gate resistor against the onset charge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The onset charge lands on the replica node, and a large RGf lets the
+replica swallow it before it reaches MAN's gate: the onset took 57 ns to
+93 ns at 190 kohm, 280 ns to 322 ns at 560 kohm, and at 2.8 Mohm the
+pull-down never reached 1 uA (settle bench, scratch). RGf is 56 kohm, with
+an onset of 27 ns to 46 ns.
+
+Pull-down boost-loop margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At 150 uA the falling drive alone lags 52 degrees at 1 MHz. In weak
+inversion the long replica carries about a third of its 1/537 share, and
+its pole against MAN's 0.4 pF gate sits near 1 MHz, in series with the
+line's own lag. The margin reads 22.2 to 46.1 degrees (boostloop bench).
+Node capacitances, RGf, the mirror length and the onset capacitor moved it
+by under 10 degrees; an 8 times intermediate mirror went negative at 20 uA
+and 150 uA because its low-current diodes are slow; 2.8 Mohm of RGf gave
+44 and 56 degrees at 150 uA and 0.5 mA but 24 degrees at 20 uA and lost the
+onset (scratch). A replica at MAN's length with more steered current is the
+likely cure. The six-case row stands on signoff/pending.
+
+Falling undershoot
+~~~~~~~~~~~~~~~~~~
+After the falling boost only about 0.5 uA of MFQ's spare pull discharges
+MAN's gate, so the pull-down releases slowly and the pin undershoots by
+19 mV to 55 mV (settle bench), leaving the 10 mV band twice after first
+entering it; the fall still settles in 0.31 us to 0.48 us. A matching
+capacitor on the sense-side tail saved 10 mV at ff_hot but pushed the onset
+to 80 ns at ff_cold (scratch).
+
+Dead-zone edge by plain bisection
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ff_hot on the previous sheet the pull-up current rose to 1.22 uA at
+72 mV of overdrive, fell back to 0.35 uA and crossed 1 uA again at 125 mV
+(input 0.2 V). A plain bisection read the rising edge at 125.5 mV where the
+2 mV sweep read 64.26 mV. The deadzone bench therefore walks a 20 mV grid
+from the closed end of each edge, scans at 2 mV where the current's growth
+falls off, and bisects the crossing to 1 mV; it agrees with the sweep
+within 0.004 mV at tt, ss_hot and ff_hot at a sixth to a tenth of the CPU
+time.
