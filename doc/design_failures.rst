@@ -1118,5 +1118,5 @@ At ff_hot on the previous sheet the pull-up current rose to 1.22 uA at
 2 mV sweep read 64.26 mV. The deadzone bench therefore walks a 20 mV grid
 from the closed end of each edge, scans at 2 mV where the current's growth
 falls off, and bisects the crossing to 1 mV; it agrees with the sweep
-within 0.004 mV at tt, ss_hot and ff_hot at a sixth to a tenth of the CPU
+within 0.004 mV at tt, ss_hot and ff_hot at a sixth to an eighth of the CPU
 time.
