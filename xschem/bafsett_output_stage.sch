@@ -35,10 +35,10 @@ so a falling edge leaves M6 free} 2400 -700 0 0 0.2 0.2 {}
 T {en rises once MHX, 1/40 of the pull-up,
 passes the 1.2 uA of MHZ, so an up_n
 resting a little below vdd leaks nothing} 2780 -800 0 0 0.2 0.2 {}
-T {class-A source, 6 times the bias diode:
-64 to 72 uA at tt, 60 uA at the handover
-at every corner} 3330 -1010 0 0 0.2 0.2 {}
-T {W/L 12 times M4, so
+T {class-A source, 6.3 times the bias diode;
+the 5% over 6 times brings the rise at fs,
+105 C and 4.5 V under 2.0 us} 3330 -1010 0 0 0.2 0.2 {}
+T {W/L 12.6 times M4, so
 (W/L)4/(W/L)6 = I_tail/(2 I7);
 L=1 keeps the gate load on o1 small} 2920 -640 0 0 0.2 0.2 {}
 T {about 10 kohm nulling resistor, above 1/gm6
@@ -728,7 +728,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3160 -1000 0 0 {name=M7
 L=2
-W=240
+W=252
 nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -742,7 +742,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3160 -500 0 0 {name=M6
 L=1
-W=192
+W=201.6
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
