@@ -16,11 +16,11 @@ xmpt tail vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=40 nf=4
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xm6 out o1 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=192 nf=8
+xm6 out o1 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=201.6 nf=8
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xm7 out vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=240 nf=10
+xm7 out vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=252 nf=10
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
