@@ -1030,7 +1030,7 @@ W = 2, L = 1 copy restored 46 to 55 degrees.
 Onset against rise rate
 ~~~~~~~~~~~~~~~~~~~~~~~
 The rising onset branch steers about 40 uA out of up_n, so the pull-up rises
-at 20.6 mA/us to 27.4 mA/us (settle bench, steepest 10 ns) against the
+at 19.9 mA/us to 27.3 mA/us (settle bench, steepest 10 ns) against the
 plan's 10 mA/us, while its onset takes 23 ns to 41 ns. With the steered
 current at W = 3.5 (MOL) the rate read 16.8 mA/us to 18.6 mA/us and the
 onset 33 ns to 42 ns (tt and ss_hot, scratch), and the overshooting branch
@@ -1105,7 +1105,7 @@ Falling undershoot
 ~~~~~~~~~~~~~~~~~~
 After the falling boost only about 0.5 uA of MFQ's spare pull discharges
 MAN's gate, so the pull-down releases slowly and the pin undershoots by
-19 mV to 55 mV (settle bench), leaving the 10 mV band twice after first
+18 mV to 55 mV (settle bench), leaving the 10 mV band twice after first
 entering it; the fall still settles in 0.31 us to 0.48 us. A matching
 capacitor on the sense-side tail saved 10 mV at ff_hot but pushed the onset
 to 80 ns at ff_cold (scratch).

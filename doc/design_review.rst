@@ -392,10 +392,10 @@ is named.
      - serious
      - M6 stays at 0.28 to 0.60 of its settled current during the rising
        boost at the locked corners and 0.28 to 0.47 at the crossings. The
-       rising onset branch lifts the pull-up at 21 to 27 mA/us, over the
+       rising onset branch lifts the pull-up at 20 to 27 mA/us, over the
        plan's 10 mA/us, which stands on signoff/pending with its trade
-       against onset. Before any boost, the input step itself kicks M6 to 4
-       to 4.5 times its settled current through the drawn pair; that stands
+       against onset. Before any boost, the input step itself kicks M6 to 3.9
+       to 4.3 times its settled current through the drawn pair; that stands
        on signoff/pending as well.
      - settle bench: row m6_during_boost at every corner and crossing;
        up_rate_ma_us, dn_rate_ma_us and m6_edge_ratio printed.
