@@ -10,19 +10,26 @@ The signal path is a two-stage Miller amplifier in unity gain: a PMOS pair
 with an NMOS mirror load, then a class-A NMOS common-source stage with a PMOS
 current-source load. Two comparators watch the input against the pin and
 drive an auxiliary pull-up and pull-down during a transition. Inside a dead
-zone of about 70 mV to 160 mV, depending on corner, both comparators hold their
-auxiliary devices off, so a settled buffer is a quiet class-A amplifier whose
-offset the main loop alone sets.
+zone of about 80 mV to 110 mV, depending on corner, both comparators hold
+their auxiliary devices off, so a settled buffer is a quiet class-A amplifier
+whose offset the main loop alone sets.
 
-The channel is lean: 110 uA at 5 V and 27 C, of which M7 takes about 70 uA
-and the comparators 10 uA, and about 6,060 um2 of gate area. Each auxiliary
-gate is pre-biased from a replica diode through about 350 kohm of poly and
-idles about 0.3 V short of conduction, so the boost starts within 22 ns to
-75 ns of an input edge while the settled auxiliary current stays under
-0.2 uA. Two clamps on o1 keep M6 out of the boost's way. The low clamp keeps
-M6 conducting while the rising boost holds o1 down, and the high clamp,
-enabled only while the rising boost holds up_n low, bounds M6 when the pin is
-pulled up. On a falling edge M6 is free to sink well over a milliampere.
+The channel is lean: 113 uA at 5 V and 27 C, of which M7 takes about 75 uA
+and the comparators 10 uA, and about 5,400 um2 of gate area. Each auxiliary
+device is source-degenerated and mirrors a replica inside its comparator
+(1/190 of the pull-up, 1/537 of the pull-down). The replica takes the
+comparator pair's differential current less a built-in offset current, only
+when that difference is positive, so beyond the dead-zone edge the boost
+grows linearly at 3.7 mS to 4.9 mS and limits at 0.74 mA to 1.13 mA, set by
+the comparator tails. The gate port is fed from the replica's gate through
+poly, which with the auxiliary gate sets the boost loop's dominant pole. An
+onset branch in each comparator (a steered 40 uA on the rising side, the
+input step's charge from a 100 fF capacitor on the falling side) brings
+70 uA within 46 ns of an input edge. Two clamps on o1 keep M6 out of the
+boost's way. The low clamp keeps M6 conducting while the rising boost holds
+o1 down, and the high clamp, enabled only while the rising boost holds up_n
+low, bounds M6 when the pin is pulled up. On a falling edge M6 is free to
+sink well over a milliampere.
 
 ```
                ibias (10 uA sunk by the bench)
@@ -174,7 +181,7 @@ outside CI, and doc/sweep.rst records the result.
 
 | Configuration | Kind | What it judges |
 | --- | --- | --- |
-| signoff/bafsett.toml | models | every locked row (signoff/bafsett.limits.toml) and the project rows at the five locked corners, with two planted circuit faults: the rising dead zone collapsed (caught by aux_idle) and the falling pull mirror drawn even (caught by the model's dead-zone row) |
+| signoff/bafsett.toml | models | every locked row (signoff/bafsett.limits.toml) and the project rows at the five locked corners, with two planted circuit faults: the rising push degeneration drawn ten times long, which collapses the rising dead zone (caught by aux_idle) and the falling pull mirror drawn even (caught by the model's dead-zone row) |
 | signoff/bafsett_crossed.toml | models | the locked rows' limits, the dead-zone and headroom rows and the lean rows at all nine crossings of process, supply and temperature that the locked corners leave out, and a 30-sample dead-zone row at ff_cold |
 | signoff/bafsett_input_pair.toml | analog | the drawn input pair: DRC in both decks, LVS, and the pair's own random offset over 30 samples at the five locked corners, with the planted layout fault |
 
@@ -208,10 +215,11 @@ the GDS by `make picture`.
 
 `.ci/run` installs what is missing and calls `make test`. The last line of
 each `signoff run` gives its verdict, and only SIGNOFF PASS is a sign-off.
-SIGNOFF OPEN means that every failing item stands on signoff/pending, which is
-empty now that every row is met and every part is built. The
-branches bench has no row, so `signoff run` notes it as not run; `make
-branches` runs it.
+SIGNOFF OPEN means that every failing item stands on signoff/pending.
+signoff/pending also lists the targets beyond the specification that are not
+met yet and the parts not built, under keys that no row carries, and `make
+test` prints it. The branches bench has no row, so `signoff run` notes it as
+not run; `make branches` runs it.
 
 The plots are drawn from the settle and mismatch benches at tt and from the
 offset and loop benches at the five locked corners. Each names its run folder,
