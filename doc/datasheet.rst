@@ -11,19 +11,23 @@ The signal path is a two-stage Miller amplifier: a PMOS pair (M1, M2) with an
 NMOS mirror load (M3, M4), then a class-A NMOS common-source stage (M6) with a
 PMOS current-source load (M7), compensated by a 1.6 pF MIM capacitor in series
 with a 10 kohm poly resistor. Two comparators watch the input against the pin.
-Once the difference passes a dead zone of 70 mV to 160 mV, depending on
+Once the difference passes a dead zone of about 80 mV to 110 mV, depending on
 corner, the rising comparator turns on an auxiliary PMOS pull-up or the
 falling one an auxiliary NMOS pull-down, in proportion to the excess. Each
-auxiliary gate idles about 0.3 V short of conduction, pre-biased from a
-replica diode through about 350 kohm, so the boost starts within tens of
-nanoseconds. Inside the dead zone both auxiliary devices are off, so a
+auxiliary device is source-degenerated and mirrors a replica inside its
+comparator, which takes the pair's differential current less a built-in
+offset current, so the boost grows at under 5 mS beyond the edge and limits
+near 1 mA, set by the comparator tails. The gate is fed from the replica
+through poly, which sets the boost loop's dominant pole, and an onset branch
+in each comparator brings 70 uA within 46 ns of an input edge. Inside the
+dead zone both auxiliary devices are off, so a
 settled buffer is a quiet class-A amplifier whose offset the main loop alone
 sets. Two small comparators clamp o1 against replicas of M6. The low clamp
 keeps M6 conducting while the rising boost holds o1 down. The high clamp is
 enabled only while the rising boost holds up_n low, so M6 is free on a falling
 edge. Both carry a few nanoamperes when the buffer is settled.
 
-The channel draws about 110 uA at 5 V and 27 C and holds about 6,060 um2 of
+The channel draws about 113 uA at 5 V and 27 C and holds about 5,400 um2 of
 gate area, so a thousand columns draw 0.11 A.
 
 Block diagram
@@ -304,11 +308,12 @@ The comparator boost is kept, with a deliberate dead zone. In the original the
 comparators switch the auxiliary transistors fully on or off. With the line's
 first 2 kohm the pin moves within nanoseconds, so a switching boost rings
 across both thresholds. Bafsett's boost is a proportional transconductance
-beyond the dead-zone edge, and each auxiliary gate idles about 0.3 V short of
-conduction behind a replica diode and about 350 kohm of poly, so the boost
-starts within tens of nanoseconds without a standing current. The dead zone
-(68.4 mV at its narrowest corner) is wider than the settled offset stack, so
-the auxiliary devices carry at most 0.16 uA when settled. The o1 clamps are new. They keep M6 out of the way of the boost.
+beyond the dead-zone edge, a degenerated mirror of a replica that carries
+only the comparator's current beyond its built-in offset, so the boost
+starts within tens of nanoseconds without a standing current and is bounded
+near 1 mA. The dead zone (78.1 mV at its narrowest corner) is wider than the
+settled offset stack, so the auxiliary devices carry at most 0.004 uA when
+settled. The o1 clamps are new. They keep M6 out of the way of the boost.
 
 Devices, supply, temperature and range changed with the application. Bafsett
 uses the kit's g5v0d10v5 devices (5 V gate oxide), so lengths are 2 um to 8 um
