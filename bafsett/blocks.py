@@ -37,10 +37,10 @@ vo1 o1 0 0.8
 vout out 0 1.5
 {enable}"""
 
-# comparators: both auxiliary gates held at a distance from their idle rail
+# comparators: both auxiliary gates held at a distance from their idle rail, sense ramped
 COMPARATOR_TABLE = """{comparators}
 vin in 0 {level}
-vsense sense 0 {level}
+vsense sense 0 pwl {ramp}
 vup vdd up_n 0
 vdn dn 0 0
 """
@@ -109,6 +109,12 @@ vload load 0 {level}
 {enable}"""
 
 FREQUENCIES = "dec 10 1k 1g"
+
+# The comparator tables ramp sense by one grid step a millisecond, with a corner at every
+# grid value, and are read at the corners. A dc sweep fails to converge from point to point
+# while in sits between about 1.3 V and 2.3 V, and dynamic gmin stepping then costs about
+# 25 ms a point. The ramp is slow enough to be static at every corner of the waveform.
+SENSE_STEP_TIME = 1e-3
 
 # the clamps' enable: the deepest up_n tabled, the layers placed where it moves, the least
 # current change that counts as an enable, and one layer this far ahead of its start
@@ -220,6 +226,14 @@ def grid(start, stop, step):
 
 def sweep_text(source, values):
     return f"{source} {values[0]:.6g} {values[-1]:.6g} {values[1] - values[0]:.6g}"
+
+
+def ramp_text(values, step_time, per_line=8):
+    """A pwl through the values, one step_time apart, on continuation lines."""
+    corners = [f"{index * step_time:.6g} {value:.6g}" for index, value in enumerate(values)]
+    lines = [" ".join(corners[start:start + per_line])
+             for start in range(0, len(corners), per_line)]
+    return "\n+ ".join(lines)
 
 
 def read_sweep(path, column, inner, outer):
@@ -334,17 +348,23 @@ class Runner:
         sense = grid(level - 0.5, level + 0.5, 0.005)
         depth = grid(0.0, 2.5, 0.1)
         stem = f"comparators_{level:.3f}"
+        end = SENSE_STEP_TIME * (len(sense) - 1)
         body = ""
         for index, value in enumerate(depth):
             body += (f"alter vup dc={value:.6g}\nalter vdn dc={value:.6g}\n"
-                     f"dc {sweep_text('vsense', sense)}\n"
-                     f"wrdata {stem}_{index}.txt i(vup) i(vdn)\n")
+                     f"tran {SENSE_STEP_TIME:g} {end:.6g} 0 {SENSE_STEP_TIME:g}\nlinearize\n"
+                     f"wrdata {stem}_{index}.txt v(sense) i(vup) i(vdn)\n")
         self.run(stem, f"bafsett comparator currents into both auxiliary gates, in at {level} V",
-                 COMPARATOR_TABLE.format(comparators=self.comparators(), level=level), body)
+                 COMPARATOR_TABLE.format(comparators=self.comparators(), level=level,
+                                         ramp=ramp_text(sense, SENSE_STEP_TIME)), body)
         up, down = [], []
         for index in range(len(depth)):
             table = waveform.read(self.path(f"{stem}_{index}.txt"))
-            if len(table["v-sweep"]) != len(sense) or not np.allclose(table["v-sweep"], sense, atol=1e-9):
+            missing = {"v(sense)", "i(vup)", "i(vdn)"} - set(table)
+            if missing:
+                raise NetlistError(f"{stem}_{index}.txt: no column {', '.join(sorted(missing))}")
+            if len(table["v(sense)"]) != len(sense) or not np.allclose(table["v(sense)"], sense,
+                                                                       atol=1e-9):
                 raise NetlistError(f"{stem}_{index}.txt does not follow the sense grid")
             # vup runs from vdd to up_n: current into up_n is -i(vup)
             up.append(-table["i(vup)"])

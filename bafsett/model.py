@@ -12,8 +12,9 @@ from bafsett.waveform import MeasurementError
 # data line: five sections of 2 kohm and 30 pF
 SECTIONS = 5
 
-# o1, out, the Cc node, both gates, the tail and both comparators' lags, ahead of the line
-STATES = 8
+# o1, out, the Cc node, both gates, the tail and each comparator's two lags, ahead of the line
+STATES = 10
+LEAD_TERMS = 2
 LINE_R = 2e3
 LINE_C = 30e-12
 
@@ -36,6 +37,15 @@ ONSET_WINDOW = 200e-9
 # A comparator's overshoot is fitted over this window, which holds its decay at every corner.
 LEAD_WINDOW = 1e-6
 
+# The falling comparator's onset branch spikes within a few nanoseconds and its replica
+# loop decays over a hundred, so the overshoot has a fast and a slow term. The fast term
+# starts from this constant. One term is kept where it leaves this rms, or where a second
+# term does not cut the rms to this fraction.
+FAST_START = 5e-9
+ONE_TERM_RMS = 0.02
+TWO_TERM_GAIN = 0.7
+LEAD_RMS = 0.5
+
 # kit mismatch coefficients, V um, one threshold draw per instance
 COEFFICIENT = {
     "sky130_fd_pr__pfet_g5v0d10v5": 12.0e-3,
@@ -55,9 +65,10 @@ def line_derivatives(pin, line, resistance=LINE_R, capacitance=LINE_C):
 
 
 class Surface:
-    """A block current as a smooth function of two node voltages, held at the grid's edge."""
+    """A block current as a function of two node voltages, held at the grid's edge: bicubic
+    by default, bilinear with degree 1."""
 
-    def __init__(self, x, y, values):
+    def __init__(self, x, y, values, degree=3):
         x, y, values = np.asarray(x, float), np.asarray(y, float), np.asarray(values, float)
         if values.shape != (len(y), len(x)):
             raise ModelError(f"surface of {values.shape} for a grid of {len(y)} x {len(x)}")
@@ -67,12 +78,25 @@ class Surface:
             x, values = x[::-1], values[:, ::-1]
         self.x_range = (x[0], x[-1])
         self.y_range = (y[0], y[-1])
-        self.spline = RectBivariateSpline(x, y, values.T, kx=3, ky=3)
+        self.spline = RectBivariateSpline(x, y, values.T, kx=degree, ky=degree)
+
+        # the solver calls a surface a few hundred thousand times an edge, and the spline's
+        # own scalar call costs more than the arithmetic
+        self.linear = degree == 1
+        self.x, self.y, self.values = x.tolist(), y.tolist(), values.tolist()
 
     def __call__(self, x, y):
         x = min(max(x, self.x_range[0]), self.x_range[1])
         y = min(max(y, self.y_range[0]), self.y_range[1])
-        return float(self.spline.ev(x, y))
+        if not self.linear:
+            return float(self.spline.ev(x, y))
+        column = min(max(bisect.bisect_right(self.x, x) - 1, 0), len(self.x) - 2)
+        row = min(max(bisect.bisect_right(self.y, y) - 1, 0), len(self.y) - 2)
+        u = (x - self.x[column]) / (self.x[column + 1] - self.x[column])
+        v = (y - self.y[row]) / (self.y[row + 1] - self.y[row])
+        below, above = self.values[row], self.values[row + 1]
+        return ((1 - v) * ((1 - u) * below[column] + u * below[column + 1])
+                + v * ((1 - u) * above[column] + u * above[column + 1]))
 
 
 class Curve:
@@ -86,9 +110,15 @@ class Curve:
             raise ModelError("curve holds values that are not finite")
         self.range = (x[0], x[-1])
         self.spline = CubicSpline(x, values)
+        self.breaks = x.tolist()
+        self.coefficients = self.spline.c.T.tolist()
 
     def __call__(self, x):
-        return float(self.spline(min(max(x, self.range[0]), self.range[1])))
+        x = min(max(x, self.range[0]), self.range[1])
+        index = min(bisect.bisect_right(self.breaks, x) - 1, len(self.breaks) - 2)
+        step = x - self.breaks[index]
+        a, b, c, d = self.coefficients[index]
+        return ((a * step + b) * step + c) * step + d
 
 
 class Blend:
@@ -227,13 +257,15 @@ class Buffer:
             if len(pair) != 2 or not all(value >= 0 and math.isfinite(value) for value in pair):
                 raise ModelError(f"{name} comparator: {pair} are not an onset and a release delay")
 
-        # (gain, time constant) of each comparator's overshoot
-        leads = leads or {"up": (0.0, 0.0), "down": (0.0, 0.0)}
-        for name, pair in leads.items():
-            if len(pair) != 2 or not all(value >= 0 and math.isfinite(value) for value in pair):
-                raise ModelError(f"{name} comparator: {pair} are not a gain and a time constant")
-        self.up_lead = leads["up"] if leads["up"][1] > 0 else (0.0, 0.0)
-        self.down_lead = leads["down"] if leads["down"][1] > 0 else (0.0, 0.0)
+        # (gain, time constant) of each term of each comparator's overshoot
+        none = ((0.0, 0.0),) * LEAD_TERMS
+        leads = leads or {"up": none, "down": none}
+        for name in ("up", "down"):
+            if not lead_terms(leads[name]):
+                raise ModelError(f"{name} comparator: {leads[name]} are not {LEAD_TERMS} pairs "
+                                 f"of a gain and a time constant")
+        self.up_lead = tuple(term if term[1] > 0 else (0.0, 0.0) for term in leads["up"])
+        self.down_lead = tuple(term if term[1] > 0 else (0.0, 0.0) for term in leads["down"])
 
         # (onset, release); a delay shorter than the input's ramp cannot show in the edge,
         # and would hold every solver step below it
@@ -271,7 +303,8 @@ class Buffer:
     def derivatives(self, x, vin, side, feedback=None, seen=None):
         """Slopes of every state. seen holds the input error each comparator acts on,
         which lags the present one by its onset delay; by default it is vin - out."""
-        o1, out, cc, up, down, tail, lag_up, lag_down = x[:STATES]
+        o1, out, cc, up, down, tail = x[:6]
+        lags_up, lags_down = x[6:6 + LEAD_TERMS], x[6 + LEAD_TERMS:STATES]
         line = x[STATES:]
         inn = out if feedback is None else feedback
         seen_up, seen_down = (vin - out, vin - out) if seen is None else seen
@@ -291,18 +324,19 @@ class Buffer:
         d_cc = i_miller / self.cc
 
         # comparators: table current plus the overshoot of their slow internal nodes
-        into_up, d_lag_up = overshoot(side.rising(seen_up, up),
-                                      side.rising(seen_up, self.rest_up), lag_up, self.up_lead)
-        into_down, d_lag_down = overshoot(side.falling(seen_down, down),
-                                          side.falling(seen_down, self.rest_down), lag_down,
-                                          self.down_lead)
+        into_up, d_lags_up = overshoot(side.rising(seen_up, up),
+                                       side.rising(seen_up, self.rest_up), lags_up, self.up_lead,
+                                       -1.0)
+        into_down, d_lags_down = overshoot(side.falling(seen_down, down),
+                                           side.falling(seen_down, self.rest_down), lags_down,
+                                           self.down_lead, 1.0)
 
         # gates: depth below vdd for up_n, above vss for dn
         d_up = -self.up_gate.slope(into_up, d_out, up)
         d_down = self.down_gate.slope(into_down, d_out, down)
         d_tail = i_tail / self.c_tail
 
-        return np.concatenate(([d_o1, d_out, d_cc, d_up, d_down, d_tail, d_lag_up, d_lag_down],
+        return np.concatenate(([d_o1, d_out, d_cc, d_up, d_down, d_tail], d_lags_up, d_lags_down,
                                line_derivatives(out, line)))
 
     # settled state
@@ -334,7 +368,8 @@ class Buffer:
             o1, out, up, down, tail = values
             lag_up = side.rising(level - out, self.rest_up)
             lag_down = side.falling(level - out, self.rest_down)
-            return np.concatenate(([o1, out, o1 - out, up, down, tail, lag_up, lag_down],
+            return np.concatenate(([o1, out, o1 - out, up, down, tail],
+                                   np.full(LEAD_TERMS, lag_up), np.full(LEAD_TERMS, lag_down),
                                    np.full(SECTIONS, out)))
 
         def residual(values):
@@ -455,18 +490,35 @@ class Buffer:
         return errors, np.array(up), np.array(down)
 
 
-def overshoot(table, reference, lag, lead):
-    """A comparator's current, and the slope of its lag. The reference is the table current
-    with the gate at rest, and its lead over its lag, as a fraction of itself, raises the
-    table current by up to gain times. Only the input error then drives the overshoot, not
-    the gate's own motion. The fraction is limited to one either way, because near the
-    edge the reference is close to zero."""
-    gain, constant = lead
-    if constant <= 0:
-        return table, 0.0
-    scale = math.copysign(max(abs(reference), BOOST_CURRENT), reference)
-    fraction = min(max((reference - lag) / scale, -1.0), 1.0)
-    return table * (1 + gain * fraction), (reference - lag) / constant
+def overshoot(table, reference, lags, lead, sign):
+    """A comparator's current, and the slopes of its lags. The reference is the table
+    current with the gate at rest, and its lead over each lag, as a fraction of itself,
+    raises the table current by up to that term's gain times. Only the input error then
+    drives the overshoot, not the gate's own motion. sign is the direction of the current
+    that turns the comparator's device on (-1 into up_n, +1 into dn): a released
+    comparator shows no overshoot in its step run, so the table current is raised only
+    while the reference lies on the on side and has moved further that way than its lag.
+    Each fraction is limited to one, because near the edge the reference is close to zero."""
+    scale = max(abs(reference), BOOST_CURRENT)
+    raised, slopes = 1.0, []
+    for lag, (gain, constant) in zip(lags, lead):
+        if constant <= 0:
+            slopes.append(0.0)
+            continue
+        if sign * reference > 0:
+            raised += gain * min(max(sign * (reference - lag) / scale, 0.0), 1.0)
+        slopes.append((reference - lag) / constant)
+    return table * raised, np.array(slopes)
+
+
+def lead_terms(terms):
+    """Whether terms are LEAD_TERMS pairs of a gain and a time constant, none negative."""
+    try:
+        return len(terms) == LEAD_TERMS and all(
+            len(term) == 2 and all(value >= 0 and math.isfinite(value) for value in term)
+            for term in terms)
+    except TypeError:
+        return False
 
 
 def seen_error(early, late, delays, sign):
@@ -517,9 +569,12 @@ def onset(time, current, window=ONSET_WINDOW):
 
 
 def fit_lead(time, current, window=LEAD_WINDOW):
-    """Delay, overshoot gain and time constant of a current stepped at time 0, from
-    r(t) = 1 + gain exp(-(t - delay) / constant) after the delay and 0 before it, where r
-    is the current's change over its final change."""
+    """Delay and overshoot terms of a current stepped at time 0, from
+        r(t) = ramp(t) (1 + g1 exp(-(t - start) / t1) + g2 exp(-(t - start) / t2))
+    where r is the current's change over its final change and the ramp rises from 0 to 1
+    after the start. Returns the delay to the middle of the ramp, and the terms
+    ((g1, t1), (g2, t2)), the faster first. A step that one term fits gets a second term
+    of no gain."""
     time, current = np.asarray(time, float), np.asarray(current, float)
     if len(time) < 10 or len(time) != len(current) or not np.all(np.diff(time) > 0):
         raise ModelError("lead: the waveform needs ten or more samples in increasing time")
@@ -535,24 +590,41 @@ def fit_lead(time, current, window=LEAD_WINDOW):
     if np.ptp(current[tail]) > 0.1 * abs(change):
         raise ModelError("lead: the current is still moving at the end of the waveform")
 
-    # uniform samples, so that the fast first nanoseconds do not outweigh the decay
-    t = np.arange(0.0, window + SAMPLE / 2, SAMPLE)
-    response = (np.interp(t, time, current) - initial) / change
+    # uniform samples, so that the fast first nanoseconds do not outweigh the decay; the
+    # fit runs in samples, because the optimizer's steps go wrong on values near 1e-9
+    span = window / SAMPLE
+    t = np.arange(0.0, span + 0.5)
+    response = (np.interp(t * SAMPLE, time, current) - initial) / change
 
     def shape(values):
-        delay, gain, constant = values
-        after = np.clip(t - delay, 0.0, None)
-        rise = np.clip((t - delay) / SAMPLE + 1.0, 0.0, 1.0)
-        return rise * (1.0 + gain * np.exp(-after / constant))
+        start, width, terms = values[0], values[1], values[2:].reshape(-1, 2)
+        after = np.clip(t - start, 0.0, None)
+        ramp = np.clip((t - start) / width, 0.0, 1.0)
+        return ramp * (1.0 + sum(gain * np.exp(-after / constant) for gain, constant in terms))
 
-    start = [float(t[np.argmax(response > 0.5)]), max(float(np.max(response)) - 1.0, 0.0),
-             window / 4]
-    result = least_squares(lambda values: shape(values) - response, start,
-                           bounds=([0.0, 0.0, SAMPLE], [window / 2, 20.0, window]))
-    delay, gain, constant = result.x
-    if float(np.sqrt(np.mean(result.fun ** 2))) > 0.5:
+    def fitted(guess):
+        count = (len(guess) - 2) // 2
+        low = [0.0, 0.5] + [0.0, 1.0] * count
+        high = [span / 2, span / 20] + [50.0, span] * count
+        result = least_squares(lambda values: shape(values) - response, guess,
+                               bounds=(low, high))
+        return result.x, float(np.sqrt(np.mean(result.fun ** 2)))
+
+    start = float(t[np.argmax(response > 0.5)])
+    excess = max(float(np.max(response)) - 1.0, 0.0)
+    one, one_rms = fitted([start, 1.0, excess, span / 4])
+    two, two_rms = fitted([start, 1.0, excess, FAST_START / SAMPLE, 0.2 * excess, span / 4])
+    if min(one_rms, two_rms) > LEAD_RMS:
         raise ModelError("lead: the stepped current does not follow a delayed overshoot")
-    return float(delay), float(gain), float(constant)
+    # gains are referred to the middle of the ramp, the delay that the model applies
+    if one_rms <= ONE_TERM_RMS or two_rms > TWO_TERM_GAIN * one_rms:
+        start, width, terms = one[0], one[1], [one[2:4]]
+    else:
+        start, width, terms = two[0], two[1], [two[2:4], two[4:6]]
+    terms = sorted((float(gain * math.exp(-width / 2 / constant)), float(constant * SAMPLE))
+                   for gain, constant in terms)
+    terms = sorted(terms, key=lambda term: term[1]) + [(0.0, 0.0)] * (LEAD_TERMS - len(terms))
+    return float((start + width / 2) * SAMPLE), tuple(terms)
 
 
 def half_time(time, current):

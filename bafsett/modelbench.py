@@ -22,10 +22,13 @@ CLAMP_STEP = 0.1
 
 
 def level_blocks(runner, level):
+    """The comparators at one input level. Their tables are bilinear, because the onset
+    branch cuts off within one depth step, and a bicubic surface rings across that step
+    into a false rest for the gate."""
     rising, falling = runner.comparator_tables(level)
     return Level(level,
-                 Surface(level - rising.x, rising.y, rising.values),
-                 Surface(level - falling.x, falling.y, falling.values))
+                 Surface(level - rising.x, rising.y, rising.values, degree=1),
+                 Surface(level - falling.x, falling.y, falling.values, degree=1))
 
 
 def capacitances(nodes):
@@ -77,10 +80,9 @@ def delays_of(runner, probe):
         first = time < back
         second = time >= back - RAMP
 
-        delay, gain, constant = fit_lead(time[first], current[first])
+        delay, leads[kind] = fit_lead(time[first], current[first])
         static = table_onset(time[first], surface, start, target, start, depth)
         times = [(delay, static, onset_delay(delay, static))]
-        leads[kind] = (gain, constant)
 
         # release at half the current: a sixth of it lingers for a few hundred
         # nanoseconds, and a charge measure would count that as a delay of the whole
@@ -211,9 +213,10 @@ def figures_of(buffer, runner, devices, o1, points, levels, root, onsets):
             figures[f"{step}_{name}_ns"] = transistors * 1e9
             figures[f"table_{step}_{name}_ns"] = table * 1e9
             figures[f"{step}_delay_{name}_ns"] = delay * 1e9
-    for name, (gain, constant) in (("up", buffer.up_lead), ("down", buffer.down_lead)):
-        figures[f"overshoot_{name}"] = gain
-        figures[f"overshoot_{name}_ns"] = constant * 1e9
+    for name, lead in (("up", buffer.up_lead), ("down", buffer.down_lead)):
+        for (gain, constant), speed in zip(lead, ("fast", "slow")):
+            figures[f"overshoot_{name}_{speed}"] = gain
+            figures[f"overshoot_{name}_{speed}_ns"] = constant * 1e9
     rest_up = buffer.rest_up
     rest_down = buffer.idle(buffer.level(NODE_LEVEL).falling, 0.0)
     figures["c_up_pf"] = buffer.up_gate.capacitance(rest_up) * 1e12

@@ -444,32 +444,56 @@ def test_negative_delay_fails():
 
 # comparator overshoot
 
-def overshooting_step(delay=20e-9, gain=1.8, constant=170e-9, final=-2.7e-6):
+def overshooting_step(delay=20e-9, terms=((1.8, 170e-9),), final=-2.7e-6):
     time = np.arange(-10e-9, 1.5e-6, 0.2e-9)
     after = np.clip(time - delay, 0.0, None)
-    current = np.where(time >= delay, final * (1 + gain * np.exp(-after / constant)), 0.0)
-    return time, current
+    raised = 1 + sum(gain * np.exp(-after / constant) for gain, constant in terms)
+    return time, np.where(time >= delay, final * raised, 0.0)
 
 
 def test_fit_recovers_delay_gain_and_time_constant():
     time, current = overshooting_step()
-    delay, gain, constant = model.fit_lead(time, current)
+    delay, ((gain, constant), second) = model.fit_lead(time, current)
     assert delay == pytest.approx(20e-9, abs=1.5e-9)
     assert gain == pytest.approx(1.8, rel=0.05)
     assert constant == pytest.approx(170e-9, rel=0.05)
+    assert second == (0.0, 0.0)
 
 
 def test_fit_follows_a_doubled_gain_of_a_rising_current():
-    time, current = overshooting_step(delay=3e-9, gain=3.6, constant=60e-9, final=2.5e-6)
-    delay, gain, constant = model.fit_lead(time, current)
+    time, current = overshooting_step(delay=3e-9, terms=((3.6, 60e-9),), final=2.5e-6)
+    delay, ((gain, constant), _) = model.fit_lead(time, current)
     assert delay == pytest.approx(3e-9, abs=1.5e-9)
     assert gain == pytest.approx(3.6, rel=0.05)
     assert constant == pytest.approx(60e-9, rel=0.05)
 
 
+def test_fit_splits_a_spike_from_a_slow_decay():
+    # the falling comparator's shape: a spike of ten times its final current that falls
+    # within nanoseconds, then a part that decays over a hundred
+    time, current = overshooting_step(delay=4e-9, terms=((10.0, 6e-9), (2.5, 80e-9)),
+                                      final=2e-6)
+    delay, (fast, slow) = model.fit_lead(time, current)
+    assert delay == pytest.approx(4e-9, abs=1.5e-9)
+    assert fast[0] == pytest.approx(10.0, rel=0.1)
+    assert fast[1] == pytest.approx(6e-9, rel=0.1)
+    assert slow[0] == pytest.approx(2.5, rel=0.1)
+    assert slow[1] == pytest.approx(80e-9, rel=0.1)
+
+
+def test_fit_of_the_same_spike_falling_is_the_same():
+    time, current = overshooting_step(delay=4e-9, terms=((10.0, 6e-9), (2.5, 80e-9)),
+                                      final=2e-6)
+    rising_delay, rising = model.fit_lead(time, current)
+    falling_delay, falling = model.fit_lead(time, -current)
+    assert falling_delay == pytest.approx(rising_delay, rel=1e-3)
+    assert np.array(falling) == pytest.approx(np.array(rising), rel=1e-3)
+
+
 def test_fit_of_a_plain_step_has_no_gain():
-    time, current = overshooting_step(gain=0.0)
-    assert model.fit_lead(time, current)[1] < 0.05
+    time, current = overshooting_step(terms=((0.0, 170e-9),))
+    _, terms = model.fit_lead(time, current)
+    assert sum(gain for gain, _ in terms) < 0.05
 
 
 def test_fit_of_noise_or_a_garbled_step_fails():
@@ -486,21 +510,52 @@ def test_fit_of_noise_or_a_garbled_step_fails():
         model.fit_lead(time, current)
 
 
+ONE_TERM = ((1.5, 100e-9), (0.0, 0.0))
+RISING, FALLING = -1.0, 1.0
+
+
 def test_overshoot_raises_the_table_by_the_gain_and_decays():
-    table, reference, gain, constant = -2e-6, -3e-6, 1.5, 100e-9
-    current, slope = model.overshoot(table, reference, 0.0, (gain, constant))
+    table, reference = -2e-6, -3e-6
+    current, slopes = model.overshoot(table, reference, [0.0, 0.0], ONE_TERM, RISING)
     assert current == pytest.approx(2.5 * table)
-    assert slope == pytest.approx(reference / constant)
-    assert model.overshoot(table, reference, reference, (gain, constant)) == (
-        pytest.approx(table), 0.0)
-    assert model.overshoot(table, reference, 0.5 * reference, (gain, constant))[0] == \
+    assert slopes == pytest.approx([reference / 100e-9, 0.0])
+    current, slopes = model.overshoot(table, reference, [reference, 0.0], ONE_TERM, RISING)
+    assert current == pytest.approx(table)
+    assert slopes == pytest.approx([0.0, 0.0])
+    assert model.overshoot(table, reference, [0.5 * reference, 0.0], ONE_TERM, RISING)[0] == \
         pytest.approx(1.75 * table)
-    assert model.overshoot(table, reference, 0.0, (gain, 0.0)) == (table, 0.0)
+
+
+def test_overshoot_terms_add():
+    table, reference = 2e-6, 2e-6
+    lead = ((10.0, 6e-9), (2.5, 80e-9))
+    current, slopes = model.overshoot(table, reference, [0.0, 0.0], lead, FALLING)
+    assert current == pytest.approx(13.5 * table)
+    assert slopes == pytest.approx([reference / 6e-9, reference / 80e-9])
+
+    # the fast term spent, the slow one half way
+    current, _ = model.overshoot(table, reference, [reference, 0.5 * reference], lead, FALLING)
+    assert current == pytest.approx(2.25 * table)
+
+
+def test_overshoot_follows_the_on_direction():
+    lead = ((10.0, 6e-9), (0.0, 0.0))
+    assert model.overshoot(2e-6, 2e-6, [0.0, 0.0], lead, FALLING)[0] == pytest.approx(22e-6)
+    assert model.overshoot(2e-6, 2e-6, [0.0, 0.0], lead, RISING)[0] == pytest.approx(2e-6)
+    assert model.overshoot(-2e-6, -2e-6, [0.0, 0.0], lead, RISING)[0] == pytest.approx(-22e-6)
+
+
+def test_released_comparator_has_no_overshoot():
+    # the reference has fallen back through zero while the lags still hold the step
+    lead = ((10.0, 6e-9), (2.5, 80e-9))
+    current, slopes = model.overshoot(-0.5e-6, -0.5e-6, [2e-6, 2e-6], lead, FALLING)
+    assert current == pytest.approx(-0.5e-6)
+    assert all(slope < 0 for slope in slopes)
 
 
 def test_overshoot_near_the_edge_is_limited():
-    current, _ = model.overshoot(1e-7, 1e-8, 5e-6, (2.0, 100e-9))
-    assert current == pytest.approx(-1e-7)
+    current, _ = model.overshoot(1e-7, 1e-8, [-5e-6, 0.0], ((2.0, 100e-9), (0.0, 0.0)), FALLING)
+    assert current == pytest.approx(3e-7)
 
 
 def test_half_time_of_a_release_with_a_lingering_sixth():
@@ -530,11 +585,12 @@ def test_half_time_of_a_flat_or_garbled_current_fails():
         model.half_time(time[60:], current[60:])
 
 
-def test_lead_must_be_a_gain_and_a_time_constant():
-    with pytest.raises(ModelError):
-        model.Buffer(5.0, None, {}, stage_surface(0.9), stage_surface(0.9), None, None,
-                     CAPACITANCE, {"up": gate(), "down": gate()}, NO_DELAYS,
-                     {"up": (-1.0, 1e-7), "down": (0.0, 0.0)})
+def test_lead_must_be_two_gains_and_time_constants():
+    for lead in ((-1.0, 1e-7), ((-1.0, 1e-7), (0.0, 0.0)), ((1.0, 1e-7),), ((1.0, math.nan), (0.0, 0.0))):
+        with pytest.raises(ModelError):
+            model.Buffer(5.0, None, {}, stage_surface(0.9), stage_surface(0.9), None, None,
+                         CAPACITANCE, {"up": gate(), "down": gate()}, NO_DELAYS,
+                         {"up": lead, "down": ((0.0, 0.0), (0.0, 0.0))})
 
 
 # high clamp's enable from up_n
