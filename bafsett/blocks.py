@@ -102,6 +102,14 @@ vup vdd up_n {up}
 vdn dn 0 {down}
 """
 
+# in held past the edge and both gates held, while sense ramps toward in
+SENSE_RAMP = """{comparators}
+vin in 0 {level}
+vsense sense 0 {wave}
+vup vdd up_n {up}
+vdn dn 0 {down}
+"""
+
 STAGE_NOISE = """{stage}
 vo1 o1 0 dc {o1} ac 1
 rload out load 100k
@@ -481,6 +489,25 @@ class Runner:
             if column not in table:
                 raise NetlistError(f"{stem}.txt: no column {column}")
         return table["time"] - begin, table["into_up"], table["into_dn"], hold
+
+    def sense_ramp(self, kind, level, start, stop, rate, up, down, begin=100e-9, after=300e-9):
+        """Both comparators' output currents, gates held, with in at the level and sense
+        ramped from start to stop at rate (V/s) after begin. Time 0 is the ramp's start."""
+        stem = f"ramp_{kind}"
+        end = begin + abs(stop - start) / rate
+        wave = f"pwl 0 {start} {begin:.6g} {start} {end:.6g} {stop}"
+        circuit = SENSE_RAMP.format(comparators=self.comparators(), level=level, wave=wave,
+                                    up=f"{up:.6g}", down=f"{down:.6g}")
+        body = (f"tran 0.2n {end + after:.6g}\n"
+                f"let into_up = -i(vup)\nlet into_dn = i(vdn)\n"
+                f"wrdata {stem}.txt v(sense) into_up into_dn\n")
+        self.run(stem, f"bafsett comparator currents under a sense ramp, {kind} comparator",
+                 circuit, body)
+        table = waveform.read(self.path(f"{stem}.txt"))
+        for column in ("time", "v(sense)", "into_up", "into_dn"):
+            if column not in table:
+                raise NetlistError(f"{stem}.txt: no column {column}")
+        return table["time"] - begin, table["into_up"], table["into_dn"], end - begin
 
     # noise
 

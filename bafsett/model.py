@@ -46,6 +46,9 @@ ONE_TERM_RMS = 0.02
 TWO_TERM_GAIN = 0.7
 LEAD_RMS = 0.5
 
+# least held current for a sense ramp to measure a loss of drive against
+RAMP_CURRENT = 0.1e-6
+
 # kit mismatch coefficients, V um, one threshold draw per instance
 COEFFICIENT = {
     "sky130_fd_pr__pfet_g5v0d10v5": 12.0e-3,
@@ -234,7 +237,7 @@ class Buffer:
     """Bafsett as its node equations, with currents from the block runs of one corner."""
 
     def __init__(self, vdd, first, levels, stage, clamps, pull_up, pull_down, capacitance,
-                 gates, delays, leads=None):
+                 gates, delays, leads=None, losses=None):
         self.vdd = vdd
         self.first = first
         self.levels = levels          # {input level: Level}
@@ -266,6 +269,14 @@ class Buffer:
                                  f"of a gain and a time constant")
         self.up_lead = tuple(term if term[1] > 0 else (0.0, 0.0) for term in leads["up"])
         self.down_lead = tuple(term if term[1] > 0 else (0.0, 0.0) for term in leads["down"])
+
+        # (drive lost per V/s of sense moving toward in, replica path's current)
+        losses = losses or {"up": (0.0, 0.0), "down": (0.0, 0.0)}
+        for name, pair in losses.items():
+            if len(pair) != 2 or not all(value >= 0 and math.isfinite(value) for value in pair):
+                raise ModelError(f"{name} comparator: {pair} are not a loss per V/s and a "
+                                 f"replica current")
+        self.up_loss, self.down_loss = losses["up"], losses["down"]
 
         # (onset, release); a delay shorter than the input's ramp cannot show in the edge,
         # and would hold every solver step below it
@@ -330,6 +341,10 @@ class Buffer:
         into_down, d_lags_down = overshoot(side.falling(seen_down, down),
                                            side.falling(seen_down, self.rest_down), lags_down,
                                            self.down_lead, 1.0)
+
+        # the pair's source node follows sense, and takes its share of the tail
+        into_up = driven(into_up, -1.0, self.up_loss[0] * d_out, self.up_loss[1])
+        into_down = driven(into_down, 1.0, -self.down_loss[0] * d_out, self.down_loss[1])
 
         # gates: depth below vdd for up_n, above vss for dn
         d_up = -self.up_gate.slope(into_up, d_out, up)
@@ -509,6 +524,38 @@ def overshoot(table, reference, lags, lead, sign):
             raised += gain * min(max(sign * (reference - lag) / scale, 0.0), 1.0)
         slopes.append((reference - lag) / constant)
     return table * raised, np.array(slopes)
+
+
+def driven(current, sign, loss, replica):
+    """A comparator's current with the share of its drive that sense's motion takes. sign is
+    the direction of the on current, loss the fraction taken, from the rate of sense, and
+    replica the current of the replica path alone, held past the onset branch's cut-off.
+    The onset branch's current is set by its own bias, so the loss reaches no more of the
+    current than the replica path carries."""
+    if sign * current <= 0 or loss <= 0:
+        return current
+    return current - sign * min(loss, 1.0) * min(abs(current), replica)
+
+
+def sense_loss(time, current, duration):
+    """Fraction of a held comparator's current lost over the middle half of a sense ramp
+    that starts at time 0 and lasts duration, and the magnitude of that current before the
+    ramp."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if len(time) < 10 or len(time) != len(current) or not np.all(np.diff(time) > 0):
+        raise ModelError("sense ramp: the waveform needs ten or more samples in increasing time")
+    if not np.all(np.isfinite(current)):
+        raise ModelError("sense ramp: the current is not finite")
+    if not duration > 0 or time[0] > -duration / 4 or time[-1] < duration:
+        raise ModelError("sense ramp: the waveform does not span the ramp and a lead-in")
+    before = (time >= -duration / 4) & (time < 0.0)
+    during = (time >= duration / 4) & (time <= 3 * duration / 4)
+    if before.sum() < 3 or during.sum() < 3:
+        raise ModelError("sense ramp: too few samples before or during the ramp")
+    held = float(np.mean(current[before]))
+    if abs(held) < RAMP_CURRENT:
+        raise ModelError(f"sense ramp: the held current is only {held * 1e9:.1f} nA")
+    return 1.0 - float(np.mean(current[during])) / held, abs(held)
 
 
 def lead_terms(terms):

@@ -9,7 +9,7 @@ from bafsett import blocks, settle, waveform
 from bafsett.model import (COEFFICIENT, HIGH, LOW, MID_RANGE, RAMP, SIGMA_LEVEL, Buffer, Clamps,
                            Curve, FirstStage, Gate, Level, ModelError, Surface, edges,
                            fit_coupling, fit_lead, half_time, onset, onset_delay, output_noise,
-                           peak, random_sigma, settling_time, systematic)
+                           peak, random_sigma, sense_loss, settling_time, systematic)
 from bafsett.netlist import NetlistError, command
 from bafsett.waveform import ExtractionError
 
@@ -19,6 +19,11 @@ MEGAHERTZ = 1e6
 GATE_DEPTHS = blocks.grid(0.0, 2.5, 0.1)
 DEEP_GATE = 2.0
 CLAMP_STEP = 0.1
+
+# sense ramp: its rate, and the held gate's depth as a share of the depth at which the
+# saturated comparator's current is zero, which is past the onset branch's cut-off
+SENSE_RATE = 10e6
+HELD_SHARE = 0.7
 
 
 def level_blocks(runner, level):
@@ -93,6 +98,28 @@ def delays_of(runner, probe):
     return found, leads
 
 
+def losses_of(runner, probe):
+    """Each comparator's loss of drive per V/s of sense moving toward in: gate held past the
+    onset branch's cut-off, in held past the edge, and sense ramped at SENSE_RATE."""
+    found = {}
+    for kind, level, start, stop in (("rising", HIGH, LOW, HIGH - 0.6),
+                                     ("falling", LOW, HIGH, LOW + 0.6)):
+        side = probe.level(level)
+        error = level - start
+        up = probe.idle(side.rising, error)
+        down = probe.idle(side.falling, error)
+        if kind == "rising":
+            up *= HELD_SHARE
+        else:
+            down *= HELD_SHARE
+        time, into_up, into_down, duration = runner.sense_ramp(kind, level, start, stop,
+                                                               SENSE_RATE, up, down)
+        current = into_up if kind == "rising" else into_down
+        loss, held = sense_loss(time, current, duration)
+        found[kind] = (max(loss, 0.0) / SENSE_RATE, held)
+    return found
+
+
 def pair_devices(found):
     devices = [device for device in found if device.leaf == "xpair"]
     if not any(device.gate == "inp" for device in devices):
@@ -164,8 +191,10 @@ def build(runner, edge_levels, devices, levels):
     onsets, leads = delays_of(runner, probe)
     delays = {"up": (onsets["rising"][0][2], onsets["rising"][1][2]),
               "down": (onsets["falling"][0][2], onsets["falling"][1][2])}
+    losses = losses_of(runner, probe)
     buffer = Buffer(runner.vdd, first, comparators, stage, clamps, up_surface, down_surface,
-                    capacitance, gates, delays, {"up": leads["rising"], "down": leads["falling"]})
+                    capacitance, gates, delays, {"up": leads["rising"], "down": leads["falling"]},
+                    {"up": losses["rising"], "down": losses["falling"]})
     return buffer, o1, points, onsets
 
 
@@ -217,6 +246,10 @@ def figures_of(buffer, runner, devices, o1, points, levels, root, onsets):
         for (gain, constant), speed in zip(lead, ("fast", "slow")):
             figures[f"overshoot_{name}_{speed}"] = gain
             figures[f"overshoot_{name}_{speed}_ns"] = constant * 1e9
+    figures["sense_loss_up_per_v_us"] = buffer.up_loss[0] * 1e6
+    figures["sense_loss_down_per_v_us"] = buffer.down_loss[0] * 1e6
+    figures["replica_up_ua"] = buffer.up_loss[1] * 1e6
+    figures["replica_down_ua"] = buffer.down_loss[1] * 1e6
     rest_up = buffer.rest_up
     rest_down = buffer.idle(buffer.level(NODE_LEVEL).falling, 0.0)
     figures["c_up_pf"] = buffer.up_gate.capacitance(rest_up) * 1e12
