@@ -244,6 +244,20 @@ def ramp_text(values, step_time, per_line=8):
     return "\n+ ".join(lines)
 
 
+def read_ramp(path, sense):
+    """Currents into up_n and into dn at the corners of a comparator table's sense ramp."""
+    table = waveform.read(path)
+    missing = {"v(sense)", "i(vup)", "i(vdn)"} - set(table)
+    if missing:
+        raise NetlistError(f"{path}: no column {', '.join(sorted(missing))}")
+    if len(table["v(sense)"]) != len(sense) or not np.allclose(table["v(sense)"], sense,
+                                                               atol=1e-9):
+        raise NetlistError(f"{path}: sense does not follow the grid")
+
+    # vup runs from vdd to up_n: current into up_n is -i(vup)
+    return -table["i(vup)"], table["i(vdn)"]
+
+
 def read_sweep(path, column, inner, outer):
     """The values of a nested dc sweep, reshaped to (outer, inner)."""
     table = waveform.read(path)
@@ -367,16 +381,9 @@ class Runner:
                                          ramp=ramp_text(sense, SENSE_STEP_TIME)), body)
         up, down = [], []
         for index in range(len(depth)):
-            table = waveform.read(self.path(f"{stem}_{index}.txt"))
-            missing = {"v(sense)", "i(vup)", "i(vdn)"} - set(table)
-            if missing:
-                raise NetlistError(f"{stem}_{index}.txt: no column {', '.join(sorted(missing))}")
-            if len(table["v(sense)"]) != len(sense) or not np.allclose(table["v(sense)"], sense,
-                                                                       atol=1e-9):
-                raise NetlistError(f"{stem}_{index}.txt does not follow the sense grid")
-            # vup runs from vdd to up_n: current into up_n is -i(vup)
-            up.append(-table["i(vup)"])
-            down.append(table["i(vdn)"])
+            into_up, into_down = read_ramp(self.path(f"{stem}_{index}.txt"), sense)
+            up.append(into_up)
+            down.append(into_down)
         return Table(sense, depth, up), Table(sense, depth, down)
 
     def auxiliary_tables(self):

@@ -674,3 +674,94 @@ def test_transistor_run_without_the_pull_down_fails(cases):
 def test_peak_outside_the_record_fails():
     with pytest.raises(ModelError):
         model.peak(np.arange(10.0), np.arange(10.0), 20.0, 30.0)
+
+
+# comparator tables read at the corners of a sense ramp
+
+def test_ramp_corners_one_step_apart_on_continuation_lines():
+    text = blocks.ramp_text(blocks.grid(1.0, 1.1, 0.005), 1e-3, per_line=8)
+    lines = text.split("\n")
+    assert len(lines) == 3 and all(line.startswith("+ ") for line in lines[1:])
+    values = [float(field) for field in text.replace("+", " ").split()]
+    assert values[:4] == [0.0, 1.0, 1e-3, 1.005]
+    assert values[-2:] == [pytest.approx(20e-3), pytest.approx(1.1)]
+
+
+def test_ramp_reads_the_current_into_each_gate(cases):
+    up, down = blocks.read_ramp(cases / "model_ramp.txt", blocks.grid(1.0, 1.025, 0.005))
+    assert up == pytest.approx([3e-6, 2e-6, -1e-6, -2e-6, -2.5e-6, -2.6e-6])
+    assert down == pytest.approx([1e-7, 2e-7, 3e-7, 4e-7, 5e-7, 6e-7])
+
+
+def test_ramp_off_its_grid_or_without_a_column_fails(cases):
+    sense = blocks.grid(1.0, 1.025, 0.005)
+    with pytest.raises(NetlistError):
+        blocks.read_ramp(cases / "model_ramp_off_grid.txt", sense)
+    with pytest.raises(NetlistError):
+        blocks.read_ramp(cases / "model_ramp.txt", sense[:5])
+    with pytest.raises(NetlistError):
+        blocks.read_ramp(cases / "model_ramp_missing.txt", sense)
+
+
+# drive lost to a moving sense
+
+def held_ramp(held=-1.35e-6, kept=0.6, duration=170e-9):
+    time = np.arange(-100e-9, duration + 300e-9, 0.2e-9)
+    inside = (time >= 0.0) & (time <= duration)
+    return time, np.where(inside, kept * held, held), duration
+
+
+def test_sense_loss_of_a_held_current():
+    time, current, duration = held_ramp()
+    loss, held = model.sense_loss(time, current, duration)
+    assert loss == pytest.approx(0.4, abs=1e-9)
+    assert held == pytest.approx(1.35e-6)
+    time, current, duration = held_ramp(held=2e-6, kept=0.2)
+    assert model.sense_loss(time, current, duration) == pytest.approx((0.8, 2e-6))
+
+
+def test_sense_loss_of_a_garbled_or_short_ramp_fails():
+    time, current, duration = held_ramp()
+    with pytest.raises(ModelError):
+        model.sense_loss(time[time >= 0.0], current[time >= 0.0], duration)
+    with pytest.raises(ModelError):
+        model.sense_loss(time[time < duration / 2], current[time < duration / 2], duration)
+    with pytest.raises(ModelError):
+        model.sense_loss(time, np.full(len(time), 1e-9), duration)
+    current[600] = np.nan
+    with pytest.raises(ModelError):
+        model.sense_loss(time, current, duration)
+
+
+def test_loss_reaches_no_more_than_the_replica_path():
+    # in the replica path's range the whole current falls by the loss
+    assert model.driven(-1e-6, -1.0, 0.5, 1.35e-6) == pytest.approx(-0.5e-6)
+    # the onset branch's part is kept
+    assert model.driven(-35e-6, -1.0, 0.5, 1.35e-6) == pytest.approx(-35e-6 + 0.675e-6)
+    assert model.driven(3e-6, 1.0, 2.0, 1e-6) == pytest.approx(2e-6)
+
+
+def test_loss_leaves_an_off_comparator_alone():
+    assert model.driven(0.8e-6, -1.0, 0.5, 1.35e-6) == 0.8e-6
+    assert model.driven(-0.8e-6, 1.0, 0.5, 1.35e-6) == -0.8e-6
+    assert model.driven(-0.8e-6, -1.0, -0.5, 1.35e-6) == -0.8e-6
+
+
+def test_loss_must_be_a_rate_and_a_current():
+    for loss in ((-1e-8, 1e-6), (1e-8,), (math.inf, 1e-6)):
+        with pytest.raises(ModelError):
+            model.Buffer(5.0, None, {}, stage_surface(0.9), stage_surface(0.9), None, None,
+                         CAPACITANCE, {"up": gate(), "down": gate()}, NO_DELAYS, None,
+                         {"up": loss, "down": (0.0, 0.0)})
+
+
+def test_bilinear_surface_holds_a_cliff_without_ringing():
+    # a current that drops from 30 uA to 1 uA between two depths
+    depths = np.arange(0.0, 2.51, 0.1)
+    errors = np.linspace(-0.5, 0.5, 5)
+    values = np.array([np.full(len(errors), -30e-6 if depth <= 1.0 else -1e-6)
+                       for depth in depths])
+    surface = model.Surface(errors, depths, values, degree=1)
+    assert surface(0.3, 1.05) == pytest.approx(-15.5e-6)
+    inside = [surface(0.3, depth) for depth in np.linspace(1.1, 2.5, 57)]
+    assert max(inside) == pytest.approx(-1e-6) and min(inside) == pytest.approx(-1e-6)
