@@ -237,7 +237,7 @@ class Buffer:
     """Bafsett as its node equations, with currents from the block runs of one corner."""
 
     def __init__(self, vdd, first, levels, stage, clamps, pull_up, pull_down, capacitance,
-                 gates, delays, leads=None, losses=None):
+                 gates, delays, leads=None, losses=None, lead_depths=None):
         self.vdd = vdd
         self.first = first
         self.levels = levels          # {input level: Level}
@@ -288,12 +288,16 @@ class Buffer:
                            [-self.c_direct, self.c_pin + self.c_direct]])
         self.inverse = np.linalg.inv(matrix)
 
-        # both gates' settled depths at mid range, at which the overshoot is read
+        # both gates' settled depths at mid range
         self.rest_up = self.rest_down = 0.0
         if levels:
             known = sorted(levels)
             self.rest_up = self.idle(levels[known[len(known) // 2]].rising, 0.0)
             self.rest_down = self.idle(levels[known[len(known) // 2]].falling, 0.0)
+
+        # gate depths of the step runs, at which the overshoot's reference is read
+        lead_depths = lead_depths or {"up": self.rest_up, "down": self.rest_down}
+        self.lead_up, self.lead_down = lead_depths["up"], lead_depths["down"]
 
     def level(self, value):
         """Comparators at an input level, blended between the two nearest block runs."""
@@ -336,10 +340,10 @@ class Buffer:
 
         # comparators: table current plus the overshoot of their slow internal nodes
         into_up, d_lags_up = overshoot(side.rising(seen_up, up),
-                                       side.rising(seen_up, self.rest_up), lags_up, self.up_lead,
+                                       side.rising(seen_up, self.lead_up), lags_up, self.up_lead,
                                        -1.0)
         into_down, d_lags_down = overshoot(side.falling(seen_down, down),
-                                           side.falling(seen_down, self.rest_down), lags_down,
+                                           side.falling(seen_down, self.lead_down), lags_down,
                                            self.down_lead, 1.0)
 
         # the pair's source node follows sense, and takes its share of the tail
@@ -381,8 +385,8 @@ class Buffer:
 
         def state(values):
             o1, out, up, down, tail = values
-            lag_up = side.rising(level - out, self.rest_up)
-            lag_down = side.falling(level - out, self.rest_down)
+            lag_up = side.rising(level - out, self.lead_up)
+            lag_down = side.falling(level - out, self.lead_down)
             return np.concatenate(([o1, out, o1 - out, up, down, tail],
                                    np.full(LEAD_TERMS, lag_up), np.full(LEAD_TERMS, lag_down),
                                    np.full(SECTIONS, out)))

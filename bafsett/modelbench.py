@@ -67,20 +67,36 @@ def table_release(time, surface, start, target, sense, depth):
     return half_time(time, current)
 
 
+def onset_depth(probe, surface, error, rest, sign):
+    """Gate depth for a comparator's step run: from its rest to where its table current at
+    the error is zero, the depth of the largest on current, which lies inside the onset
+    branch's range. A gate held at rest can sit at the edge of that range, where the
+    branch fires for a few hundred nanoseconds and then lets go."""
+    deepest = max(probe.idle(surface, error), rest)
+    depths = np.linspace(rest, deepest, 51)
+    return float(depths[int(np.argmax([sign * surface(error, depth) for depth in depths]))])
+
+
 def delays_of(runner, probe):
     """Each comparator's onset and release delays and its overshoot: in stepped past the
-    edge and back, gates and pin held at their settled levels. The onset delay is the
-    fitted delay less the table's onset, and the release delay the time in which the
-    transistors' current falls by half, less the table's."""
-    found, leads = {}, {}
+    edge and back, pin held, the other gate at rest and the stepped comparator's gate
+    inside its onset branch's range. The onset delay is the fitted delay less the table's
+    onset, and the release delay the time in which the transistors' current falls by half,
+    less the table's."""
+    found, leads, depths = {}, {}, {}
     for kind, start, target in (("rising", LOW, HIGH), ("falling", HIGH, LOW)):
         before = probe.level(start)
         up = probe.idle(before.rising, 0.0)
         down = probe.idle(before.falling, 0.0)
+        if kind == "rising":
+            surface = probe.level(target).rising
+            up = depth = onset_depth(probe, surface, target - start, up, -1.0)
+        else:
+            surface = probe.level(target).falling
+            down = depth = onset_depth(probe, surface, target - start, down, 1.0)
+        depths[kind] = depth
         time, into_up, into_down, back = runner.comparator_step(kind, start, target, up, down,
                                                                 RAMP)
-        surface, depth = (probe.level(target).rising, up) if kind == "rising" else \
-            (probe.level(target).falling, down)
         current = into_up if kind == "rising" else into_down
         first = time < back
         second = time >= back - RAMP
@@ -95,7 +111,7 @@ def delays_of(runner, probe):
         static = table_release(time[second] - back, surface, target, start, start, depth)
         times.append((measured, static, onset_delay(measured, static)))
         found[kind] = times
-    return found, leads
+    return found, leads, depths
 
 
 def losses_of(runner, probe):
@@ -188,13 +204,14 @@ def build(runner, edge_levels, devices, levels):
     o1 = probe.needed_o1(NODE_LEVEL)
     capacitance = capacitances(runner.nodes(NODE_LEVEL, o1))
     gates = gates_of(runner.gate_capacitance(NODE_LEVEL, o1, GATE_DEPTHS))
-    onsets, leads = delays_of(runner, probe)
+    onsets, leads, lead_depths = delays_of(runner, probe)
     delays = {"up": (onsets["rising"][0][2], onsets["rising"][1][2]),
               "down": (onsets["falling"][0][2], onsets["falling"][1][2])}
     losses = losses_of(runner, probe)
     buffer = Buffer(runner.vdd, first, comparators, stage, clamps, up_surface, down_surface,
                     capacitance, gates, delays, {"up": leads["rising"], "down": leads["falling"]},
-                    {"up": losses["rising"], "down": losses["falling"]})
+                    {"up": losses["rising"], "down": losses["falling"]},
+                    {"up": lead_depths["rising"], "down": lead_depths["falling"]})
     return buffer, o1, points, onsets
 
 
@@ -246,6 +263,8 @@ def figures_of(buffer, runner, devices, o1, points, levels, root, onsets):
         for (gain, constant), speed in zip(lead, ("fast", "slow")):
             figures[f"overshoot_{name}_{speed}"] = gain
             figures[f"overshoot_{name}_{speed}_ns"] = constant * 1e9
+    figures["step_depth_up_v"] = buffer.lead_up
+    figures["step_depth_down_v"] = buffer.lead_down
     figures["sense_loss_up_per_v_us"] = buffer.up_loss[0] * 1e6
     figures["sense_loss_down_per_v_us"] = buffer.down_loss[0] * 1e6
     figures["replica_up_ua"] = buffer.up_loss[1] * 1e6
