@@ -765,3 +765,20 @@ def test_bilinear_surface_holds_a_cliff_without_ringing():
     assert surface(0.3, 1.05) == pytest.approx(-15.5e-6)
     inside = [surface(0.3, depth) for depth in np.linspace(1.1, 2.5, 57)]
     assert max(inside) == pytest.approx(-1e-6) and min(inside) == pytest.approx(-1e-6)
+
+
+def test_step_depth_lies_inside_the_onset_branch():
+    # the onset branch carries 30 uA from 0.2 V to 1.0 V of depth, and the replica path's
+    # current falls through zero at 2.0 V
+    depths = np.arange(0.0, 2.51, 0.1)
+    errors = np.linspace(-0.5, 0.5, 5)
+    replica = 1e-6 * (depths - 2.0)
+    onset = np.where((depths >= 0.2) & (depths <= 1.0), -30e-6, 0.0)
+    values = np.array([np.full(len(errors), value) for value in replica + onset])
+    surface = model.Surface(errors, depths, values, degree=1)
+    probe = buffer_with(stage_surface(0.9))
+    depth = modelbench.onset_depth(probe, surface, 0.5, 0.05, -1.0)
+    assert 0.2 <= depth <= 1.0
+    # the same branch pushing the other way is never chosen
+    assert modelbench.onset_depth(probe, model.Surface(errors, depths, -values, degree=1),
+                                  0.5, 0.05, -1.0) == pytest.approx(2.0, abs=0.05)
