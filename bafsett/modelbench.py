@@ -259,10 +259,12 @@ def figures_of(buffer, runner, devices, o1, points, levels, root, onsets):
             figures[f"{step}_{name}_ns"] = transistors * 1e9
             figures[f"table_{step}_{name}_ns"] = table * 1e9
             figures[f"{step}_delay_{name}_ns"] = delay * 1e9
-    for name, lead in (("up", buffer.up_lead), ("down", buffer.down_lead)):
-        for (gain, constant), speed in zip(lead, ("fast", "slow")):
-            figures[f"overshoot_{name}_{speed}"] = gain
-            figures[f"overshoot_{name}_{speed}_ns"] = constant * 1e9
+    for name, ((gain, constant), (slow_gain, slow_constant)) in (("up", buffer.up_lead),
+                                                                ("down", buffer.down_lead)):
+        figures[f"overshoot_{name}"] = gain
+        figures[f"overshoot_{name}_ns"] = constant * 1e9
+        figures[f"overshoot_{name}_slow"] = slow_gain
+        figures[f"overshoot_{name}_slow_ns"] = slow_constant * 1e9
     figures["step_depth_up_v"] = buffer.lead_up
     figures["step_depth_down_v"] = buffer.lead_down
     figures["sense_loss_up_per_v_us"] = buffer.up_loss[0] * 1e6
