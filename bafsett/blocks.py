@@ -33,7 +33,7 @@ vo1 o1 0 0.9
 
 # stage: o1, the pin and up_n held; the stage's current into the pin and the clamps' into o1
 STAGE_TABLE = """{stage}
-vo1 o1 0 0.8
+vo1 o1 0 {o1}
 vout out 0 1.5
 {enable}"""
 
@@ -246,16 +246,24 @@ def ramp_text(values, step_time, per_line=8):
 
 def read_ramp(path, sense):
     """Currents into up_n and into dn at the corners of a comparator table's sense ramp."""
-    table = waveform.read(path)
-    missing = {"v(sense)", "i(vup)", "i(vdn)"} - set(table)
-    if missing:
-        raise NetlistError(f"{path}: no column {', '.join(sorted(missing))}")
-    if len(table["v(sense)"]) != len(sense) or not np.allclose(table["v(sense)"], sense,
-                                                               atol=1e-9):
-        raise NetlistError(f"{path}: sense does not follow the grid")
+    table = ramp_table(path, "v(sense)", sense, ("i(vup)", "i(vdn)"))
 
     # vup runs from vdd to up_n: current into up_n is -i(vup)
     return -table["i(vup)"], table["i(vdn)"]
+
+
+def read_ramp_column(path, ramped, values, column):
+    return ramp_table(path, ramped, values, (column,))[column]
+
+
+def ramp_table(path, ramped, values, columns):
+    table = waveform.read(path)
+    missing = ({ramped} | set(columns)) - set(table)
+    if missing:
+        raise NetlistError(f"{path}: no column {', '.join(sorted(missing))}")
+    if len(table[ramped]) != len(values) or not np.allclose(table[ramped], values, atol=1e-9):
+        raise NetlistError(f"{path}: {ramped} does not follow the grid")
+    return table
 
 
 def read_sweep(path, column, inner, outer):
@@ -341,7 +349,7 @@ class Runner:
         depths = grid(0.0, ENABLE_DEEPEST, 0.01)
         body = f"alter vo1 dc={o1:.6g}\ndc {sweep_text('venable', depths)}\nwrdata enable.txt i(vo1)\n"
         self.run("enable", "bafsett clamp current against the depth of up_n",
-                 STAGE_TABLE.format(stage=self.stage(), enable=self.enable(0.0)), body)
+                 STAGE_TABLE.format(stage=self.stage(), o1=0.8, enable=self.enable(0.0)), body)
         current = read_sweep(self.path("enable.txt"), "i(vo1)", depths, [0])[0]
         return enable_layers(depths, current)
 
@@ -351,17 +359,29 @@ class Runner:
         o1 = grid(0.2, 1.8, 0.01)
         out = grid(0.1, self.vdd - 1.3, 0.2)
         depths = self.enable_depths(o1[-1])
-        body = (f"dc {sweep_text('vo1', o1)} {sweep_text('vout', out)}\n"
-                f"wrdata stage_pin.txt i(vout)\n")
+        end = SENSE_STEP_TIME * (len(o1) - 1)
+
+        # the pin's rows ramp o1 like the comparator tables, for the same slow convergence;
+        # the clamps carry picoamperes when settled, so their rows stay dc sweeps, which the
+        # charging of o1 on a ramp would offset
+        body = ""
+        for index, pin in enumerate(out):
+            body += (f"alter vout dc={pin:.6g}\n"
+                     f"tran {SENSE_STEP_TIME:g} {end:.6g} 0 {SENSE_STEP_TIME:g}\nlinearize\n"
+                     f"wrdata stage_pin_{index}.txt v(o1) i(vout)\n")
 
         # the clamps reach o1 only, so the pin stays at its deck level while up_n moves
+        body += "alter vout dc=1.5\n"
         for index, depth in enumerate(depths):
             if self.has_enable:
                 body += f"alter venable dc={depth:.6g}\n"
             body += f"dc {sweep_text('vo1', o1)}\nwrdata stage_clamps_{index}.txt i(vo1)\n"
         self.run("stage", "bafsett output stage currents over o1, the pin and up_n",
-                 STAGE_TABLE.format(stage=self.stage(), enable=self.enable(0.0)), body)
-        pins = Table(o1, out, read_sweep(self.path("stage_pin.txt"), "i(vout)", o1, out))
+                 STAGE_TABLE.format(stage=self.stage(), o1=f"pwl {ramp_text(o1, SENSE_STEP_TIME)}",
+                                    enable=self.enable(0.0)), body)
+        pins = Table(o1, out, [read_ramp_column(self.path(f"stage_pin_{index}.txt"), "v(o1)", o1,
+                                                "i(vout)")
+                               for index in range(len(out))])
         clamps = [read_sweep(self.path(f"stage_clamps_{index}.txt"), "i(vo1)", o1, [0])[0]
                   for index in range(len(depths))]
         return pins, Table(o1, depths, clamps)
