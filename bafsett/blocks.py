@@ -33,14 +33,14 @@ vo1 o1 0 0.9
 
 # stage: o1, the pin and up_n held; the stage's current into the pin and the clamps' into o1
 STAGE_TABLE = """{stage}
-vo1 o1 0 0.8
+vo1 o1 0 {o1}
 vout out 0 1.5
 {enable}"""
 
-# comparators: both auxiliary gates held at a distance from their idle rail
+# comparators: both auxiliary gates held at a distance from their idle rail, sense ramped
 COMPARATOR_TABLE = """{comparators}
 vin in 0 {level}
-vsense sense 0 {level}
+vsense sense 0 pwl {ramp}
 vup vdd up_n 0
 vdn dn 0 0
 """
@@ -102,6 +102,14 @@ vup vdd up_n {up}
 vdn dn 0 {down}
 """
 
+# in held past the edge and both gates held, while sense ramps toward in
+SENSE_RAMP = """{comparators}
+vin in 0 {level}
+vsense sense 0 {wave}
+vup vdd up_n {up}
+vdn dn 0 {down}
+"""
+
 STAGE_NOISE = """{stage}
 vo1 o1 0 dc {o1} ac 1
 rload out load 100k
@@ -109,6 +117,12 @@ vload load 0 {level}
 {enable}"""
 
 FREQUENCIES = "dec 10 1k 1g"
+
+# The comparator tables ramp sense by one grid step a millisecond, with a corner at every
+# grid value, and are read at the corners. A dc sweep fails to converge from point to point
+# while in sits between about 1.3 V and 2.3 V, and dynamic gmin stepping then costs about
+# 25 ms a point. The ramp is slow enough to be static at every corner of the waveform.
+SENSE_STEP_TIME = 1e-3
 
 # the clamps' enable: the deepest up_n tabled, the layers placed where it moves, the least
 # current change that counts as an enable, and one layer this far ahead of its start
@@ -222,6 +236,36 @@ def sweep_text(source, values):
     return f"{source} {values[0]:.6g} {values[-1]:.6g} {values[1] - values[0]:.6g}"
 
 
+def ramp_text(values, step_time, per_line=8):
+    """A pwl through the values, one step_time apart, on continuation lines."""
+    corners = [f"{index * step_time:.6g} {value:.6g}" for index, value in enumerate(values)]
+    lines = [" ".join(corners[start:start + per_line])
+             for start in range(0, len(corners), per_line)]
+    return "\n+ ".join(lines)
+
+
+def read_ramp(path, sense):
+    """Currents into up_n and into dn at the corners of a comparator table's sense ramp."""
+    table = ramp_table(path, "v(sense)", sense, ("i(vup)", "i(vdn)"))
+
+    # vup runs from vdd to up_n: current into up_n is -i(vup)
+    return -table["i(vup)"], table["i(vdn)"]
+
+
+def read_ramp_column(path, ramped, values, column):
+    return ramp_table(path, ramped, values, (column,))[column]
+
+
+def ramp_table(path, ramped, values, columns):
+    table = waveform.read(path)
+    missing = ({ramped} | set(columns)) - set(table)
+    if missing:
+        raise NetlistError(f"{path}: no column {', '.join(sorted(missing))}")
+    if len(table[ramped]) != len(values) or not np.allclose(table[ramped], values, atol=1e-9):
+        raise NetlistError(f"{path}: {ramped} does not follow the grid")
+    return table
+
+
 def read_sweep(path, column, inner, outer):
     """The values of a nested dc sweep, reshaped to (outer, inner)."""
     table = waveform.read(path)
@@ -305,7 +349,7 @@ class Runner:
         depths = grid(0.0, ENABLE_DEEPEST, 0.01)
         body = f"alter vo1 dc={o1:.6g}\ndc {sweep_text('venable', depths)}\nwrdata enable.txt i(vo1)\n"
         self.run("enable", "bafsett clamp current against the depth of up_n",
-                 STAGE_TABLE.format(stage=self.stage(), enable=self.enable(0.0)), body)
+                 STAGE_TABLE.format(stage=self.stage(), o1=0.8, enable=self.enable(0.0)), body)
         current = read_sweep(self.path("enable.txt"), "i(vo1)", depths, [0])[0]
         return enable_layers(depths, current)
 
@@ -315,17 +359,29 @@ class Runner:
         o1 = grid(0.2, 1.8, 0.01)
         out = grid(0.1, self.vdd - 1.3, 0.2)
         depths = self.enable_depths(o1[-1])
-        body = (f"dc {sweep_text('vo1', o1)} {sweep_text('vout', out)}\n"
-                f"wrdata stage_pin.txt i(vout)\n")
+        end = SENSE_STEP_TIME * (len(o1) - 1)
+
+        # the pin's rows ramp o1 like the comparator tables, for the same slow convergence;
+        # the clamps carry picoamperes when settled, so their rows stay dc sweeps, which the
+        # charging of o1 on a ramp would offset
+        body = ""
+        for index, pin in enumerate(out):
+            body += (f"alter vout dc={pin:.6g}\n"
+                     f"tran {SENSE_STEP_TIME:g} {end:.6g} 0 {SENSE_STEP_TIME:g}\nlinearize\n"
+                     f"wrdata stage_pin_{index}.txt v(o1) i(vout)\n")
 
         # the clamps reach o1 only, so the pin stays at its deck level while up_n moves
+        body += "alter vout dc=1.5\n"
         for index, depth in enumerate(depths):
             if self.has_enable:
                 body += f"alter venable dc={depth:.6g}\n"
             body += f"dc {sweep_text('vo1', o1)}\nwrdata stage_clamps_{index}.txt i(vo1)\n"
         self.run("stage", "bafsett output stage currents over o1, the pin and up_n",
-                 STAGE_TABLE.format(stage=self.stage(), enable=self.enable(0.0)), body)
-        pins = Table(o1, out, read_sweep(self.path("stage_pin.txt"), "i(vout)", o1, out))
+                 STAGE_TABLE.format(stage=self.stage(), o1=f"pwl {ramp_text(o1, SENSE_STEP_TIME)}",
+                                    enable=self.enable(0.0)), body)
+        pins = Table(o1, out, [read_ramp_column(self.path(f"stage_pin_{index}.txt"), "v(o1)", o1,
+                                                "i(vout)")
+                               for index in range(len(out))])
         clamps = [read_sweep(self.path(f"stage_clamps_{index}.txt"), "i(vo1)", o1, [0])[0]
                   for index in range(len(depths))]
         return pins, Table(o1, depths, clamps)
@@ -334,21 +390,20 @@ class Runner:
         sense = grid(level - 0.5, level + 0.5, 0.005)
         depth = grid(0.0, 2.5, 0.1)
         stem = f"comparators_{level:.3f}"
+        end = SENSE_STEP_TIME * (len(sense) - 1)
         body = ""
         for index, value in enumerate(depth):
             body += (f"alter vup dc={value:.6g}\nalter vdn dc={value:.6g}\n"
-                     f"dc {sweep_text('vsense', sense)}\n"
-                     f"wrdata {stem}_{index}.txt i(vup) i(vdn)\n")
+                     f"tran {SENSE_STEP_TIME:g} {end:.6g} 0 {SENSE_STEP_TIME:g}\nlinearize\n"
+                     f"wrdata {stem}_{index}.txt v(sense) i(vup) i(vdn)\n")
         self.run(stem, f"bafsett comparator currents into both auxiliary gates, in at {level} V",
-                 COMPARATOR_TABLE.format(comparators=self.comparators(), level=level), body)
+                 COMPARATOR_TABLE.format(comparators=self.comparators(), level=level,
+                                         ramp=ramp_text(sense, SENSE_STEP_TIME)), body)
         up, down = [], []
         for index in range(len(depth)):
-            table = waveform.read(self.path(f"{stem}_{index}.txt"))
-            if len(table["v-sweep"]) != len(sense) or not np.allclose(table["v-sweep"], sense, atol=1e-9):
-                raise NetlistError(f"{stem}_{index}.txt does not follow the sense grid")
-            # vup runs from vdd to up_n: current into up_n is -i(vup)
-            up.append(-table["i(vup)"])
-            down.append(table["i(vdn)"])
+            into_up, into_down = read_ramp(self.path(f"{stem}_{index}.txt"), sense)
+            up.append(into_up)
+            down.append(into_down)
         return Table(sense, depth, up), Table(sense, depth, down)
 
     def auxiliary_tables(self):
@@ -461,6 +516,25 @@ class Runner:
             if column not in table:
                 raise NetlistError(f"{stem}.txt: no column {column}")
         return table["time"] - begin, table["into_up"], table["into_dn"], hold
+
+    def sense_ramp(self, kind, level, start, stop, rate, up, down, begin=100e-9, after=300e-9):
+        """Both comparators' output currents, gates held, with in at the level and sense
+        ramped from start to stop at rate (V/s) after begin. Time 0 is the ramp's start."""
+        stem = f"ramp_{kind}"
+        end = begin + abs(stop - start) / rate
+        wave = f"pwl 0 {start} {begin:.6g} {start} {end:.6g} {stop}"
+        circuit = SENSE_RAMP.format(comparators=self.comparators(), level=level, wave=wave,
+                                    up=f"{up:.6g}", down=f"{down:.6g}")
+        body = (f"tran 0.2n {end + after:.6g}\n"
+                f"let into_up = -i(vup)\nlet into_dn = i(vdn)\n"
+                f"wrdata {stem}.txt v(sense) into_up into_dn\n")
+        self.run(stem, f"bafsett comparator currents under a sense ramp, {kind} comparator",
+                 circuit, body)
+        table = waveform.read(self.path(f"{stem}.txt"))
+        for column in ("time", "v(sense)", "into_up", "into_dn"):
+            if column not in table:
+                raise NetlistError(f"{stem}.txt: no column {column}")
+        return table["time"] - begin, table["into_up"], table["into_dn"], end - begin
 
     # noise
 

@@ -9,7 +9,7 @@ from bafsett import blocks, settle, waveform
 from bafsett.model import (COEFFICIENT, HIGH, LOW, MID_RANGE, RAMP, SIGMA_LEVEL, Buffer, Clamps,
                            Curve, FirstStage, Gate, Level, ModelError, Surface, edges,
                            fit_coupling, fit_lead, half_time, onset, onset_delay, output_noise,
-                           peak, random_sigma, settling_time, systematic)
+                           peak, random_sigma, sense_loss, settling_time, systematic)
 from bafsett.netlist import NetlistError, command
 from bafsett.waveform import ExtractionError
 
@@ -20,12 +20,20 @@ GATE_DEPTHS = blocks.grid(0.0, 2.5, 0.1)
 DEEP_GATE = 2.0
 CLAMP_STEP = 0.1
 
+# sense ramp: its rate, and the held gate's depth as a share of the depth at which the
+# saturated comparator's current is zero, which is past the onset branch's cut-off
+SENSE_RATE = 10e6
+HELD_SHARE = 0.7
+
 
 def level_blocks(runner, level):
+    """The comparators at one input level. Their tables are bilinear, because the onset
+    branch cuts off within one depth step, and a bicubic surface rings across that step
+    into a false rest for the gate."""
     rising, falling = runner.comparator_tables(level)
     return Level(level,
-                 Surface(level - rising.x, rising.y, rising.values),
-                 Surface(level - falling.x, falling.y, falling.values))
+                 Surface(level - rising.x, rising.y, rising.values, degree=1),
+                 Surface(level - falling.x, falling.y, falling.values, degree=1))
 
 
 def capacitances(nodes):
@@ -59,28 +67,43 @@ def table_release(time, surface, start, target, sense, depth):
     return half_time(time, current)
 
 
+def onset_depth(probe, surface, error, rest, sign):
+    """Gate depth for a comparator's step run: from its rest to where its table current at
+    the error is zero, the depth of the largest on current, which lies inside the onset
+    branch's range. A gate held at rest can sit at the edge of that range, where the
+    branch fires for a few hundred nanoseconds and then lets go."""
+    deepest = max(probe.idle(surface, error), rest)
+    depths = np.linspace(rest, deepest, 51)
+    return float(depths[int(np.argmax([sign * surface(error, depth) for depth in depths]))])
+
+
 def delays_of(runner, probe):
     """Each comparator's onset and release delays and its overshoot: in stepped past the
-    edge and back, gates and pin held at their settled levels. The onset delay is the
-    fitted delay less the table's onset, and the release delay the time in which the
-    transistors' current falls by half, less the table's."""
-    found, leads = {}, {}
+    edge and back, pin held, the other gate at rest and the stepped comparator's gate
+    inside its onset branch's range. The onset delay is the fitted delay less the table's
+    onset, and the release delay the time in which the transistors' current falls by half,
+    less the table's."""
+    found, leads, depths = {}, {}, {}
     for kind, start, target in (("rising", LOW, HIGH), ("falling", HIGH, LOW)):
         before = probe.level(start)
         up = probe.idle(before.rising, 0.0)
         down = probe.idle(before.falling, 0.0)
+        if kind == "rising":
+            surface = probe.level(target).rising
+            up = depth = onset_depth(probe, surface, target - start, up, -1.0)
+        else:
+            surface = probe.level(target).falling
+            down = depth = onset_depth(probe, surface, target - start, down, 1.0)
+        depths[kind] = depth
         time, into_up, into_down, back = runner.comparator_step(kind, start, target, up, down,
                                                                 RAMP)
-        surface, depth = (probe.level(target).rising, up) if kind == "rising" else \
-            (probe.level(target).falling, down)
         current = into_up if kind == "rising" else into_down
         first = time < back
         second = time >= back - RAMP
 
-        delay, gain, constant = fit_lead(time[first], current[first])
+        delay, leads[kind] = fit_lead(time[first], current[first])
         static = table_onset(time[first], surface, start, target, start, depth)
         times = [(delay, static, onset_delay(delay, static))]
-        leads[kind] = (gain, constant)
 
         # release at half the current: a sixth of it lingers for a few hundred
         # nanoseconds, and a charge measure would count that as a delay of the whole
@@ -88,7 +111,29 @@ def delays_of(runner, probe):
         static = table_release(time[second] - back, surface, target, start, start, depth)
         times.append((measured, static, onset_delay(measured, static)))
         found[kind] = times
-    return found, leads
+    return found, leads, depths
+
+
+def losses_of(runner, probe):
+    """Each comparator's loss of drive per V/s of sense moving toward in: gate held past the
+    onset branch's cut-off, in held past the edge, and sense ramped at SENSE_RATE."""
+    found = {}
+    for kind, level, start, stop in (("rising", HIGH, LOW, HIGH - 0.6),
+                                     ("falling", LOW, HIGH, LOW + 0.6)):
+        side = probe.level(level)
+        error = level - start
+        up = probe.idle(side.rising, error)
+        down = probe.idle(side.falling, error)
+        if kind == "rising":
+            up *= HELD_SHARE
+        else:
+            down *= HELD_SHARE
+        time, into_up, into_down, duration = runner.sense_ramp(kind, level, start, stop,
+                                                               SENSE_RATE, up, down)
+        current = into_up if kind == "rising" else into_down
+        loss, held = sense_loss(time, current, duration)
+        found[kind] = (max(loss, 0.0) / SENSE_RATE, held)
+    return found
 
 
 def pair_devices(found):
@@ -159,11 +204,14 @@ def build(runner, edge_levels, devices, levels):
     o1 = probe.needed_o1(NODE_LEVEL)
     capacitance = capacitances(runner.nodes(NODE_LEVEL, o1))
     gates = gates_of(runner.gate_capacitance(NODE_LEVEL, o1, GATE_DEPTHS))
-    onsets, leads = delays_of(runner, probe)
+    onsets, leads, lead_depths = delays_of(runner, probe)
     delays = {"up": (onsets["rising"][0][2], onsets["rising"][1][2]),
               "down": (onsets["falling"][0][2], onsets["falling"][1][2])}
+    losses = losses_of(runner, probe)
     buffer = Buffer(runner.vdd, first, comparators, stage, clamps, up_surface, down_surface,
-                    capacitance, gates, delays, {"up": leads["rising"], "down": leads["falling"]})
+                    capacitance, gates, delays, {"up": leads["rising"], "down": leads["falling"]},
+                    {"up": losses["rising"], "down": losses["falling"]},
+                    {"up": lead_depths["rising"], "down": lead_depths["falling"]})
     return buffer, o1, points, onsets
 
 
@@ -211,9 +259,18 @@ def figures_of(buffer, runner, devices, o1, points, levels, root, onsets):
             figures[f"{step}_{name}_ns"] = transistors * 1e9
             figures[f"table_{step}_{name}_ns"] = table * 1e9
             figures[f"{step}_delay_{name}_ns"] = delay * 1e9
-    for name, (gain, constant) in (("up", buffer.up_lead), ("down", buffer.down_lead)):
+    for name, ((gain, constant), (slow_gain, slow_constant)) in (("up", buffer.up_lead),
+                                                                ("down", buffer.down_lead)):
         figures[f"overshoot_{name}"] = gain
         figures[f"overshoot_{name}_ns"] = constant * 1e9
+        figures[f"overshoot_{name}_slow"] = slow_gain
+        figures[f"overshoot_{name}_slow_ns"] = slow_constant * 1e9
+    figures["step_depth_up_v"] = buffer.lead_up
+    figures["step_depth_down_v"] = buffer.lead_down
+    figures["sense_loss_up_per_v_us"] = buffer.up_loss[0] * 1e6
+    figures["sense_loss_down_per_v_us"] = buffer.down_loss[0] * 1e6
+    figures["replica_up_ua"] = buffer.up_loss[1] * 1e6
+    figures["replica_down_ua"] = buffer.down_loss[1] * 1e6
     rest_up = buffer.rest_up
     rest_down = buffer.idle(buffer.level(NODE_LEVEL).falling, 0.0)
     figures["c_up_pf"] = buffer.up_gate.capacitance(rest_up) * 1e12
