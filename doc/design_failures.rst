@@ -1120,3 +1120,63 @@ from the closed end of each edge, scans at 2 mV where the current's growth
 falls off, and bisects the crossing to 1 mV; it agrees with the sweep
 within 0.004 mV at tt, ss_hot and ff_hot at a sixth to an eighth of the CPU
 time.
+
+One overshoot term for a two-speed step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With its gate held, the falling comparator's current now spikes to about 11
+times its final 2 uA within 8 ns and decays over about 100 ns, so the
+model's one-term overshoot fit failed and the model bench stopped at tt.
+The step fit now takes a delay, a rise ramp and a fast and a slow term, the
+second kept only where it clearly improves the fit: gains 10.2 and 2.1 with
+8.3 ns and 84 ns at tt. The least-squares fit did not move from its start
+while its parameters were in seconds, so it runs in units of samples.
+
+Bicubic comparator tables across the onset cliff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The rising onset branch drops from 32 uA to 1.7 uA between 1.0 V and 1.1 V
+of gate depth, and a bicubic surface rang across that step, so the model's
+up_n rested at 1.11 V of depth for 2 us where the transistors reached 1.33 V
+within 35 ns. The rise error read 70.8% and the peak error 64.8% (model
+bench, tt, scratch). Bilinear tables gave 9.0% and 20.0% on the same block
+data.
+
+Overshoot that turned a released comparator around
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the overshoot fraction allowed from -1 to 1 and a fast gain of 17, a
+released comparator's current reversed and grew about 18 times, and the
+model's pin fell to 0.25 V and rang (fall error 119%, tt, scratch). The
+overshoot now raises the table current only while the comparator turns on,
+never past the table's own sign.
+
+Gmin stepping in the comparator tables
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The comparator tables' dc sweeps needed dynamic gmin stepping at 146 of 201
+points with in at 1.5 V and at every point from 1.8 V to 2.0 V, but at none
+at 0.5 V and 2.8 V, and the 1.5 V table took 150 s of the bench's 220 s.
+The fault reproduces with one tail PMOS, one pair PMOS with its n-well on
+its source and a 50 kohm drain load under ngspice's HSPICE-compatible mode,
+which the start-up file sets; it goes away with the drain held by a source,
+the n-well on vdd, or without that mode. More iterations, gmin, rshunt, KLU,
+pivoting options, a reversed or nested sweep and a nodeset did not help.
+The tables now ramp sense one grid step per millisecond in a transient with a
+corner at each grid value: 29 s for the three tables, with a median
+difference of 0.007 nA from the dc tables and 47 nA at the onset cliff,
+where 5 mV of sense moves the current by about 20 uA.
+
+Replica drive lost while the pin slews
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model's pull-up first peaked at 475 uA against the transistors' 396 uA
+(tt). A transistor run saving up_n showed the replica gate's depth falling
+from 1.83 V to 1.40 V between 30 ns and 60 ns while the pin slewed, because
+the comparator pair's source node follows sense and takes tail current. A
+block run now ramps sense at 10 V/us with the gate held and gives the lost
+fraction per volt per microsecond (0.065 rising and 0.093 falling at tt),
+which the model applies to the replica path's current. The peak error fell
+to 0.17%.
+
+Step run held at rest at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the rising gate held at its rest level, the onset branch fired at
+35 uA for about 250 ns and let go to 3.8 uA, a pulse that no overshoot fits,
+and the model bench failed at ss_cold. Each step run now holds its gate
+inside the onset branch's range, at the depth of the largest table current.
