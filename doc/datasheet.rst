@@ -203,10 +203,17 @@ netlists as the transistor benches, then builds the model from those runs:
    * - M7 less M6 into the pin, against o1 and the pin; both o1 clamps
        against o1 at about twelve depths of up_n, placed where the high
        clamp's enable moves
-     - bias and output stage, o1, the pin and up_n held, nested dc sweeps
+     - bias and output stage, o1, the pin and up_n held, o1 ramped one
+       grid step a millisecond for the pin table, dc sweeps for the clamps
    * - Comparator output current into each auxiliary gate, against in - sense
-       and the gate's distance from its idle rail
-     - bias and comparators, gates held, dc sweeps at 0.5 V, 1.5 V and 2.8 V
+       and the gate's distance from its idle rail, read bilinearly across the
+       onset branch's cut-off
+     - bias and comparators, gates held, sense ramped one 5 mV step a
+       millisecond at 0.5 V, 1.5 V and 2.8 V
+   * - Each comparator's drive lost while sense slews, per volt per
+       microsecond, applied to the replica path's current
+     - comparators with the gate held past the onset branch, sense ramped at
+       10 V/us
    * - Auxiliary current into the pin against gate and pin voltage
      - auxiliary devices, nested dc sweep
    * - Capacitance of o1, the pin, the tail and both gates; Cc, Rz and the
@@ -217,7 +224,8 @@ netlists as the transistor benches, then builds the model from those runs:
      - comparators and auxiliary devices, ac at 1 MHz over 0 V to 2.5 V of
        depth
    * - Each comparator's onset and release delay, and the overshoot of its
-       output current after a step (gain and time constant)
+       output current after a step (a fast and a slow term, each a gain and a
+       time constant)
      - comparators with both gates and the pin held, in stepped past each
        edge and back
    * - Input noise of the pair, and the output stage's noise referred to o1
@@ -239,30 +247,25 @@ Each auxiliary gate is a state of the model. Its comparator's table current
 charges the gate's own capacitance at its depth, and the pin's share of that
 capacitance couples the pin's swing in. Each comparator acts on the input
 error as it stood one onset delay earlier while it turns on and one release
-delay earlier while it turns off, and its current overshoots after a step by a
-gain that decays with a fitted time constant. The o1 clamps are tabled over
+delay earlier while it turns off. While it turns on, its current
+overshoots by two gains that decay with their own fitted time constants,
+never past the table current's sign, and the pin's slew takes away a fitted
+share of the replica path's current. The o1 clamps are tabled over
 up_n as well as o1, so the high clamp is enabled in the equations exactly
 where up_n enables it in the transistors. Every one of these parameters comes
 from a block run at the corner.
 
-The figures below are from ``make signoff`` at commit 8704f67. The model's
-rising settling time agrees with the transistor run of the same command within
-0.98% at tt (locked row, 15%) and within 5.1% at the other corners. Its peak
-pull-up current on the rising edge is 440 uA against 485 uA in the
-transistors at tt, 9.3% low (project row, 20%). At ss_cold it reads 26% high
-and at the hot corners 18% to 37% low, because the transistors' comparator
-loses part of its tail to the slewing source nodes in a way that the static
-table does not hold. The falling settling time agrees within 11.1% at tt and
-12.9% at ss_hot but reads 32% slow at ss_cold and 100% to 141% slow at the fast
-corners, where the transistors' pull-down carries about 570 uA at 100 ns
-against 375 uA in the model. The falling comparator's current spikes to about
-four times its final value in the first 6 ns after a step, which one fitted
-time constant does not hold, and the clamps' own timing is not in the
-equations. This misses the 15% target and stands on signoff/pending
-(model_fall_agreement). The model's phase margin (105 to 132 degrees) is above
-the loop bench's because it has no mirror pole. The systematic offset follows
-the transistors closely (0.0041 mV against 0.0041 mV over 1.0 V to 2.5 V at
-tt), and so does the random offset (1.07 mV against 1.08 mV from 30 samples).
+The figures below are from the model bench at the five locked corners at
+commit e321924. The model's rising settling time agrees with the transistor
+run of the same bench within 11.6% at tt (locked row, 15%), 1.9% to 3.0% at
+the cold corners and 15.1% and 17.4% at ff_hot and ss_hot. Its peak pull-up
+current on the rising edge agrees within 0.7% at tt (project row, 20%) and
+within 3.1% at every corner. The falling settling time agrees within 7.5% at
+ss_cold but reads 22% to 35% fast at the other corners. After the falling
+boost the transistors' pull-down releases slowly and the pin undershoots by
+18 mV to 55 mV, which the equations do not hold, so the target stands on
+signoff/pending (model_fall_agreement). The model's dead-zone edge is 79.5 mV
+to 101.7 mV.
 
 .. figure:: plot_model.png
 
@@ -272,7 +275,8 @@ tt), and so does the random offset (1.07 mV against 1.08 mV from 30 samples).
 The planted fault tests/faults/falling_mirror_even.patch draws the falling
 comparator's pull mirror at its diode side's size, which removes most of the
 falling built-in offset. The model's dead-zone edge then falls below the
-project's 60 mV row (35.1 mV at ss_cold, run outside CI on a patched copy), and
+project's 60 mV row (31.7 mV at ff_hot, model bench on a patched copy of
+e321924), and
 ``signoff run`` checks that the row catches it at every corner.
 
 ``make sweep`` runs the model over 256 gray levels at tt, ss_cold, ss_hot and
@@ -280,8 +284,9 @@ ff_cold, outside CI, and doc/sweep.rst records its result from commit 74a6568.
 No level misses a limit. The worst systematic offset is 0.085 mV (ss_hot, at
 0.2 V), three times the random sigma stays between 3.15 mV and 3.40 mV, and the
 slowest transition takes 1.75 us (ff_cold, between 0.2 V and 3.9 V). The
-settling times carry the model's own error, so the falling transitions read
-long by the 16% to 37% given above.
+settling times carry the model's error at that commit, when its falling
+transitions read 16% to 37% long. The sweep was not run again on the
+linear-drive sheet.
 
 .. figure:: plot_sweep.png
 

@@ -164,17 +164,20 @@ and the porting note from the 0.35 um original.
 
 bafsett/model.py is the buffer as its node equations, with every current and
 capacitance taken from block runs at the corner (bafsett/blocks.py). Each
-auxiliary gate is a state charged by its comparator's table current, with the
-comparators' onset and release delays, their overshoot after a step and the
-high clamp's enable from up_n all read from block runs. The command bench
+auxiliary gate is a state charged by its comparator's table current, a
+bilinear table over sense and gate depth that holds the linear transfer, the
+limit and the onset branch. The comparators' delays, a fast and a slow
+overshoot term after a step, the drive lost while sense slews and the high
+clamp's enable from up_n are all read from block runs. The command bench
 `model` (bafsett/modelbench.py) makes those runs, one transistor run of the
 settle bench, and prints the model's settling, offsets, random offset, loop
-margin, noise estimate and boost figures beside rise_error_pct and
-peak_error_pct. At commit 8704f67 the rising time agrees with the transistors
-within 0.98% at tt and within 5.1% at the other corners, and the rising
-pull-up peak within 9.3% at tt. The falling time agrees within 11.1% at tt
-and 12.9% at ss_hot but reads 32% to 141% slow at the other corners
-(doc/datasheet.rst says why). `make sweep` runs the model over 256 gray levels
+margin, noise estimate and boost figures beside rise_error_pct,
+fall_error_pct and peak_error_pct. On the linear-drive sheet (model bench at
+every locked corner, commit e321924) the rising time agrees with the
+transistors within 11.6% at tt and 1.9% to 17.4% at the other corners, and
+the rising pull-up peak within 0.7% at tt. The falling time agrees within
+7.5% at ss_cold but reads 22% to 35% fast at the other corners, and that
+target stands on signoff/pending. `make sweep` runs the model over 256 gray levels
 outside CI, and doc/sweep.rst records the result.
 
 ## Configurations
