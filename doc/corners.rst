@@ -270,68 +270,102 @@ after 16 samples for machine time: those read a least edge of 61.7 mV, a mean
 of 69.0 mV and a sigma of 4.4 mV, so that corner has little margin over the
 60 mV row and has no row of its own yet.
 
-The comparator block bench (``make blocks``, commit 8704f67) holds the pin and
-sense with sources and reads each auxiliary current against in - sense, and the
-onset and release after a 400 mV step past the edge and back.
+The linear-drive sheet changed the rising comparator's devices (a W = 16,
+L = 2 pair, L = 1 legs, mirrors and fold, a push at 10.5/6 of the fold), and
+the table above still lists the 8704f67 sheet, because the edge bench was not
+run again at every corner on the new one. A scratch edge-bench run of an
+earlier cut of the rising comparator predicted 8.9 mV of rising-edge sigma at
+tt and 15.5 mV at ss_cold. The 30-sample deadzone run at ff_cold (crossed
+configuration, commit adc55ff) reads a rising-edge sigma of 9.99 mV and a
+falling one of 2.94 mV, with the least edge of both at 62.8 mV (sample 18)
+against the 60 mV row. The nominal edges at the locked corners are 83.4 mV
+to 101.5 mV rising, with the widest of the three input levels at 106.9 mV
+(ss_hot), and 78.1 mV to 103.9 mV falling (deadzone bench, adc55ff).
+
+The comparator block bench (``make blocks`` at commit e321924, the sheet of
+adc55ff) holds the pin and sense with sources and reads each auxiliary
+current against in - sense, and the onset and release after a 400 mV step
+past the edge and back. Currents beyond the edge are the lesser of the two
+levels, limits and slopes span both.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Rising edge, 0.5 V / 2.8 V (mV)
-     - Pull-up 200 mV past the edge (uA)
-     - Transconductance beyond the edge (mS)
+     - Falling edge, 0.5 V / 2.8 V (mV)
+     - 50 mV beyond, up / down (uA)
+     - 200 mV beyond, up / down (uA)
+     - Limit, up / down (mA)
+     - Largest slope, up / down (mS)
      - Onset / release, up (ns)
      - Onset / release, down (ns)
    * - tt
-     - 103.6 / 117.0
-     - 192.6
-     - 1.46
-     - 98 / 108
-     - 145 / 191
+     - 96.6 / 92.7
+     - 91.6 / 89.4
+     - 185 / 185
+     - 667 / 630
+     - 0.94 to 1.01 / 0.84 to 0.85
+     - 4.13 / 3.98
+     - 82 / 298
+     - 215 / 349
    * - ss_hot
-     - 120.4 / 135.4
-     - 80.6
-     - 0.66
-     - 156 / 111
-     - 242 / 182
+     - 105.3 / 101.7
+     - 106.0 / 104.0
+     - 158 / 167
+     - 560 / 571
+     - 0.86 to 0.90 / 0.82 to 0.85
+     - 3.67 / 3.63
+     - 108 / 347
+     - 243 / 403
    * - ss_cold
-     - 133.3 / 146.9
-     - 356.2
-     - 2.59
-     - 92 / 96
-     - 142 / 161
+     - 103.2 / 97.7
+     - 93.8 / 90.4
+     - 175 / 210
+     - 648 / 696
+     - 0.92 to 1.01 / 0.91 to 0.93
+     - 3.85 / 4.53
+     - 93 / 271
+     - 210 / 302
    * - ff_cold
-     - 86.1 / 98.3
-     - 354.1
-     - 2.54
-     - 64 / 103
-     - 101 / 176
+     - 87.9 / 84.0
+     - 82.0 / 79.7
+     - 216 / 201
+     - 793 / 688
+     - 1.04 to 1.13 / 0.84 to 0.85
+     - 4.87 / 4.34
+     - 68 / 259
+     - 193 / 288
    * - ff_hot
-     - 67.0 / 80.7
-     - 85.5
-     - 0.65
-     - 107 / 124
-     - 171 / 215
+     - 87.0 / 84.5
+     - 93.3 / 91.8
+     - 177 / 156
+     - 666 / 545
+     - 0.96 to 1.03 / 0.74 to 0.76
+     - 4.23 / 3.42
+     - 74 / 338
+     - 220 / 391
 
 The block bench's onset counts from the start of a 400 mV step to 70 uA of
 auxiliary current with the pin held, so it is longer than the settle bench's
-onset, where the full 2.3 V edge overdrives the comparator. The boost's
-transconductance falls to 0.65 mS at the hot corners, where the poly
-resistors are at their lowest and the comparator tails at their weakest, and
-the pull-up then cannot reach the 0.7 mA that the plan asks for
-(signoff/pending, boost_peak).
+onset, where the full 2.3 V edge overdrives the comparator. The falling onset
+branch takes its charge from the input step through a 100 fF capacitor, so
+a 400 mV step brings much less of it than the 2.3 V edge, and the falling
+onset reads 193 ns to 243 ns here against 27 ns to 46 ns in the settle bench.
+The rows on the transfer, the limit and the slope are judged from this
+bench.
 
 Supply branches
 ---------------
 
 The branches bench prints the current of every PMOS whose source is on vdd,
 with the input at 0.2 V, where M7 sees the most drain voltage. The table is
-from ``make branches`` at commit 8704f67. The rising comparator's replica MRD
-and push mirror MRQ sit behind 30 kohm source resistors, so the bench does not
-list them, and the listed branches add to 107.3 uA of the 110.1 uA that the
-supply delivers at tt. The deadzone bench gives 10.2 uA for both comparators
-together, MRD and MRQ included.
+from ``make branches`` at commit e321924. The rising comparator's fold,
+push, replica and onset branches sit behind source resistors, so the bench
+does not list them, and the listed branches add to 107.4 uA of the 113.2 uA
+that the supply delivers at tt. The deadzone bench gives 9.9 uA for both
+comparators together at tt with the input at 1.5 V, those branches included.
+The falling comparator draws from vdd through its tails alone.
 
 .. list-table::
    :header-rows: 1
@@ -350,19 +384,16 @@ together, MRD and MRQ included.
      - 11.7
    * - output stage source
      - M7
-     - 72.2
+     - 75.8
    * - o1 clamp references and tails, settled
      - MLS, MLT, MHX and switches
-     - 2.8
+     - 2.7
    * - comparator tails
      - MTrA, MTrB, MTfA, MTfB
      - 4.5
-   * - comparator standing push and falling replica feed
-     - MRS, MFR
-     - 3.3
-   * - rising replica and push mirror, behind 30 kohm
-     - MRD, MRQ
-     - 2.8 (supply less the listed branches)
+   * - rising fold, push, replica and onset branches, behind source resistors
+     - MRD, MRQ, MRR, MOX, MOS, MOR, MOB
+     - 5.8 (supply less the listed branches)
    * - supply at tt
      -
-     - 110.1
+     - 113.2
