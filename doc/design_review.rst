@@ -318,8 +318,7 @@ device is now a source-degenerated mirror of a replica inside its
 comparator, fed with the pair's differential current less a standing
 offset current, so the transfer is linear beyond the edge and limited by
 the tails. The figures are from ``signoff sim`` at the locked corners and
-the crossings on the sheet that landed with these cases, unless another run
-is named.
+the crossings at commit adc55ff, unless another run is named.
 
 .. list-table::
    :header-rows: 1
