@@ -136,14 +136,14 @@ the input already present, the pairs are starved below about vdd = in + 1.3 V,
 and each comparator's small standing current holds its auxiliary device off.
 The pin then follows the supply for a while, above the input, until the main
 loop takes hold. With the supply ramped from 0 V to its corner value over
-200 us and the input at 0.2 V (powerup bench, ``make blocks`` at commit
-8704f67), the pin rises at most 689 mV above the input at tt, when the supply
-is at 1.01 V, and returns within 10 mV of the input once the supply passes
-1.21 V. Over the locked corners the largest lift is 389 mV (ff_hot) to 867 mV
-(ss_cold), and the pin is within 10 mV of the input by a supply of 1.01 V
-(ff_hot) to 1.38 V (ss_cold). A data line must therefore not be sampled
+200 us and the input at 0.2 V (powerup bench, ``signoff sim`` at the five
+locked corners, commit 1f93791), the pin rises at most 710 mV above the input
+at tt, when the supply is at 1.00 V, and returns within 10 mV of the input
+once the supply passes 1.21 V. Over the locked corners the largest lift is
+464 mV (ff_hot) to 882 mV (ss_cold), and the pin is within 10 mV of the input
+by a supply of 1.01 V (ff_hot) to 1.38 V (ss_cold). A data line must therefore not be sampled
 before the supply has passed 1.4 V. The idle bench's ramp over 20 us with the
-input at 2.5 V leaves the pin within 0.061 mV of the input 40 us after the
+input at 2.5 V leaves the pin within 0.073 mV of the input 40 us after the
 ramp starts at every locked corner (row startup).
 
 Electrical characteristics
@@ -329,8 +329,8 @@ only. A PMOS pair over an NMOS mirror limits the input to 0.2 V to VDD - 1.6 V
 voltages of the driver must fit that range.
 
 Figures on the same line load. The original's column is copied from its Table 1
-(simulation, 5 V). Bafsett's are from ``make signoff`` at commit 8704f67
-(transistors, extracted pair) at tt, with the worst of the five locked corners
+(simulation, 5 V). Bafsett's are from the clean-clone ``.ci/run`` at commit
+a98c26a (transistors, extracted pair) at tt, with the worst of the five locked corners
 in parentheses. The two
 settling definitions differ. The original reads settling from a 100 kHz square
 wave, and Bafsett from a 0.5 V to 2.8 V step to within 10 mV.
@@ -376,16 +376,16 @@ wave, and Bafsett from a 0.5 V to 2.8 V step to within 10 mV.
      - not measured
    * - Settling, rising
      - 2.31 us
-     - 2.16 us (2.35 us)
+     - 1.77 us (1.83 us)
    * - Settling, falling
      - 0.80 us
-     - 0.30 us (0.38 us)
+     - 0.41 us (0.48 us)
    * - Power
      - 1.98 mW
-     - 0.55 mW (110 uA at 5 V)
+     - 0.57 mW (113 uA at 5 V)
    * - Gate area
      - not given
-     - 6,060 um2, with 784 um2 of MIM capacitor apart
+     - 5,412 um2, with 833 um2 of MIM capacitor apart
 
 What was not run
 ----------------
@@ -395,7 +395,10 @@ the input pair is drawn and extracted (capacitance only). Slew rate and DC gain
 were not measured. The output noise is a .noise estimate, because ngspice's
 devices are silent in a transient. The branches bench and the blocks benches
 (comparator block bench, edge sensitivities, power-up ramp) have no row and
-run only with ``make branches`` and ``make blocks``. The dead-zone edge over 30
-mismatch samples is judged at ff_cold only. The boost's peak, early charge and
-falling onset, the boost loop at ff_hot and the model's falling agreement miss
+run only with ``make branches`` and ``make blocks``, and the boostloop bench
+has no row yet. The edge-sensitivity table in doc/corners.rst was not run
+again on the linear-drive sheet, nor was the 256-level sweep. The dead-zone
+edge over 30 mismatch samples is judged at ff_cold only. The boost's peak,
+early charge and rise rate, the pull-down's boost-loop margin, the input
+step's kick of M6, the model's falling agreement and CI's CPU time miss
 their targets and stand on signoff/pending.

@@ -64,97 +64,101 @@ sink well over a milliampere.
 
 ## Results
 
-The table is build/signoff/bafsett/spec/table.md from `make signoff`
+The table is build/signoff/bafsett/spec/table.md from a clean-clone `.ci/run`
 (`signoff run` on each configuration in signoff/, signoff 1.6c) at commit
-8704f67 on 2026-12-20. Every row is judged at the five locked corners (tt;
-ss at 4.5 V, 105 C and -40 C; ff at 5.5 V, -40 C and 105 C) on the
-capacitance-only extraction of the drawn input pair, with the other four
-leaves as schematics. signoff's status column reads "met on the schematic"
-because those four leaves are not drawn. Every row of the three
-configurations but two was met in that run. The crossed configuration
-failed comparator_headroom and dead_zone at the fs crossings, because the
-comparators' leg degeneration left their pairs out of saturation at 0.2 V.
-The following commit halved that degeneration and doubled the leg diodes and
-their mirrors, which restores 97 mV of margin at fs_hot_high (headroom
-bench on that netlist). On it the settle and loop benches at the locked
-corners give rise and fall, M6 and margins within a few percent of the table
-below, the smaller dead-zone edge 64.3 mV (ff_hot) and 80.1 mV to 125.1 mV
-at the nine crossings, and boost peaks of 0.32 mA to 0.67 mA (doc/design_failures.rst, "Comparator pairs out of
-saturation at fs"). The planted falling-mirror fault was not caught in that run either,
-because the model bench stopped on a negative pin capacitance at three
-corners under the fault; commit aa09dad repaired the model bench, and the
-patched copy then read a model edge of -0.8 mV at tt and -23.9 mV at ff_hot.
+a98c26a on 2026-12-21, in which all three configurations ended SIGNOFF PASS.
+Every row is judged at the five locked corners (tt; ss at 4.5 V, 105 C and
+-40 C; ff at 5.5 V, -40 C and 105 C) on the capacitance-only extraction of
+the drawn input pair, with the other four leaves as schematics. signoff's
+status column reads "met on the schematic" because those four leaves are not
+drawn. The crossed configuration met its 19 rows at the nine crossings and
+the 30-sample dead-zone row at ff_cold (least edge 62.8 mV), and both planted
+circuit faults and the layout fault were caught.
 
 | Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| Rising settling, 0.5 V to 2.8 V, to within 10 mV at the pin | at most 3.5 | 2.35 | us | ss_hot | met |
-| Falling settling, 2.8 V to 0.5 V, to within 10 mV at the pin | at most 3.5 | 0.381 | us | ss_hot | met |
-| Systematic offset magnitude, input 1.0 V to 2.5 V | at most 3 | 0.0758 | mV | ss_hot | met |
-| Systematic offset magnitude, input 0.2 V to VDD - 1.6 V | at most 12 | 0.163 | mV | ss_hot | met |
-| Random offset sigma, input 2.5 V | at most 3 | 1.08 | mV | tt, sigma of 30 samples | met |
-| Random offset sigma, input 2.5 V (stretch) | at most 1.5 | 1.08 | mV | tt, sigma of 30 samples | met (stretch) |
-| Main-loop phase margin with the line load, Tian injection | at least 50 | 76.6 | deg | ff_hot | met |
-| Pin error 40 us after the supply ramp starts | at most 12 | 0.0608 | mV | ff_hot | met |
-| Supply current, settled, 5 V and 27 C | at most 400 | 110.1 | uA | tt | met |
-| Auxiliary-device current when settled | at most 1 | 0.163 | uA | ff_hot | met |
-| Auxiliary-device current when settled, every mismatch sample, input 2.5 V | at most 1 | 0.0589 | uA | tt sample 20 | met |
-| Pin error at the end of each 10 us line, typical | at most 12 | 0.0461 | mV | tt | met |
-| Pin error at the end of each 10 us line | at most 12 | 0.153 | mV | ss_hot | met |
-| Model rising settling time against transistors | at most 15 | 0.985 | % | tt | met |
-| Smaller dead-zone edge of both comparators, input 0.2 V, 2.5 V and vdd - 1.6 V (project row) | at least 60 | 68.4 | mV | ff_hot | met |
-| Random offset sigma predicted from threshold sensitivities and the kit's coefficients, input 2.5 V (project row) | at most 1.2 | 1.13 | mV | ss_cold | met |
-| Least Vds - Vdsat of the main pair devices, input 0.2 V (project row) | at least 50 | 289.6 | mV | ff_hot | met |
-| Least Vds - Vdsat of the comparator pair devices, input 0.2 V (project row) | at least 50 | 102.0 | mV | ss_hot | met |
-| Smaller dead-zone edge of the model's comparators, from their block runs, input 0.5 V and 2.8 V (project row) | at least 60 | 66.4 | mV | ff_hot | met |
-| Supply current, settled, 5 V and 27 C (lean channel) (project row) | at most 120 | 110.1 | uA | tt | met |
-| Gate area, W L summed over the five simulated leaves, the drawn pair as extracted (project row) | at most 7000 | 6060.2 | um2 | tt | met |
-| Rising settling, 0.5 V to 2.8 V, to within 10 mV at the pin, with 30% margin (project row) | at most 2.4 | 2.35 | us | ss_hot | met |
-| Falling settling, 2.8 V to 0.5 V, to within 10 mV at the pin, with 30% margin (project row) | at most 2.4 | 0.381 | us | ss_hot | met |
-| M6's peak during the rising boost over its settled current (project row) | at most 1.5 | 0.622 | x | tt | met |
-| Main-loop phase margin with the line load, settled levels (project row) | at least 60 | 76.6 | deg | ff_hot | met |
-| Main-loop phase margin with 0.8 I7 drawn at the line's end (project row) | at least 45 | 64.9 | deg | ff_hot | met |
-| Boost-loop phase margin with 0.5 mA drawn at the pin (project row) | at least 45 | 51.5 | deg | ff_cold | met |
-| Model peak pull-up current against transistors, rising edge (project row) | at most 20 | 9.25 | % | tt | met |
+| --- | --- | --- | --- | --- | --- |
+| Rising settling, 0.5 V to 2.8 V, to within 10 mV at the pin | at most 3.5 | 1.8311 | us | ss_cold | met on the schematic |
+| Falling settling, 2.8 V to 0.5 V, to within 10 mV at the pin | at most 3.5 | 0.47929 | us | ss_hot | met on the schematic |
+| Systematic offset magnitude, input 1.0 V to 2.5 V | at most 3 | 0.074591 | mV | ss_hot | met on the schematic |
+| Systematic offset magnitude, input 0.2 V to VDD - 1.6 V | at most 12 | 0.16196 | mV | ss_hot | met on the schematic |
+| Random offset sigma, input 2.5 V | at most 3 | 1.0833 | mV | tt, sigma of 30 samples | met on the schematic |
+| Random offset sigma, input 2.5 V (stretch) | at most 1.5 | 1.0833 | mV | tt, sigma of 30 samples | met on the schematic (stretch) |
+| Main-loop phase margin with the line load, Tian injection | at least 50 | 76.582 | deg | ff_hot | met on the schematic |
+| Pin error 40 us after the supply ramp starts | at most 12 | 0.072708 | mV | ff_hot | met on the schematic |
+| Supply current, settled, 5 V and 27 C | at most 400 | 113.32 | uA | tt | met on the schematic |
+| Auxiliary-device current when settled | at most 1 | 0.0038499 | uA | ff_hot | met on the schematic |
+| Auxiliary-device current when settled, every mismatch sample, input 2.5 V | at most 1 | 4.0031e-05 | uA | tt sample 9 | met on the schematic |
+| Pin error at the end of each 10 us line, typical | at most 12 | 0.042925 | mV | tt | met on the schematic |
+| Pin error at the end of each 10 us line | at most 12 | 0.15437 | mV | ss_hot | met on the schematic |
+| Model rising settling time against transistors | at most 15 | 11.571 | % | tt | met on the schematic |
+| Smaller dead-zone edge of both comparators, input 0.2 V, 2.5 V and vdd - 1.6 V | at least 60 | 78.089 | mV | ff_cold | met on the schematic |
+| Random offset sigma predicted from threshold sensitivities and the kit's coefficients, input 2.5 V | at most 1.2 | 1.1255 | mV | ss_cold | met on the schematic |
+| Least Vds - Vdsat of the main pair devices, input 0.2 V | at least 50 | 289.63 | mV | ff_hot | met on the schematic |
+| Least Vds - Vdsat of the comparator pair devices, input 0.2 V | at least 50 | 213.47 | mV | ss_hot | met on the schematic |
+| Smaller dead-zone edge of the model's comparators, from their block runs, input 0.5 V and 2.8 V | at least 60 | 79.535 | mV | ff_cold | met on the schematic |
+| Supply current, settled, 5 V and 27 C (lean channel) | at most 120 | 113.32 | uA | tt | met on the schematic |
+| Gate area, W L summed over the five simulated leaves, the drawn pair as extracted | at most 7000 | 5412.4 | um2 | tt | met on the schematic |
+| Rising settling, 0.5 V to 2.8 V, to within 10 mV at the pin, lean channel target | at most 2 | 1.8311 | us | ss_cold | met on the schematic |
+| Falling settling, 2.8 V to 0.5 V, to within 10 mV at the pin, lean channel target | at most 2 | 0.47929 | us | ss_hot | met on the schematic |
+| Settling of each 10 us line of the gray-level drive, to within 10 mV at the pin, worst line | at most 3.5 | 1.8523 | us | ss_cold | met on the schematic |
+| M6's peak during the rising boost over its settled current | at most 1.5 | 0.60239 | x | ss_cold | met on the schematic |
+| Main-loop phase margin with the line load, settled levels | at least 60 | 76.582 | deg | ff_hot | met on the schematic |
+| Main-loop phase margin with 0.8 I7 drawn at the line's end | at least 45 | 66.202 | deg | ff_hot | met on the schematic |
+| Boost-loop phase margin with 0.5 mA drawn at the pin | at least 45 | 48.625 | deg | ff_hot | met on the schematic |
+| Model peak pull-up current against transistors, rising edge | at most 20 | 0.68223 | % | tt | met on the schematic |
+| Auxiliary current 50 mV beyond the dead-zone edge, both devices, pin at 0.5 V and 2.8 V | at least 150 | 155.72 | uA | ff_hot | met on the schematic |
+| Auxiliary current 200 mV beyond the dead-zone edge, both devices, pin at 0.5 V and 2.8 V | at least 500 | 545.45 | uA | ff_hot | met on the schematic |
+| Current limit of the weaker auxiliary device | at least 0.7 | 0.74343 | mA | ff_hot | met on the schematic |
+| Current limit of the stronger auxiliary device | at most 1.2 | 1.1329 | mA | ff_cold | met on the schematic |
+| Largest incremental transconductance of either auxiliary device from 20 uA up to its limit | at most 5 | 4.8676 | mS | ff_cold | met on the schematic |
+| Rising dead-zone edge, input 0.2 V, 2.5 V and vdd - 1.6 V, the widest of the three | at most 110 | 106.87 | mV | ss_hot | met on the schematic |
+| Auxiliary current past 70 uA after the input edge, the later of both edges | at most 50 | 45.754 | ns | ff_cold | met on the schematic |
 
 The same run printed the design figures below, which no row judges. They are
 read against the targets of the design review (doc/design_review.rst).
 
 | Figure | tt | Range over the five corners |
 | --- | --- | --- |
-| settle.up_peak_ma / dn_peak_ma, boost peak on each edge | 0.48 / 0.58 | 0.37 to 0.60 / 0.38 to 0.70 |
-| settle.up_charge_nc / dn_charge_nc, first 0.3 us | 0.059 / 0.086 | 0.048 to 0.071 / 0.066 to 0.086 |
-| settle.up_onset_ns / dn_onset_ns, 70 uA after the input edge | 31 / 51 | 22 to 41 / 40 to 75 |
-| settle.up_release_us / up_release_error_mv, rising boost ends | 1.89 / 95 | 1.75 to 2.04 / 57 to 127 |
-| settle.overshoot_mv, rising edge | 5.7 | 1.3 to 9.1 |
-| settle.fall_overshoot_mv, falling edge | 4.1 | 3.4 to 29.2 |
-| settle.overlap_ua, opposite auxiliary device | 1.4 | 0.29 to 3.2 |
-| settle.m6_least_ua, at the rising handover | 4.3 | 4.0 to 5.1 |
-| settle.m6_fall_peak_ua, falling edge | 1547 | 1390 to 1587 |
-| idle.clamp_na, both o1 clamps settled | 1.4 | 1.0 to 3.6 |
-| idle.iq_ua, supply | 110.1 | 110.1 to 128.0 |
-| loop.ugf_mhz, five levels | 5.4 to 6.5 | 3.9 to 10.5 |
-| deadzone.rise_edge_mv / fall_edge_mv | 161.7 / 97.3 | 68.4 to 161.7 / 70.2 to 135.3 |
-| deadzone.comparators_ua, both comparators | 10.2 | 9.5 to 11.2 |
-| gatearea, bias / pair / output stage / comparators / auxiliary | 208 / 2048 / 944 / 2650 / 210 um2 | MIM 784 um2 apart |
-| model.rise_us / fall_us | 2.18 / 0.26 | 1.94 to 2.47 / 0.26 to 0.52 |
-| model.fall_error_pct, against the transistor run | 11.1 | 11.1 to 140.6 |
-| model.peak_error_pct, rising pull-up peak | 9.3 | 4.0 to 37.4 |
+| settle.up_peak_ma / dn_peak_ma, boost peak on each edge | 0.38 / 0.48 | 0.36 to 0.40 / 0.36 to 0.54 |
+| settle.up_charge_nc / dn_charge_nc, first 0.3 us | 0.078 / 0.106 | 0.069 to 0.089 / 0.083 to 0.114 |
+| settle.up_onset_ns / dn_onset_ns, 70 uA after the input edge | 31 / 37 | 24 to 41 / 27 to 46 |
+| settle.up_rate_ma_us / dn_rate_ma_us, steepest rise over 10 ns | 22.8 / 7.6 | 19.9 to 27.3 / 6.2 to 9.3 |
+| settle.up_release_us / up_release_error_mv, rising boost ends | 1.58 / 60 | 1.52 to 1.63 / 46 to 71 |
+| settle.overshoot_mv, rising edge | 6.8 | 2.2 to 9.2 |
+| settle.fall_overshoot_mv, falling edge | 28.3 | 18.0 to 55.1 |
+| settle.up_band_exits / dn_band_exits, pin leaving the 10 mV band after entering it | 0 / 2 | 0 to 1 / 2 |
+| settle.m6_edge_ratio, M6 from the rising input edge over its settled current | 4.32 | 3.85 to 4.32 |
+| settle.m6_least_ua, at the rising handover | 5.0 | 4.5 to 6.0 |
+| settle.m6_fall_peak_ua, falling edge | 1562 | 1420 to 1600 |
+| idle.clamp_na, both o1 clamps settled | 1.4 | 1.0 to 3.5 |
+| idle.iq_ua, supply | 113.3 | 113.3 to 132.9 |
+| loop.ugf_mhz, five levels | 5.5 | 4.0 to 7.5 |
+| deadzone.rise_edge_mv / rise_edge_most_mv / fall_edge_mv | 93.8 / 99.9 / 88.4 | 83.4 to 101.5 / 91.3 to 106.9 / 78.1 to 103.9 |
+| deadzone.comparators_ua, both comparators at 1.5 V | 9.9 | 9.1 to 11.1 |
+| gatearea, bias / pair / output stage / comparators / auxiliary | 208 / 2048 / 978 / 1888 / 290 um2 | MIM 833 um2 apart |
+| model.rise_us / fall_us | 1.98 / 0.32 | 1.74 to 2.15 / 0.24 to 0.37 |
+| model.rise_error_pct / fall_error_pct, against the transistor run | 11.6 / 22.0 | 1.9 to 17.4 / 7.5 to 34.8 |
+| model.peak_error_pct, rising pull-up peak | 0.7 | 0.7 to 3.0 |
 | model.offset_wide_mv / offset_sigma_mv | 0.032 / 1.07 | up to 0.171 / 1.05 to 1.12 |
-| model.noise_uv, 1 kHz to 1 GHz, estimate from .noise | 317 | 149 to 371 |
+| model.noise_uv, 1 kHz to 1 GHz, estimate from .noise | 150 | 145 to 159 |
 
-The rising edge settles in 1.96 to 2.35 us. The boost brings the pin within
-57 mV to 127 mV of the input, and M7's 71 uA to 84 uA (M6's settled current at
-0.5 V) closes the rest once the line's demand falls below it. M6 holds 0.41 to
-0.62 of its settled current during the rising boost and about 4 uA at the
-handover. The boost itself misses its targets: it peaks at 0.37 mA to 0.70 mA
-against 0.7 mA, delivers 0.048 nC to 0.086 nC in the first 0.3 us against
-0.1 nC, and the falling boost starts 40 ns to 75 ns after the edge against
-50 ns. The rising comparator's replica loop halves the steered current, and
-every way found to steer more cost boost-loop margin (doc/design_failures.rst).
-These targets, the boost loop at ff_hot and the model's falling agreement
-stand on signoff/pending. The falling undershoot reaches 29 mV at ss_cold,
-past the 10 mV band, where the low clamp and the late release of the pull-down
-add up, and the fall still settles in 0.26 us there.
+The boostloop bench has no row yet, so `signoff run` does not run it. Run
+alone at the locked corners (`signoff sim`, commit adc55ff, the same sheets),
+it gives the pull-up 44.5 to 54.0 degrees and the pull-down 22.1 to 45.9
+degrees with each device at 20 uA, 150 uA and 0.5 mA.
+
+The rising edge settles in 1.71 to 1.83 us and the falling one in 0.31 to
+0.48 us, inside the 2.0 us rows at every locked corner and crossing. Beyond
+each dead-zone edge the boost grows at 3.7 mS to 4.9 mS up to limits of
+0.74 mA to 1.13 mA and starts within 46 ns of the input edge, and M6 stays
+under 0.61 of its settled current during the rising boost. The rising onset
+branch lifts the pull-up at up to 27 mA/us against the 10 mA/us target, the
+pull-down's boost loop keeps only 22 degrees at 150 uA, the peak stays near
+0.4 mA against 0.7 mA because the pin rises by the current times the first
+2 kohm while the comparator's source nodes follow it, and the input step
+kicks M6 to about four times its settled current before any boost acts.
+These targets, the model's falling agreement and CI's CPU time stand on
+signoff/pending with their figures.
 doc/corners.rst gives the crossings, the headroom at 0.2 V, the offset and
 edge sensitivities and the supply branches. doc/datasheet.rst is the
 datasheet, with the electrical characteristics over the corners, the model
