@@ -1180,3 +1180,15 @@ With the rising gate held at its rest level, the onset branch fired at
 35 uA for about 250 ns and let go to 3.8 uA, a pulse that no overshoot fits,
 and the model bench failed at ss_cold. Each step run now holds its gate
 inside the onset branch's range, at the depth of the largest table current.
+
+Coarser transient steps in the idle and drive benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The idle and drive benches set their print step to 10 ns and 5 ns, which
+also caps the solver's step, and take about 30 s a run, a fifth of CI's CPU
+time with the idle bench's fault runs. A cap of 200 ns and 100 ns cut both to
+7 s (ss_hot, scratch), and 50 ns and 20 ns to about 10 s. The supply current
+moved by 0.2% to 0.5%, but the drive's second line read 2.02 us at a 20 ns
+cap against 1.85 us at 5 ns, because the pin's slow class-A approach runs
+along the edge of the 10 mV band, where small numerical differences move the
+last exit. Both benches keep their steps, and CI's CPU time stands on
+signoff/pending.
