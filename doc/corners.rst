@@ -81,6 +81,18 @@ signoff/bafsett_crossed.toml also carries the 30-sample dead-zone row at
 ff_cold. Over the 30 samples the smaller edge is 68.5 mV at least, 72.6 mV on
 average, with a sigma of 2.04 mV (mean less three sigma 66.5 mV).
 
+On the linear-drive sheet (clean-clone ``.ci/run`` at commit a98c26a) the
+configuration keeps all nine crossings, because each one's rise (1.70 us to
+1.90 us) comes within 20% of the 2.0 us row. Every row is met there. The
+least margins are the comparator pairs' headroom at 0.2 V, 55.1 mV at
+fs_hot_high against 50 mV, where the W = 16, L = 2 rising pair over its
+L = 1 legs has less drain margin than the earlier sheet's 97 mV, the
+30-sample dead-zone edge, 62.8 mV at ff_cold (sample 18), the boost-loop
+margin with 0.5 mA drawn, 50.0 degrees at fs_hot_high, and the smaller
+dead-zone edge, 74.9 mV at tt_rc_low_cold_low. The rise is slowest at
+sf_hot_high (1.90 us) and the worst line of the drive bench at fs_hot_low
+(1.94 us).
+
 Two figures that no row judges miss their targets at crossings dropped from
 the configuration (run at e15c74e). The settled clamp current is 5.28 nA at
 sf_hot_high against a 5 nA target, and at
