@@ -28,7 +28,9 @@ enabled only while the rising boost holds up_n low, so M6 is free on a falling
 edge. Both carry a few nanoamperes when the buffer is settled.
 
 The channel draws about 113 uA at 5 V and 27 C and holds about 5,400 um2 of
-gate area, so a thousand columns draw 0.11 A.
+gate area, so a thousand columns draw 0.11 A. The figures in this
+description come from the clean-clone ``.ci/run`` at commit a98c26a, which
+the electrical characteristics below tabulate.
 
 Block diagram
 -------------
@@ -316,9 +318,9 @@ across both thresholds. Bafsett's boost is a proportional transconductance
 beyond the dead-zone edge, a degenerated mirror of a replica that carries
 only the comparator's current beyond its built-in offset, so the boost
 starts within tens of nanoseconds without a standing current and is bounded
-near 1 mA. The dead zone (78.1 mV at its narrowest corner) is wider than the
-settled offset stack, so the auxiliary devices carry at most 0.004 uA when
-settled. The o1 clamps are new. They keep M6 out of the way of the boost.
+near 1 mA. The dead zone (78.1 mV at its narrowest corner, run at a98c26a)
+is wider than the settled offset stack, so the auxiliary devices carry at
+most 0.004 uA when settled. The o1 clamps are new. They keep M6 out of the way of the boost.
 
 Devices, supply, temperature and range changed with the application. Bafsett
 uses the kit's g5v0d10v5 devices (5 V gate oxide), so lengths are 2 um to 8 um

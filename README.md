@@ -15,7 +15,8 @@ their auxiliary devices off, so a settled buffer is a quiet class-A amplifier
 whose offset the main loop alone sets.
 
 The channel is lean: 113 uA at 5 V and 27 C, of which M7 takes about 75 uA
-and the comparators 10 uA, and about 5,400 um2 of gate area. Each auxiliary
+and the comparators 10 uA, and about 5,400 um2 of gate area (the figures in
+this section are from the run under Results). Each auxiliary
 device is source-degenerated and mirrors a replica inside its comparator
 (1/190 of the pull-up, 1/537 of the pull-down). The replica takes the
 comparator pair's differential current less a built-in offset current, only
