@@ -759,8 +759,11 @@ def random_sigma(devices):
 # noise
 
 def output_noise(frequency, pair_density, stage_density, loop_gain, first_gain):
-    """rms pin noise: pair and stage densities, the stage's referred back through
-    the first stage, shaped by the closed loop T / (1 + T)."""
+    """Estimate of the rms pin noise: pair and stage densities, the stage's
+    referred back through the first stage, shaped by the closed loop T / (1 + T).
+    The referral holds within the loop's bandwidth; above it the stage's noise
+    reaches the pin through Cc and the line's first section, which this leaves
+    out, so the estimate reads low at the pin."""
     referred = pair_density ** 2 + stage_density ** 2 / np.abs(first_gain) ** 2
     closed = np.abs(loop_gain / (1 + loop_gain)) ** 2
     return math.sqrt(trapezoid(referred * closed, frequency))

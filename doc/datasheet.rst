@@ -243,7 +243,12 @@ gates and the five line nodes with scipy from the settled state at the start
 level, with the input ramped over 5 ns. The loop gain and phase margin come from
 the same equations linearized at a settled level, with the pair's inn input
 split from the pin. Output noise is an estimate from the .noise runs of the
-blocks, shaped by the closed loop and integrated from 1 kHz to 1 GHz.
+blocks, shaped by the closed loop and integrated from 1 kHz to 1 GHz. It
+reads low at the pin: the output stage's noise, taken with o1 held, is
+referred back through the first stage and shaped by T / (1 + T), which holds
+within the loop's bandwidth. Most of the pin's noise lies above 10 MHz, where
+M6's channel noise and the thermal noise of Rz reach the pin through Cc and
+the line's first section, a path this referral leaves out.
 
 Each auxiliary gate is a state of the model. Its comparator's table current
 charges the gate's own capacitance at its depth, and the pin's share of that
@@ -394,13 +399,15 @@ What was not run
 
 No figure here comes from silicon or from a layout of the whole buffer. Only
 the input pair is drawn and extracted (capacitance only). Slew rate and DC gain
-were not measured. The output noise is a .noise estimate, because ngspice's
-devices are silent in a transient. The branches bench and the blocks benches
-(comparator block bench, edge sensitivities, power-up ramp) have no row and
-run only with ``make branches`` and ``make blocks``, and the boostloop bench
-has no row yet. The edge-sensitivity table in doc/corners.rst was not run
-again on the linear-drive sheet, nor was the 256-level sweep. The dead-zone
-edge over 30 mismatch samples is judged at ff_cold only. The boost's peak,
-early charge and rise rate, the pull-down's boost-loop margin, the input
-step's kick of M6, the model's falling agreement and CI's CPU time miss
-their targets and stand on signoff/pending.
+were not measured. The output noise is the model's estimate from the pair's
+and output stage's block .noise runs, because ngspice's devices are silent in
+a transient. No bench takes .noise of the whole buffer at the pin, so the
+estimate has not been compared with one there. The branches bench and the
+blocks benches (comparator block bench, edge sensitivities, power-up ramp)
+have no row and run only with ``make branches`` and ``make blocks``, and the
+boostloop bench has no row yet. The edge-sensitivity table in doc/corners.rst
+was not run again on the linear-drive sheet, nor was the 256-level sweep. The
+dead-zone edge over 30 mismatch samples is judged at ff_cold only. The
+boost's peak, early charge and rise rate, the pull-down's boost-loop margin,
+the input step's kick of M6, the model's falling agreement and CI's CPU time
+miss their targets and stand on signoff/pending.
