@@ -95,8 +95,8 @@ ENTRIES = [
      "mV", "", MODEL),
     ("Random offset sigma, input 2.5 V", "model", "offset_sigma_mv", max, "mV", "", MODEL),
     ("Output noise, 1 kHz to 1 GHz, model estimate from the pair's and output stage's block "
-     ".noise runs; it reads low at the pin, whose noise lies mostly above 10 MHz", "model",
-     "noise_uv", max, "uV rms", "", MODEL),
+     ".noise runs; it reads low at the pin, whose noise lies mostly above the loop's "
+     "bandwidth", "model", "noise_uv", max, "uV rms", "", MODEL),
     ("Phase margin, main loop, 0.5 V, 1.5 V and 2.8 V", "model", "pm_deg", min, "deg", "",
      MODEL),
     ("Dead-zone edge, smaller of both comparators", "model", "edge_mv", min, "mV",

@@ -312,7 +312,7 @@ Min, typical (tt) and max over the five locked corners, from ``make signoff`` at
      - 
      - mV
      - model, model.offset_sigma_mv
-   * - Output noise, 1 kHz to 1 GHz, model estimate from the pair's and output stage's block .noise runs; it reads low at the pin, whose noise lies mostly above 10 MHz
+   * - Output noise, 1 kHz to 1 GHz, model estimate from the pair's and output stage's block .noise runs; it reads low at the pin, whose noise lies mostly above the loop's bandwidth
      - 145.3
      - 150.5
      - 158.9

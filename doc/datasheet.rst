@@ -246,7 +246,7 @@ split from the pin. Output noise is an estimate from the .noise runs of the
 blocks, shaped by the closed loop and integrated from 1 kHz to 1 GHz. It
 reads low at the pin: the output stage's noise, taken with o1 held, is
 referred back through the first stage and shaped by T / (1 + T), which holds
-within the loop's bandwidth. Most of the pin's noise lies above 10 MHz, where
+within the loop's bandwidth. Most of the pin's noise lies above it, where
 M6's channel noise and the thermal noise of Rz reach the pin through Cc and
 the line's first section, a path this referral leaves out.
 

@@ -141,7 +141,7 @@ read against the targets of the design review (doc/design_review.rst).
 | model.rise_error_pct / fall_error_pct, against the transistor run | 11.6 / 22.0 | 1.9 to 17.4 / 7.5 to 34.8 |
 | model.peak_error_pct, rising pull-up peak | 0.7 | 0.7 to 3.0 |
 | model.offset_wide_mv / offset_sigma_mv | 0.032 / 1.07 | up to 0.171 / 1.05 to 1.12 |
-| model.noise_uv, 1 kHz to 1 GHz, model estimate from the pair's and output stage's block .noise runs; it reads low at the pin, whose noise lies mostly above 10 MHz | 150 | 145 to 159 |
+| model.noise_uv, 1 kHz to 1 GHz, model estimate from the pair's and output stage's block .noise runs; it reads low at the pin, whose noise lies mostly above the loop's bandwidth | 150 | 145 to 159 |
 
 The boostloop bench has no row yet, so `signoff run` does not run it. Run
 alone at the locked corners (`signoff sim`, commit adc55ff, the same sheets),
